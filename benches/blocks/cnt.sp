@@ -1,0 +1,143 @@
+* cnt: ripple counters ms_cnt_s and ms_cnt_r counting real clock trains, and the sticky overflow
+*
+* A. Sensing chain as built: ms_tff (bit 0) and ms_tff (bit 1), then ms_cnt_s (bits 2..14),
+*    clocked by a ring stand-in (pulse source, 50 ps edges, 1 kOhm) for 300 rising edges at
+*    50 MHz. Every count bit drives an ms_lsh (its output loaded with 3 fF for the kit
+*    flip-flop's D pin plus wire). Reference chain as built: two ms_tff, then ms_cnt_r (bits
+*    2..9), 200 rising edges at 33 MHz; its bits drive a real ms_tcd (MODE = 1, GO = 1).
+*    Pass: the counts read 300 and 200 after the last edge.
+* B. ms_cnt_s alone, CKB driven straight from a source for 4099 rising edges at 40 MHz:
+*    bits 2..13 carry out on the 4096th edge. Pass: just before it bits 2..13 read 4095 and
+*    Q14 = 0; at the end Q14 = 1 (sticky) and bits 2..13 read 3 (wrapped).
+* CLR high until 50 ns through 2 kOhm, common to all.
+*
+.include $ROOT/spice/ms_tff.spice
+.include $ROOT/spice/ms_tffl.spice
+.include $ROOT/spice/ms_ovf.spice
+.include $ROOT/spice/ms_cnt_s.spice
+.include $ROOT/spice/ms_cnt_r.spice
+.include $ROOT/spice/ms_tcd.spice
+.include $ROOT/spice/ms_lsh.spice
+
+.csparam vh={vdd/2}
+VDD VDD 0 {vdd}
+VHH VHOST 0 {vhost}
+VSS VSS 0 0
+VCLR clrs 0 PWL(0 {vdd} 50n {vdd} 50.05n 0)
+RCLR clrs CLR 2k
+VON on 0 {vdd}
+RGO on GO 2k
+RMD on MODE 2k
+
+* --- A: sensing chain, 300 edges at 50 MHz
+VCS css 0 PULSE(0 {vdd} 100n 50p 50p 9.95n 20n 300)
+RCS css CKS 1k
+XS0 CKS CLR QS0 QSB0 VDD VSS ms_tff
+XS1 QSB0 CLR QS1 QSB1 VDD VSS ms_tff
+XS2 QSB1 CLR QS2 QS3 QS4 QS5 QS6 QS7 QS8 QS9 QS10 QS11 QS12 QS13 QS14 VDD VSS ms_cnt_s
+XL0 QS0 H0 VDD VHOST VSS ms_lsh
+XL1 QS1 H1 VDD VHOST VSS ms_lsh
+XL2 QS2 H2 VDD VHOST VSS ms_lsh
+XL3 QS3 H3 VDD VHOST VSS ms_lsh
+XL4 QS4 H4 VDD VHOST VSS ms_lsh
+XL5 QS5 H5 VDD VHOST VSS ms_lsh
+XL6 QS6 H6 VDD VHOST VSS ms_lsh
+XL7 QS7 H7 VDD VHOST VSS ms_lsh
+XL8 QS8 H8 VDD VHOST VSS ms_lsh
+XL9 QS9 H9 VDD VHOST VSS ms_lsh
+XL10 QS10 H10 VDD VHOST VSS ms_lsh
+XL11 QS11 H11 VDD VHOST VSS ms_lsh
+XL12 QS12 H12 VDD VHOST VSS ms_lsh
+XL13 QS13 H13 VDD VHOST VSS ms_lsh
+XL14 QS14 H14 VDD VHOST VSS ms_lsh
+CH0 H0 0 3f
+CH1 H1 0 3f
+CH2 H2 0 3f
+CH3 H3 0 3f
+CH4 H4 0 3f
+CH5 H5 0 3f
+CH6 H6 0 3f
+CH7 H7 0 3f
+CH8 H8 0 3f
+CH9 H9 0 3f
+CH10 H10 0 3f
+CH11 H11 0 3f
+CH12 H12 0 3f
+CH13 H13 0 3f
+CH14 H14 0 3f
+
+* --- A: reference chain, 200 edges at 33 MHz, into the terminal-count detector
+VCR crs 0 PULSE(0 {vdd} 100n 50p 50p 14.95n 30n 200)
+RCR crs CKR 1k
+XR0 CKR CLR QR0 QRB0 VDD VSS ms_tff
+XR1 QRB0 CLR QR1 QRB1 VDD VSS ms_tff
+XR2 QRB1 CLR QR2 QR3 QR4 QR5 QR6 QR7 QR8 QR9 VDD VSS ms_cnt_r
+XT ROUT QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 QR8 QR9 MODE GO CLR EOC RUN VDD VSS ms_tcd
+RRO CKR ROUT 1k
+CRUN RUN 0 20f
+
+* --- B: ms_cnt_s alone through 4096 carries
+VCO cos 0 PULSE(0 {vdd} 100n 50p 50p 12.45n 25n 4099)
+RCO cos CKO 1k
+XO CKO CLR QO2 QO3 QO4 QO5 QO6 QO7 QO8 QO9 QO10 QO11 QO12 QO13 QO14 VDD VSS ms_cnt_s
+
+* wire on the count bits (~20 um each)
+XCS0 QS0 VSS cparasitic c=2f
+XCS1 QS1 VSS cparasitic c=2f
+XCR0 QR0 VSS cparasitic c=2f
+XCR1 QR1 VSS cparasitic c=2f
+* wire on the driven inputs
+XCI1 CLR VSS cparasitic c=5f
+XCI2 CKS VSS cparasitic c=1f
+XCI3 CKR VSS cparasitic c=1f
+XCI4 CKO VSS cparasitic c=1f
+XCI5 ROUT VSS cparasitic c=1f
+XCI6 GO VSS cparasitic c=1f
+XCI7 MODE VSS cparasitic c=1f
+
+.option method=gear reltol=1e-4
+.save v(QS0) v(QS1) v(QS2) v(QS3) v(QS4) v(QS5) v(QS6) v(QS7) v(QS8) v(QS9) v(QS10) v(QS11)
++ v(QS12) v(QS13) v(QS14) v(QR0) v(QR1) v(QR2) v(QR3) v(QR4) v(QR5) v(QR6) v(QR7) v(QR8) v(QR9)
++ v(QO2) v(QO3) v(QO4) v(QO5) v(QO6) v(QO7) v(QO8) v(QO9) v(QO10) v(QO11) v(QO12) v(QO13)
++ v(QO14)
+
+.control
+tran 5n 104u uic
+* A: counts after the last edges (sensing ends at 6.1 us, reference at 6.1 us)
+let cs = 0
+let cr = 0
+let k = 0
+while k lt 15
+  meas tran vq find v(qs$&k) at=8u
+  let cs = cs + (vq gt vh)*(2^k)
+  let k = k + 1
+end
+let k = 0
+while k lt 10
+  meas tran vq find v(qr$&k) at=8u
+  let cr = cr + (vq gt vh)*(2^k)
+  let k = k + 1
+end
+echo "count_s = $&cs"
+echo "count_r = $&cr"
+* B: before the 4096th edge (at 100 ns + 4095 x 25 ns = 102.475 us) and at the end
+let cb = 0
+let ce = 0
+let k = 2
+while k lt 14
+  meas tran vq find v(qo$&k) at=102.47u
+  let cb = cb + (vq gt vh)*(2^(k-2))
+  meas tran vq find v(qo$&k) at=103.9u
+  let ce = ce + (vq gt vh)*(2^(k-2))
+  let k = k + 1
+end
+meas tran q14b find v(qo14) at=102.47u
+meas tran q14e find v(qo14) at=103.9u
+echo "ovf_before_low = $&cb"
+echo "ovf_after_low = $&ce"
+let ovf_ok = (abs(cb - 4095) lt 0.5) and (q14b lt vh) and (q14e gt vh) and (abs(ce - 3) lt 0.5)
+let count_ok = (abs(cs - 300) lt 0.5) and (abs(cr - 200) lt 0.5)
+echo "count_ok = $&count_ok"
+echo "ovf_ok = $&ovf_ok"
+.endc
+.end

@@ -1,0 +1,46 @@
+"""convtime: the 1024-cycle conversion time (row conv_time).
+
+  t_conv_us = 1024 / f2 + latency_cycles / f_clk,  f_clk = 1 MHz (the slowest host clock)
+
+f2 is the reference ring's frequency on transistors at this corner (ms_osc, the reference ring
+alone, ringsim.py, ten own periods). latency_cycles is every host cycle that the sequencer adds
+to a conversion (CLEAR, the eoc synchroniser, SETTLE, the two reads, the multiply), counted by
+running rtl/marten_seq.sv in Icarus (tb/latency_tb.sv) at a 1 MHz clock in 1024-cycle mode.
+"""
+
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ringsim  # noqa: E402
+
+F_CLK = 1e6
+
+
+def latency_cycles(folder):
+    vvp = folder / "latency.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "latency_tb", "-o", str(vvp),
+                    str(ringsim.ROOT / "rtl/marten_seq.sv"), str(ringsim.ROOT / "tb/latency_tb.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=300)
+    print("\n".join("# icarus: " + line for line in done.stdout.strip().split("\n")))
+    found = re.findall(r"(?m)^latency_cycles = (\d+)\s*$", done.stdout)
+    if done.returncode != 0 or len(found) != 1:
+        raise ringsim.BenchError(f"the latency bench failed ({done.returncode}) or printed no single latency_cycles")
+    return int(found[0])
+
+
+def main():
+    started = time.time()
+    temp = float(ringsim.env("SIGNOFF_TEMP"))
+    f2 = ringsim.run("reference", [temp], tag="convtime")[0]
+    cycles = latency_cycles(Path(ringsim.env("SIGNOFF_DIR")))
+    print(f"# f2 = {f2 / 1e6:.4f} MHz at {temp:g} C, sequencer latency {cycles} cycles at 1 MHz")
+    print(f"t_conv_us = {(1024 / f2 + cycles / F_CLK) * 1e6:.3f}")
+    print(f"convtime_runtime_s = {time.time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    main()

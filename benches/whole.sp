@@ -1,0 +1,269 @@
+* whole: ms_core with marten_seq cosimulated (d_cosim, Icarus), two 64-cycle conversions back to back
+*
+* Rows function_tt and function (figure code_err, at fclk_mhz = 50). ms_core is on transistors;
+* marten_seq runs in Icarus through XSPICE d_cosim (build/cosim/marten_seq_cosim.vvp, `make cosim`).
+* The interface is the product's: the sequencer's go, clr and mode_o leave through dac_bridges
+* (0..VHOST, 100 ps edges) into kit sg13g2_buf_1 cells on VHOST, which drive GO_H, CLR_H, MODE_H;
+* each of CNT_H0..14 and EOC_H loads the D pin of a kit sg13g2_dfrbp_1 on VHOST clocked by the host
+* clock, and enters the sequencer through an adc_bridge at VHOST/2. The host clock is a pulse
+* source with 100 ps edges through a tree of five kit buffers. No ideal element sits between
+* ms_core's blocks; the XSPICE gates below act on the host's digital signals only.
+*
+* Sequence (t in host cycles T = 1/fclk):
+*   0      operating point with CLR_H high (BOOT; with CLR low the latches leave ngspice's
+*          operating point without a solution) and GO_H low; the host flops in reset (rst_n).
+*   1 ns   PRE rises: the host forces GO_H high and CLR_H low, so the rings run and the counters
+*          take a count: the first conversion starts from an unreset counter (review R1).
+*   2 T    rst_n rises (the sequencer's reset holds clr, which PRE masks; its reset synchroniser
+*          releases it at 3.25 T).
+*   4.75 T req rises; the sequencer enters CLEAR at 5.25 T; PRE ends at 5.5 T (110 ns at 50 MHz:
+*          some 20 sensing periods at tt, a few at ss_cold) and from then on go, clr, mode_o are
+*          the sequencer's alone.
+*   valid  req follows valid (req = REQ OR valid), so the second conversion starts at once from
+*          DONE, with EOC still high and the count of the first conversion held (R1).
+*   The transient stops a few ns after the second rising edge of valid (two d_dff count them).
+*
+* Figures (each conversion k = 1, 2, judged from its own RUN window, RUN = ms_core's node run):
+*   d1, d2     the sequencer's reading / 16 (TRIM = 1.0, 64-cycle mode): the count less one
+*   r1, r2     f1/f2, each the mean frequency of the ring's buffered counted output (sensing:
+*              xcore.xosc.cks, reference: xcore.rout) from its 4th rising edge to its last one
+*              before RUN falls
+*   code_err   the worse of |d_k - 64 r_k|; valid missing at either conversion voids the run
+*   nref1/2    reference edges counted from RUN rising to EOC rising (64 is right; review R3)
+*   eoc_w1_ns  EOC's width at the first conversion (until the second CLEAR clears it)
+*   eoc_held   1 if EOC never fell before CLR and RUN rose once per conversion, else 0 (R3)
+*   t1s_cyc1, t1r_cyc1   RUN rising to each ring's first counted edge, in own periods (R4)
+*   dfs1, dfs2 delta*f1: the 64th reference edge to RUN falling (the sensing ring's stop),
+*              times f1 (R4: inside (0, 1), near 0.5)
+*   f1_mhz, f2_mhz  the ring frequencies of conversion 1; seq_err the sequencer's err at the end
+*   run_time_s the run's wall-clock time
+* the blocks of ms_core (one list for the decks that simulate it whole)
+.include $ROOT/benches/core_includes.inc
+
+* supplies
+Vdd vdd 0 {vdd}
+Vhost vhost 0 {vhost}
+
+* --- host clock: pulse with 100 ps edges, rising at (n + 0.25) T, through kit buffers
+Vclk clk_s 0 pulse(0 {vhost} {0.25e-6/fclk_mhz} 100p 100p {0.5e-6/fclk_mhz-100p} {1e-6/fclk_mhz})
+XCK0 clk_r clk_s vhost 0 sg13g2_buf_1
+XCK1 clk_1 clk_r vhost 0 sg13g2_buf_1
+XCK2 clk_2 clk_r vhost 0 sg13g2_buf_1
+XCK3 clk_3 clk_r vhost 0 sg13g2_buf_1
+XCK4 clk_4 clk_r vhost 0 sg13g2_buf_1
+
+* --- host signals: rst_n, REQ, PRE; mode = 0 (64 cycles), trim = 16384 (bit 14)
+Vrst rst_s 0 pwl(0 0 {2e-6/fclk_mhz} 0 {2e-6/fclk_mhz+100p} {vhost})
+Vreq req_s 0 pwl(0 0 {4.75e-6/fclk_mhz} 0 {4.75e-6/fclk_mhz+100p} {vhost} {7.75e-6/fclk_mhz} {vhost}
++ {7.75e-6/fclk_mhz+100p} 0)
+Vpre pre_s 0 pwl(0 0 1n 0 1.1n {vhost} {5.5e-6/fclk_mhz} {vhost} {5.5e-6/fclk_mhz+100p} 0)
+Vnboot nboot_s 0 pwl(0 0 1n 0 1.1n {vhost})
+Vlo lo_s 0 0
+Vhi hi_s 0 {vhost}
+Ahost [clk_4 rst_s req_s pre_s nboot_s lo_s lo_s hi_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s]
++ [clk_d rst_d reqs_d pre_d nboot_d mode_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d
++ t2_d t1_d t0_d] abr
+* host glue: req = REQ or valid (back to back); clr forced high at the operating point (BOOT,
+* from a source at 0 V there, so that ngspice's source stepping keeps it), then during PRE go
+* forced high and clr forced low
+Areq [reqs_d valid_d] req_d dor
+Ago [go_d pre_d] gox_d dor
+Anpre pre_d npre_d dinv
+Aboot nboot_d boot_d dinv
+Aclrb [clr_d boot_d] clrb_d dor
+Aclr [clrb_d npre_d] clrx_d dand
+
+* --- the sequencer, cosimulated
+Aseq [clk_d rst_d req_d mode_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d
++ t1_d t0_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d eoc_d]
++ [go_d clr_d modeo_d busy_d valid_d err_d ovf_d rd15_d rd14_d rd13_d rd12_d rd11_d rd10_d rd9_d rd8_d
++ rd7_d rd6_d rd5_d rd4_d rd3_d rd2_d rd1_d rd0_d] seq
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/marten_seq_cosim.vvp"] delay=200p
+
+* --- sequencer outputs to ms_core: dac_bridge (the host flop's edge) -> kit buffer on VHOST
+Ahdac [gox_d clrx_d modeo_d] [go_s clr_s mode_s] dach
+XBG go_h go_s vhost 0 sg13g2_buf_1
+XBC clr_h clr_s vhost 0 sg13g2_buf_1
+XBM mode_h mode_s vhost 0 sg13g2_buf_1
+
+* --- the analog top
+Xcore go_h clr_h mode_h cnt_h0 cnt_h1 cnt_h2 cnt_h3 cnt_h4 cnt_h5 cnt_h6 cnt_h7 cnt_h8 cnt_h9 cnt_h10
++ cnt_h11 cnt_h12 cnt_h13 cnt_h14 eoc_h vdd vhost 0 ms_core
+
+* --- ms_core outputs: each loads a host flip-flop's D pin and enters the sequencer
+XF0 fq0 fqb0 clk_1 cnt_h0 rst_s vhost 0 sg13g2_dfrbp_1
+XF1 fq1 fqb1 clk_1 cnt_h1 rst_s vhost 0 sg13g2_dfrbp_1
+XF2 fq2 fqb2 clk_1 cnt_h2 rst_s vhost 0 sg13g2_dfrbp_1
+XF3 fq3 fqb3 clk_1 cnt_h3 rst_s vhost 0 sg13g2_dfrbp_1
+XF4 fq4 fqb4 clk_2 cnt_h4 rst_s vhost 0 sg13g2_dfrbp_1
+XF5 fq5 fqb5 clk_2 cnt_h5 rst_s vhost 0 sg13g2_dfrbp_1
+XF6 fq6 fqb6 clk_2 cnt_h6 rst_s vhost 0 sg13g2_dfrbp_1
+XF7 fq7 fqb7 clk_2 cnt_h7 rst_s vhost 0 sg13g2_dfrbp_1
+XF8 fq8 fqb8 clk_3 cnt_h8 rst_s vhost 0 sg13g2_dfrbp_1
+XF9 fq9 fqb9 clk_3 cnt_h9 rst_s vhost 0 sg13g2_dfrbp_1
+XF10 fq10 fqb10 clk_3 cnt_h10 rst_s vhost 0 sg13g2_dfrbp_1
+XF11 fq11 fqb11 clk_3 cnt_h11 rst_s vhost 0 sg13g2_dfrbp_1
+XF12 fq12 fqb12 clk_4 cnt_h12 rst_s vhost 0 sg13g2_dfrbp_1
+XF13 fq13 fqb13 clk_4 cnt_h13 rst_s vhost 0 sg13g2_dfrbp_1
+XF14 fq14 fqb14 clk_4 cnt_h14 rst_s vhost 0 sg13g2_dfrbp_1
+XFE fqe fqbe clk_4 eoc_h rst_s vhost 0 sg13g2_dfrbp_1
+Acore [cnt_h14 cnt_h13 cnt_h12 cnt_h11 cnt_h10 cnt_h9 cnt_h8 cnt_h7 cnt_h6 cnt_h5 cnt_h4 cnt_h3 cnt_h2
++ cnt_h1 cnt_h0 eoc_h] [c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d
++ eoc_d] abr
+
+* --- observation of the sequencer (0/1 V) and the stop after the second valid
+Aobs [go_d valid_d err_d rd15_d rd14_d rd13_d rd12_d rd11_d rd10_d rd9_d rd8_d rd7_d rd6_d rd5_d rd4_d
++ rd3_d rd2_d rd1_d rd0_d] [gos_m valid_m err_m rd15_m rd14_m rd13_m rd12_m rd11_m rd10_m rd9_m rd8_m
++ rd7_m rd6_m rd5_m rd4_m rd3_m rd2_m rd1_m rd0_m] dacm
+Av1 nv1_d valid_d NULL NULL v1_d nv1_d dff
+Av2 nv2_d nv1_d NULL NULL v2_d nv2_d dff
+Astop [v2_d] [stop2] dacm
+
+* --- XSPICE models: every delay set (their defaults are 1 ns)
+.model abr adc_bridge(in_low={vhost/2} in_high={vhost/2} rise_delay=20p fall_delay=20p)
+.model dach dac_bridge(out_low=0 out_high={vhost} out_undef={vhost/2} input_load=1f t_rise=100p t_fall=100p)
+.model dacm dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=100p t_fall=100p)
+.model dor d_or(rise_delay=20p fall_delay=20p input_load=1f)
+.model dand d_and(rise_delay=20p fall_delay=20p input_load=1f)
+.model dinv d_inverter(rise_delay=20p fall_delay=20p input_load=1f)
+.model dff d_dff(clk_delay=2n set_delay=2n reset_delay=2n ic=0)
+
+.options method=gear reltol=1e-4
+.save v(vdd) v(xcore.xosc.cks) v(xcore.rout) v(xcore.run) v(xcore.eoc) v(xcore.clr) v(gos_m) v(valid_m)
++ v(err_m) v(stop2) v(rd0_m) v(rd1_m) v(rd2_m) v(rd3_m) v(rd4_m) v(rd5_m) v(rd6_m) v(rd7_m) v(rd8_m)
++ v(rd9_m) v(rd10_m) v(rd11_m) v(rd12_m) v(rd13_m) v(rd14_m) v(rd15_m)
+
+.control
+set dol = "$"
+* The window holds two conversions with f2 down to 3 MHz (the budget's floor at ss_cold; 14 MHz
+* measured there): the run stops a few ns after the second valid, or at once if the sequencer
+* raises err; either way a missing valid then fails the measures below.
+stop when v(stop2) > 0.5
+stop when v(err_m) > 0.5
+* ngspice lowers trtol from 7 to 1 for the whole circuit when there are XSPICE devices, which
+* multiplied the time steps several-fold here; the bridges and gates need no such accuracy
+set xtrtol=7
+* steps up to 1 ns between the host clock's edges while the rings are stopped
+tran 0.1n 50u 0 1n
+let half = v(vdd)[0]/2
+* a missing valid fails one of these, and every figure rests on them
+meas tran tv1 when v(valid_m)=0.5 rise=1
+meas tran tv2 when v(valid_m)=0.5 rise=2
+meas tran tg1 when v(gos_m)=0.5 rise=1
+meas tran tg2 when v(gos_m)=0.5 rise=2
+meas tran tcl2 when v(xcore.clr)=$&half rise=1 td=$&tv1
+meas tran tend when v(stop2)=0.5 rise=1
+* rising and falling edges, sample by sample, for counting inside windows
+let np = length(time)
+let tm = time[1,np-1]
+let ds = v(xcore.xosc.cks) gt half
+let es = ds[1,np-1] * (1 - ds[0,np-2])
+let dr = v(xcore.rout) gt half
+let er = dr[1,np-1] * (1 - dr[0,np-2])
+let du = v(xcore.run) gt half
+let eu = du[1,np-1] * (1 - du[0,np-2])
+let de = v(xcore.eoc) gt half
+let fe = (1 - de[1,np-1]) * de[0,np-2]
+let tgs = vector(2)
+let tgs[0] = tg1
+let tgs[1] = tg2
+let tvs = vector(2)
+let tvs[0] = tv1
+let tvs[1] = tv2
+let tnx = vector(2)
+let tnx[0] = tcl2
+let tnx[1] = tend
+let dv = vector(2)
+let rv = vector(2)
+let errv = vector(2)
+let nrv = vector(2)
+let dfv = vector(2)
+let f1v = vector(2)
+let f2v = vector(2)
+let t1sv = vector(2)
+let t1rv = vector(2)
+let held = 1
+let k = 0
+while k < 2
+  let tg = tgs[k]
+  let tv = tvs[k]
+  let tn = tnx[k]
+  meas tran trr when v(xcore.run)=$&half rise=1 td=$&tg
+  meas tran trf when v(xcore.run)=$&half fall=1 td=$&trr
+  meas tran ter when v(xcore.eoc)=$&half rise=1 td=$&tg
+  * the reading, a ns after valid
+  let ts = tv + 1n
+  let rdg = 0
+  let w = 1
+  foreach node rd0_m rd1_m rd2_m rd3_m rd4_m rd5_m rd6_m rd7_m rd8_m rd9_m rd10_m rd11_m rd12_m rd13_m rd14_m rd15_m
+    meas tran vb find v($node) at=$&ts
+    if vb > 0.5
+      let rdg = rdg + w
+    end
+    let w = 2 * w
+  end
+  let dv[k] = rdg/16
+  * edges inside RUN, and reference edges up to EOC
+  let win = (tm gt trr) * (tm lt trf)
+  let ns = mean(es * win) * length(win)
+  let nr = mean(er * win) * length(win)
+  let nref = mean(er * (tm gt trr) * (tm lt ter)) * length(win)
+  let nrv[k] = nref
+  * R3: EOC never falls before the next CLR, RUN rises once in the conversion
+  let nfall = mean(fe * (tm gt ter) * (tm lt tn)) * length(win)
+  let nrun = mean(eu * (tm gt tg) * (tm lt tv)) * length(win)
+  if nfall > 0
+    let held = 0
+  end
+  if nrun <> 1
+    let held = 0
+  end
+  if ns > 8
+    if nr > 8
+      let ms = ns - 1
+      let mr = nr - 1
+      meas tran ts1 when v(xcore.xosc.cks)=$&half rise=1 td=$&trr
+      meas tran tsa when v(xcore.xosc.cks)=$&half rise=4 td=$&trr
+      meas tran tsb when v(xcore.xosc.cks)=$&half rise=$&ms td=$&trr
+      meas tran tr1 when v(xcore.rout)=$&half rise=1 td=$&trr
+      meas tran tra when v(xcore.rout)=$&half rise=4 td=$&trr
+      meas tran trb when v(xcore.rout)=$&half rise=$&mr td=$&trr
+      meas tran trl when v(xcore.rout)=$&half rise=$&nref td=$&trr
+      let f1v[k] = (ms - 4)/(tsb - tsa)
+      let f2v[k] = (mr - 4)/(trb - tra)
+      let rv[k] = f1v[k]/f2v[k]
+      let t1sv[k] = (ts1 - trr) * f1v[k]
+      let t1rv[k] = (tr1 - trr) * f2v[k]
+      let dfv[k] = (trf - trl) * f1v[k]
+    end
+  end
+  * a ring that did not run leaves r = 0: the error is then the whole code
+  let errv[k] = abs(dv[k] - 64 * rv[k])
+  if k = 0
+    let eoc_w1_ns = 0
+    meas tran tef when v(xcore.eoc)=$&half fall=1 td=$&ter
+    let eoc_w1_ns = (tef - ter)/1n
+  end
+  let k = k + 1
+end
+let code_err = vecmax(errv)
+let d1 = dv[0]
+let d2 = dv[1]
+let r1 = rv[0]
+let r2 = rv[1]
+let nref1 = nrv[0]
+let nref2 = nrv[1]
+let eoc_held = held
+let t1s_cyc1 = t1sv[0]
+let t1r_cyc1 = t1rv[0]
+let dfs1 = dfv[0]
+let dfs2 = dfv[1]
+let f1_mhz = f1v[0]/1e6
+let f2_mhz = f2v[0]/1e6
+meas tran seq_err find v(err_m) at=$&tend
+print d1 d2 r1 r2 nref1 nref2 eoc_w1_ns eoc_held t1s_cyc1 t1r_cyc1 dfs1 dfs2 f1_mhz f2_mhz
+print code_err
+* wall-clock seconds of this ngspice process (its pid is the shell's parent)
+shell ps -o etimes -p $dol{PPID} | tail -n 1 | xargs echo run_time_s =
+.endc
+.end

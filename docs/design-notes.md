@@ -1,0 +1,29 @@
+# Design notes: failures met, their causes and fixes
+
+Each entry: what failed, why, and what was done. Newest last.
+
+1. **The sizing rings' first window was too short (sizing).** At ff, 0.9 V the stacked sizing
+   ring's probe transient ended before its tenth rising edge, so the measure failed. Cause: the
+   rough period estimate scaled the fast corners down too far. Fix: the probe window is four
+   times longer (sizing/rings.py `_rough`).
+2. **The first ring pairs missed the trimmed-error row by 8x (sizing, round 1).** Worst 42-48 C
+   for equal long reference lengths, 27.6 C at best. Cause: the ratio's slope moves with supply
+   (threshold term alpha tc/(V - Vth)), and in this kit the longer device has the lower threshold,
+   so the reference can't follow the sensing ring. Fix attempts: nmos-dominant rings, long-nmos /
+   short-pmos reference (11.8 C for the chosen pair). Still out of reach: docs/attempts/trim_error.md.
+3. **'Timestep too small' at the operating point (sizing, ss, 0.9 V, k = 3).** The kit's MOS
+   models stopped the operating point of a three-high stack. Fix in the sizing runs only: a retry
+   with rshunt = 1e13 (sizing/rings.py); no shunt is in any product bench.
+4. **The first rings were far too slow to simulate (R11).** 31 + 111 stages at k = 1 took 225 s
+   of ngspice for 500 ns with both rings running: the kit's PSP model costs about 5 us per device
+   and Newton iteration, and a ring always has a stage switching. The whole-circuit bench would
+   have taken hours a corner. Fix: stacked stages (k = 2, 3.4x slower each, 0.8 C worse in the
+   sweep) and 6 + 20 stages; power is set by W at a given area, not by the stage count.
+5. **ringsim windows forced tiny steps.** `tran per/300 ...` sets ngspice's largest step to
+   per/300, which made 4,500 points per temperature (35 s each). Fix: per/40; the time-step
+   control still refines the edges. The first window was sized for the slowest corner (up to 60
+   periods at fast corners); it now comes from a table of the longest period per process and
+   supply (benches/ringsim.py).
+6. **Looser tolerances change the frequency.** reltol = 1e-3 moved the reference ring's period
+   by 8 %, 3e-4 by 2 %, trap at 1e-4 by 0.4 %; gear at 1e-4 agrees with 3e-5 within 0.015 %.
+   So every ring-frequency bench keeps method = gear, reltol = 1e-4.
