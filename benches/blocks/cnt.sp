@@ -1,4 +1,4 @@
-* cnt: ripple counters ms_cnt_s and ms_cnt_r counting real clock trains, and the sticky overflow
+* cnt: ripple counters ms_cnt_s and ms_cnt_r counting real clock trains
 *
 * A. Sensing chain as built: ms_tff (bit 0) and ms_tff (bit 1), then ms_cnt_s (bits 2..14),
 *    clocked by a ring stand-in (pulse source, 50 ps edges, 1 kOhm) for 300 rising edges at
@@ -6,10 +6,8 @@
 *    flip-flop's D pin plus wire). Reference chain as built: two ms_tff, then ms_cnt_r (bits
 *    2..9), 200 rising edges at 33 MHz; its bits drive a real ms_tcd (MODE = 1, GO = 1).
 *    Pass: the counts read 300 and 200 after the last edge.
-* B. ms_cnt_s alone, CKB driven straight from a source for 4099 rising edges at 40 MHz:
-*    bits 2..13 carry out on the 4096th edge. Pass: just before it bits 2..13 read 4095 and
-*    Q14 = 0; at the end Q14 = 1 (sticky) and bits 2..13 read 3 (wrapped).
-* CLR high until 50 ns through 2 kOhm, common to all.
+* The sticky overflow (4096 carries) is in cnt_ovf.sp. CLR high until 50 ns through 2 kOhm.
+* The transient starts from zero node voltages (uic) under CLR.
 *
 .include $ROOT/spice/ms_tff.spice
 .include $ROOT/spice/ms_tffl.spice
@@ -76,11 +74,6 @@ XT ROUT QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 QR8 QR9 MODE GO CLR EOC RUN VDD VSS ms_t
 RRO CKR ROUT 1k
 CRUN RUN 0 20f
 
-* --- B: ms_cnt_s alone through 4096 carries
-VCO cos 0 PULSE(0 {vdd} 100n 50p 50p 12.45n 25n 4099)
-RCO cos CKO 1k
-XO CKO CLR QO2 QO3 QO4 QO5 QO6 QO7 QO8 QO9 QO10 QO11 QO12 QO13 QO14 VDD VSS ms_cnt_s
-
 * wire on the count bits (~20 um each)
 XCS0 QS0 VSS cparasitic c=2f
 XCS1 QS1 VSS cparasitic c=2f
@@ -90,7 +83,6 @@ XCR1 QR1 VSS cparasitic c=2f
 XCI1 CLR VSS cparasitic c=5f
 XCI2 CKS VSS cparasitic c=1f
 XCI3 CKR VSS cparasitic c=1f
-XCI4 CKO VSS cparasitic c=1f
 XCI5 ROUT VSS cparasitic c=1f
 XCI6 GO VSS cparasitic c=1f
 XCI7 MODE VSS cparasitic c=1f
@@ -98,46 +90,27 @@ XCI7 MODE VSS cparasitic c=1f
 .option method=gear reltol=1e-4
 .save v(QS0) v(QS1) v(QS2) v(QS3) v(QS4) v(QS5) v(QS6) v(QS7) v(QS8) v(QS9) v(QS10) v(QS11)
 + v(QS12) v(QS13) v(QS14) v(QR0) v(QR1) v(QR2) v(QR3) v(QR4) v(QR5) v(QR6) v(QR7) v(QR8) v(QR9)
-+ v(QO2) v(QO3) v(QO4) v(QO5) v(QO6) v(QO7) v(QO8) v(QO9) v(QO10) v(QO11) v(QO12) v(QO13)
-+ v(QO14)
 
 .control
-tran 5n 104u uic
+tran 1n 8u uic
 * A: counts after the last edges (sensing ends at 6.1 us, reference at 6.1 us)
 let cs = 0
 let cr = 0
 let k = 0
 while k lt 15
-  meas tran vq find v(qs$&k) at=8u
+  meas tran vq find v(qs$&k) at=7.9u
   let cs = cs + (vq gt vh)*(2^k)
   let k = k + 1
 end
 let k = 0
 while k lt 10
-  meas tran vq find v(qr$&k) at=8u
+  meas tran vq find v(qr$&k) at=7.9u
   let cr = cr + (vq gt vh)*(2^k)
   let k = k + 1
 end
 echo "count_s = $&cs"
 echo "count_r = $&cr"
-* B: before the 4096th edge (at 100 ns + 4095 x 25 ns = 102.475 us) and at the end
-let cb = 0
-let ce = 0
-let k = 2
-while k lt 14
-  meas tran vq find v(qo$&k) at=102.47u
-  let cb = cb + (vq gt vh)*(2^(k-2))
-  meas tran vq find v(qo$&k) at=103.9u
-  let ce = ce + (vq gt vh)*(2^(k-2))
-  let k = k + 1
-end
-meas tran q14b find v(qo14) at=102.47u
-meas tran q14e find v(qo14) at=103.9u
-echo "ovf_before_low = $&cb"
-echo "ovf_after_low = $&ce"
-let ovf_ok = (abs(cb - 4095) lt 0.5) and (q14b lt vh) and (q14e gt vh) and (abs(ce - 3) lt 0.5)
 let count_ok = (abs(cs - 300) lt 0.5) and (abs(cr - 200) lt 0.5)
 echo "count_ok = $&count_ok"
-echo "ovf_ok = $&ovf_ok"
 .endc
 .end

@@ -166,10 +166,10 @@ repeat 14
   let mid = ($lo + $hi)/2
   alterparam off = $&mid
   reset
-  tran 0.02n 140n uic
+  tran 0.05n 140n uic
   meas tran he find v(heoc) at=139n
-  meas tran thr when v(hrout)=$&vh rise=1
-  meas tran th0 when v(hq0)=$&vh fall=1
+  meas tran thr when v(hrout)=$&vh rise=1 td=90n
+  meas tran th0 when v(hq0)=$&vh fall=1 td=60n
   let dd = th0 - thr
   if he gt vh
     set hi = "$&mid"

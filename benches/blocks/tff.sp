@@ -83,6 +83,9 @@ foreach p 100n 20n 14n 10n 7n 5n 3.3n 2.5n 2n 1.6n 1.4n 1.2n 1n
   let pp = $p
   let tstop = 30n + 22*pp + 61.7n
   let tstp = pp/50
+  if tstp lt 50p
+    let tstp = 50p
+  end
   tran $&tstp $&tstop uic
   let b0 = v(q0) gt vh
   let b1 = v(q1) gt vh
