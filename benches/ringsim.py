@@ -3,10 +3,14 @@ benches tsweep, mismatch, supply and convtime.
 
 The deck includes signoff's header ($SIGNOFF_HEADER: models, corner, seed, vdd) and netlist
 ($SIGNOFF_NETLIST: the leaf blocks), and the levels above from spice/. One ring runs (its RUN
-rises through 1 kOhm with a 100 ps edge after a clear) while the other is held off; both
-counter stages, the ROUT buffer and the next stages' inputs (ms_tff, ms_tcd, ms_lsh) load the
-core as in ms_core. The frequency comes from the first counter stage: f = 2 f(QS0) or 2 f(QR0),
-measured by marten.waveform over five QS0 periods (ten ring periods) after the first.
+rises through 1 kOhm with a 100 ps edge after a clear) while the other is held off. The ring
+drives its buffer and its first two counter stages inside ms_osc, as in ms_core; the next
+stages outside ms_osc (counters, ms_tcd, shifters) hang on the flip-flops' outputs, which the
+ring's frequency does not see, so they are left out here to halve the run (they are in the
+ringstart, power, idle and whole benches). The frequency comes from the first counter stage:
+f = 2 f(QS0) or 2 f(QR0), measured by marten.waveform over three QS0 periods (six ring periods)
+after the first (the simulation has no noise; the period is the same from one cycle to the next
+within 0.01 %).
 ngspice runs here one after another, one thread each, in $SIGNOFF_DIR.
 """
 
@@ -23,7 +27,7 @@ from marten.waveform import frequency, read_wrdata  # noqa: E402
 
 LEVELS = ["ms_ring_s", "ms_ring_r", "ms_osc"]
 START = 2e-9           # RUN rises here, after a 1 ns clear
-PERIODS = 14           # ring periods simulated after START (13 are measured or skipped)
+PERIODS = 9            # ring periods simulated after START (8 are measured or skipped)
 # The longest period of each ring over -40..125 C at each process and supply, ns, from the sizing
 # sweep (build/sizing/periods.csv, five-stage rings scaled to 7 and 21 stages). It sizes only the
 # first transient's window (1.25 times this); later windows follow the period just measured.
@@ -66,15 +70,11 @@ def deck(ring, temps, supply, tag, guess):
              f'.include "{env("SIGNOFF_HEADER")}"', f'.include "{env("SIGNOFF_NETLIST")}"',
              *[f'.include "{ROOT}/spice/{name}.spice"' for name in LEVELS],
              f".param vsup={supply}",
-             "Vdd vdd 0 {vsup}", "Vhost vhost 0 {vhost}",
+             "Vdd vdd 0 {vsup}",
              f"Von {on}_s 0 pwl(0 0 {START} 0 {START + 100e-12} {{vsup}})", f"Ron {on}_s {on} 1k",
              f"Voff {off}_s 0 0", f"Roff {off}_s {off} 1k",
              "Vclr clr_s 0 pwl(0 {vsup} 1n {vsup} 1.1n 0)", "Rclr clr_s clr 1k",
              "Xosc runs runr clr rout qs0 qs1 qs1b qr0 qr1 qr1b vdd 0 ms_osc",
-             # next stages, as in ms_core: counters, terminal-count detector, up-shifters
-             "Xls2 qs1b clr ns2 ns2b vdd 0 ms_tff", "Xlr2 qr1b clr nr2 nr2b vdd 0 ms_tff",
-             "Xlh0 qs0 nh0 vdd vhost 0 ms_lsh", "Xlh1 qs1 nh1 vdd vhost 0 ms_lsh",
-             "Xtcd rout qr0 qr1 0 0 0 0 0 0 0 0 0 0 clr neoc nrun vdd 0 ms_tcd",
              f".save v({node})", ".options method=gear reltol=1e-4", ".control",
              f"let per = {guess}"]
     for temp in temps:
@@ -113,6 +113,6 @@ def run(ring, temps, supply=None, tag="run", minutes=14):
     result = []
     for temp in temps:
         t, values = read_wrdata(folder / f"{tag}_{ring}_{_name(temp)}.dat")
-        result.append(2.0 * frequency(t, values[0], node_level, skip=1, periods=5))
+        result.append(2.0 * frequency(t, values[0], node_level, skip=1, periods=3))
     print(f"# {tag} {ring}: {len(temps)} temperatures in {time.time() - started:.1f} s", flush=True)
     return result

@@ -10,9 +10,9 @@
 * ms_core's blocks; the XSPICE gates below act on the host's digital signals only.
 *
 * Sequence (t in host cycles T = 1/fclk):
-*   0      operating point with CLR_H high (BOOT; with CLR low the latches leave ngspice's
-*          operating point without a solution) and GO_H low; the host flops in reset (rst_n).
-*   1 ns   PRE rises: the host forces GO_H high and CLR_H low, so the rings run and the counters
+*   0      power-up: VDD and VHOST ramp from 0 in 2 ns with CLR_H forced high (BOOT) and GO_H
+*          low; the host flops and the sequencer in reset (rst_n low).
+*   20 ns  PRE rises: the host forces GO_H high and CLR_H low, so the rings run and the counters
 *          take a count: the first conversion starts from an unreset counter (review R1).
 *   2 T    rst_n rises (the sequencer's reset holds clr, which PRE masks; its reset synchroniser
 *          releases it at 3.25 T).
@@ -40,9 +40,11 @@
 * the blocks of ms_core (one list for the decks that simulate it whole)
 .include $ROOT/benches/core_includes.inc
 
-* supplies
-Vdd vdd 0 {vdd}
-Vhost vhost 0 {vhost}
+* supplies, ramped from 0 in 2 ns: the run starts from a power-up, not from an operating point
+* (with the latches of ms_core ngspice's operating point needed source stepping at tt, and at
+* ss_cold it had not converged after 40 minutes)
+Vdd vdd 0 pwl(0 0 2n {vdd})
+Vhost vhost 0 pwl(0 0 2n {vhost})
 
 * --- host clock: pulse with 100 ps edges, rising at (n + 0.25) T, through kit buffers
 Vclk clk_s 0 pulse(0 {vhost} {0.25e-6/fclk_mhz} 100p 100p {0.5e-6/fclk_mhz-100p} {1e-6/fclk_mhz})
@@ -56,8 +58,8 @@ XCK4 clk_4 clk_r vhost 0 sg13g2_buf_1
 Vrst rst_s 0 pwl(0 0 {2e-6/fclk_mhz} 0 {2e-6/fclk_mhz+100p} {vhost})
 Vreq req_s 0 pwl(0 0 {4.75e-6/fclk_mhz} 0 {4.75e-6/fclk_mhz+100p} {vhost} {7.75e-6/fclk_mhz} {vhost}
 + {7.75e-6/fclk_mhz+100p} 0)
-Vpre pre_s 0 pwl(0 0 1n 0 1.1n {vhost} {5.5e-6/fclk_mhz} {vhost} {5.5e-6/fclk_mhz+100p} 0)
-Vnboot nboot_s 0 pwl(0 0 1n 0 1.1n {vhost})
+Vpre pre_s 0 pwl(0 0 20n 0 20.1n {vhost} {5.5e-6/fclk_mhz} {vhost} {5.5e-6/fclk_mhz+100p} 0)
+Vnboot nboot_s 0 pwl(0 0 20n 0 20.1n {vhost})
 Vlo lo_s 0 0
 Vhi hi_s 0 {vhost}
 Ahost [clk_4 rst_s req_s pre_s nboot_s lo_s lo_s hi_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s]
@@ -145,7 +147,8 @@ stop when v(err_m) > 0.5
 set xtrtol=7
 * steps up to 1 ns between the host clock's edges while the rings are stopped
 tran 0.1n 50u 0 1n
-let half = v(vdd)[0]/2
+meas tran vddv find v(vdd) at=50n
+let half = vddv/2
 * a missing valid fails one of these, and every figure rests on them
 meas tran tv1 when v(valid_m)=0.5 rise=1
 meas tran tv2 when v(valid_m)=0.5 rise=2

@@ -73,4 +73,7 @@ XCW3 ma VSS cparasitic c=0.2f
 XCW4 mb VSS cparasitic c=0.3f
 XCW5 sa VSS cparasitic c=0.3f
 XCW6 sb VSS cparasitic c=0.2f
+* the CLR 2-stacks' middle nodes (float while CLR is low; local wire)
+XCW7 n5 VSS cparasitic c=0.1f
+XCW8 n11 VSS cparasitic c=0.1f
 .ends ms_tff

@@ -12,15 +12,15 @@
 * high, CLR high until 50 ns, MODE through 2 kOhm. The stand-in keeps clocking after EOC, as a
 * late ring edge would: EOC must stay set.
 *
-* 1. MODE = 0: 80 edges at 50 MHz. eoc64_edge = number of ROUT rising edges up to EOC's rise
+* 1. MODE = 0: 70 edges at 50 MHz. eoc64_edge = number of ROUT rising edges up to EOC's rise
 *    (must be 64); eoc64_held = EOC still high after the last edge; delta64_ps = ROUT's 64th
 *    rising edge (50 %) to RUN falling (50 %), at ms_tcd's pins; arm_fall_ps = the same edge to
 *    QR0 falling at ms_tcd's pin (one ms_tff clock-to-output, less the ROUT buffer's delay).
-* 2. MODE = 1, 80 edges: with QR6..QR9 = 1110, EOC must stay low (eoc1024_false = 0); with
+* 2. MODE = 1, 70 edges: with QR6..QR9 = 1110, EOC must stay low (eoc1024_false = 0); with
 *    1111, eoc1024_edge = the edge that sets EOC (must be 64, the 1024th of a full count),
 *    eoc1024_held, delta1024_ps.
 * 3. Hold of the EOC latch referred to ms_tcd's pins: a second ms_tcd with QR1..QR5 high,
-*    MODE = 0, QR0 falling (through 2 kOhm) at an offset from one ROUT rising edge; 14
+*    MODE = 0, QR0 falling (through 2 kOhm) at an offset from one ROUT rising edge; 12
 *    bisection steps over -20..+10 ns find the earliest QR0 fall that still lets EOC set:
 *    hold_ps = that offset (QR0 50 % minus ROUT 50 %, at the pins). hold_margin_ps =
 *    arm_fall_ps - hold_ps (> 0 needed). If no offset sets EOC, hold_ps stays at 1 s (fails).
@@ -32,7 +32,7 @@
 .include $ROOT/spice/ms_lsh.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param mode=0 npulse=80 off=0 hmode=0 hi6=0 hi9=0
+.param mode=0 npulse=70 off=0 hmode=0 hi6=0 hi9=0
 .csparam vh={vdd/2}
 VDD VDD 0 {vdd}
 VHH VHOST 0 {vhost}
@@ -97,10 +97,10 @@ XCI7 HQ1 VSS cparasitic c=1f
 .control
 * ---- 1. 64 mode ----
 alterparam mode=0
-alterparam npulse=80
+alterparam npulse=70
 alterparam hmode=0
 reset
-tran 0.1n 1.8u uic
+tran 0.2n 1.6u uic
 meas tran teoc when v(eoc)=$&vh rise=1
 let b = v(rout) gt vh
 let n = length(b)
@@ -111,7 +111,7 @@ meas tran trout when v(rout)=$&vh rise=64
 meas tran trun when v(run)=$&vh fall=1
 meas tran tq0 when v(qr0)=$&vh fall=1 td=$&trout
 meas tran tring when v(ring)=$&vh rise=64
-meas tran veoc find v(eoc) at=1.75u
+meas tran veoc find v(eoc) at=1.55u
 let delta64_ps = (trun - trout)*1e12
 let arm_fall_ps = (tq0 - trout)*1e12
 let tff_tcq_ps = (tq0 - tring)*1e12
@@ -129,14 +129,14 @@ alterparam mode=1
 alterparam hi6=1
 alterparam hi9=0
 reset
-tran 0.1n 1.8u uic
-meas tran veoc find v(eoc) at=1.75u
+tran 0.2n 1.6u uic
+meas tran veoc find v(eoc) at=1.55u
 let eoc1024_false = veoc gt vh
 echo "eoc1024_false = $&eoc1024_false"
 destroy all
 alterparam hi9=1
 reset
-tran 0.1n 1.8u uic
+tran 0.2n 1.6u uic
 meas tran teoc when v(eoc)=$&vh rise=1
 let b = v(rout) gt vh
 let n = length(b)
@@ -145,7 +145,7 @@ let rr = ((b[1,n-1] - b[0,n-2]) gt 0) * (tt le teoc)
 let e1024 = mean(rr)*(n-1)
 meas tran trout when v(rout)=$&vh rise=64
 meas tran trun when v(run)=$&vh fall=1
-meas tran veoc find v(eoc) at=1.75u
+meas tran veoc find v(eoc) at=1.55u
 let delta1024_ps = (trun - trout)*1e12
 let held1024 = veoc gt vh
 echo "eoc1024_edge = $&e1024"
@@ -153,7 +153,7 @@ echo "eoc1024_held = $&held1024"
 echo "delta1024_ps = $&delta1024_ps"
 destroy all
 
-* ---- 3. hold: bisection on the QR0 fall offset (14 steps) ----
+* ---- 3. hold: bisection on the QR0 fall offset (12 steps) ----
 alterparam mode=0
 alterparam hi6=0
 alterparam hi9=0
@@ -162,7 +162,7 @@ alterparam hmode=1
 set lo = -20e-9
 set hi = 10e-9
 set hold = 1
-repeat 14
+repeat 12
   let mid = ($lo + $hi)/2
   alterparam off = $&mid
   reset

@@ -27,3 +27,16 @@ Each entry: what failed, why, and what was done. Newest last.
 6. **Looser tolerances change the frequency.** reltol = 1e-3 moved the reference ring's period
    by 8 %, 3e-4 by 2 %, trap at 1e-4 by 0.4 %; gear at 1e-4 agrees with 3e-5 within 0.015 %.
    So every ring-frequency bench keeps method = gear, reltol = 1e-4.
+7. **The whole-circuit transient is far too slow for CI (R11, open).** ms_core with its host-side
+   loads is about 6,900 circuit equations; ngspice spends about 6 ms a Newton iteration loading
+   the kit's PSP devices, and a ring always has a stage switching, so the run advances about 40 ns
+   of circuit time a minute at tt (power deck: 0.6 us in 14 minutes; whole bench: 0.72 us in 17
+   minutes). Two 64-cycle conversions need well over an hour a corner. The whole bench keeps its
+   15-minute budget (R11) and its rows stay pending; the cut (fewer devices in the counters and
+   shifters, or a shorter reference ring) is the next work. Looser tolerances were measured
+   and rejected for the frequency benches (note 6).
+8. **Power and idle decks: host-side loads.** With sixteen kit flip-flops as loads the power deck
+   did not finish in 15 minutes. The host side draws nothing from VDD, so these two decks load
+   each shifter output with a kit inverter input (about a flip-flop D pin's capacitance); the
+   whole bench keeps the real flip-flops. The idle deck stops the conversion after 300 ns rather
+   than after 64 reference periods, for the same reason.
