@@ -26,7 +26,10 @@ sys.path.insert(0, str(ROOT))
 from marten.waveform import frequency, read_wrdata  # noqa: E402
 
 LEVELS = ["ms_ring_s", "ms_ring_r", "ms_osc"]
-START = 2e-9           # RUN rises here, after a 1 ns clear
+START = 150e-9         # RUN rises here. Each transient starts from zero (uic): the kit's models
+                       # stopped the operating point at ss, 0.8 and 0.9 V ('timestep too
+                       # small'), so the supply is on from t = 0, CLR is high until 140 ns and
+                       # both rings settle to idle (21 stages of up to 3 ns) before RUN
 PERIODS = 9            # ring periods simulated after START (8 are measured or skipped)
 # The longest period of each ring over -40..125 C at each process and supply, ns, from the sizing
 # sweep (build/sizing/periods.csv, five-stage rings scaled to 7 and 21 stages). It sizes only the
@@ -73,14 +76,14 @@ def deck(ring, temps, supply, tag, guess):
              "Vdd vdd 0 {vsup}",
              f"Von {on}_s 0 pwl(0 0 {START} 0 {START + 100e-12} {{vsup}})", f"Ron {on}_s {on} 1k",
              f"Voff {off}_s 0 0", f"Roff {off}_s {off} 1k",
-             "Vclr clr_s 0 pwl(0 {vsup} 1n {vsup} 1.1n 0)", "Rclr clr_s clr 1k",
+             "Vclr clr_s 0 pwl(0 {vsup} 140n {vsup} 140.1n 0)", "Rclr clr_s clr 1k",
              "Xosc runs runr clr rout qs0 qs1 qs1b qr0 qr1 qr1b vdd 0 ms_osc",
              f".save v({node})", ".options method=gear reltol=1e-4", ".control",
              f"let per = {guess}"]
     for temp in temps:
         lines += [f"option temp={temp}",
                   f"let tstop = {START} + {PERIODS}*per*1.08", "let tstep = per/40",
-                  "tran $&tstep $&tstop",
+                  "tran $&tstep $&tstop uic",
                   f"wrdata {tag}_{ring}_{_name(temp)}.dat v({node})",
                   f"meas tran ta when v({node})={supply / 2} rise=2",
                   f"meas tran tb when v({node})={supply / 2} rise=4",

@@ -1,6 +1,8 @@
 * ringstart: both rings of ms_osc start from RUN (row ring_start)
 *
-* RUN rises through 1 kOhm with a 100 ps edge after a 1 ns clear. Each ring's buffered output
+* The transient starts from zero (uic; the kit's models can stop the operating point at ss): the
+* supply is on from t = 0, CLR is high until 140 ns while both rings settle to idle, and RUN
+* rises at 150 ns through 1 kOhm with a 100 ps edge. Each ring's buffered output
 * (the clock of its first counter stage) is timed for 12 rising edges; period k is the time from
 * edge k-1 (k = 1: from RUN) to edge k, and the steady period is the 12th. settle_cycles is the
 * last period of either ring that lies more than 1 % from its steady period (0: none does).
@@ -19,9 +21,9 @@
 .param vdd=0.8 vhost=1.2
 Vdd vdd 0 {vdd}
 Vhost vhost 0 {vhost}
-Vrun run_s 0 pwl(0 0 2n 0 2.1n {vdd})
+Vrun run_s 0 pwl(0 0 150n 0 150.1n {vdd})
 Rrun run_s run 1k
-Vclr clr_s 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+Vclr clr_s 0 pwl(0 {vdd} 140n {vdd} 140.1n 0)
 Rclr clr_s clr 1k
 Xosc run run clr rout qs0 qs1 qs1b qr0 qr1 qr1b vdd 0 ms_osc
 Xls2 qs1b clr ns2 ns2b vdd 0 ms_tff
@@ -33,7 +35,7 @@ Xtcd rout qr0 qr1 0 0 0 0 0 0 0 0 0 0 clr neoc nrun vdd 0 ms_tcd
 .save v(run) v(xosc.cks) v(rout) v(vdd)
 .control
 * the window: 12 reference periods at the slowest corner (ss, 0.7 V, -40 C: 65 ns each) and the start
-tran 0.5n 1u
+tran 0.5n 1.15u uic
 let half = v(vdd)[0]/2
 let worst = 0
 foreach node xosc.cks rout

@@ -138,7 +138,8 @@ XCW10 mb VSS cparasitic c=0.3f
 XCW11 sa VSS cparasitic c=0.3f
 XCW12 sb VSS cparasitic c=0.2f
 XCW13 gob VSS cparasitic c=0.3f
-* the CLR 2-stacks' middle nodes (float while CLR is low; local wire)
+* the CLR 2-stacks' middle nodes: they float while CLR is low and charge injection takes them
+* below VSS; local wire (with it ngspice stalled less often in long counter runs)
 XCW14 n5 VSS cparasitic c=0.1f
 XCW15 n11 VSS cparasitic c=0.1f
 .ends ms_tcd

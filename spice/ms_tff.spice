@@ -73,7 +73,8 @@ XCW3 ma VSS cparasitic c=0.2f
 XCW4 mb VSS cparasitic c=0.3f
 XCW5 sa VSS cparasitic c=0.3f
 XCW6 sb VSS cparasitic c=0.2f
-* the CLR 2-stacks' middle nodes (float while CLR is low; local wire)
+* the CLR 2-stacks' middle nodes: they float while CLR is low and charge injection takes them
+* below VSS; local wire (with it ngspice stalled less often in long counter runs)
 XCW7 n5 VSS cparasitic c=0.1f
 XCW8 n11 VSS cparasitic c=0.1f
 .ends ms_tff

@@ -87,7 +87,9 @@ XCI5 ROUT VSS cparasitic c=1f
 XCI6 GO VSS cparasitic c=1f
 XCI7 MODE VSS cparasitic c=1f
 
-.option method=gear reltol=1e-4
+* cshunt: 0.01 fF from every node to ground (below any wire estimate). Without it, long
+* counter runs stopped at random edges with 'timestep too small' (floating stack nodes).
+.option method=gear reltol=1e-4 cshunt=1e-17
 .save v(QS0) v(QS1) v(QS2) v(QS3) v(QS4) v(QS5) v(QS6) v(QS7) v(QS8) v(QS9) v(QS10) v(QS11)
 + v(QS12) v(QS13) v(QS14) v(QR0) v(QR1) v(QR2) v(QR3) v(QR4) v(QR5) v(QR6) v(QR7) v(QR8) v(QR9)
 

@@ -48,7 +48,9 @@ XF2 z CLR F2 FB2 VDD VSS ms_tff
 XF3 z CLR F3 FB3 VDD VSS ms_tff
 XT z z z z z z z z z z z z z CLR EOC RUN VDD VSS ms_tcd
 
-.option method=gear reltol=1e-4
+* cshunt: 0.01 fF from every node to ground (below any wire estimate). Without it, long
+* counter runs stopped at random edges with 'timestep too small' (floating stack nodes).
+.option method=gear reltol=1e-4 cshunt=1e-17
 .save v(IN) v(CLR) v(QS2) v(QS3) i(VDDL)
 .control
 tran 0.5n 6u uic

@@ -53,7 +53,41 @@ a typical tsweep), `make seq-smoke` (the sequencer's smoke bench in Icarus).
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the **schematic** (ngspice, the kit's corner and mismatch models, junction
+areas and estimated wire loads); no block is drawn or extracted yet. Runs: **A** = `.ci/run` from a
+fresh clone of commit "Ring benches: six measured periods" (8 cores, shared with other jobs),
+`signoff run signoff/marten.toml` whole, started 00:37 on 2026-12-24; **B** = `signoff sim` of single
+benches on the same schematics, 2026-12-23/24 (the bench named; power and idle as committed;
+ringstart, supply and tsweep at ss_cold before or after the changes noted). The verdict of
+run A was not SIGNOFF OPEN: two tsweep points (ss_cold at 0.8 and 0.9 V) stopped at ngspice's
+operating point, and the whole bench timed out at every corner as planned; the operating-point
+fault was mended afterwards (each ring transient now starts from zero; run B re-ran ss_cold).
+The next CI run is the first whole run of this commit.
+
+| row | limit | worst figure | where | state | run |
+|---|---|---|---|---|---|
+| ratio_slope | >= 0.05 %/C | 0.099 %/C | ss_cold, 0.7 V | met at the 10 points run (ss_cold 0.8, 0.9 V: see run B) | A |
+| trim_error | within +-5 C | 12.28 C | ss_cold, 0.7 V (also ff_hot 0.7 V 9.78, sf_cold 0.7 V 9.25, ff_hot 0.8 V 6.62, ff_hot 0.9 V 6.16; tt 0.8 V 1.64) | **not met**: out of reach (docs/attempts/trim_error.md) | A |
+| mismatch_cold | 3 sigma <= 2.5 C | 3.40 C (mean +2.45, sigma 1.13) | tt, 30 samples | **not met** | A |
+| mismatch_hot | 3 sigma <= 2.5 C | 2.68 C (mean -0.37, sigma 0.89) | tt, 30 samples | **not met** | A |
+| conv_time | <= 400 us | 123.2 us (f2 = 14.39 MHz, 52 host cycles at 1 MHz) | ss_cold | met | A |
+| power_conv | <= 40 uW | 24.2 uW | tt | met | B (power, 23:47) |
+| idle_current | <= 1 uA | 0.466 uA | ff_hot | met | B (idle, 23:47) |
+| function_tt | within +-1 code | not measured: the run needs over an hour | tt | **pending** (R11) | A (time-out at 15 min) |
+| function | within +-1 code | not measured | every corner | **pending** (R11) | A (time-outs) |
+| ring_start | <= 3 cycles | 2 cycles | ss_cold (tt: 1) | met at the two corners run | B (ringstart) |
+| model_agreement | <= 1 % | no model yet | | pending | |
+| seq_bench, seq_checks, seq_reset | 0 / >= 100 / 0 | no full bench yet (smoke bench: 76 passed, 0 failed) | | pending | `make seq-smoke` |
+| flow_routed, flow_slack_*, flow_derate | | no flow yet | | pending | |
+| supply_sensitivity (stretch) | <= 0.2 C/mV | 0.60 C/mV | tt, 27 C | not met (gates nothing) | B (supply, 00:02) |
+| quant_step (stretch) | <= 0.25 C | no model yet (design figure about 0.24 C a code) | | | |
+
+Other figures (run A, tsweep): R = f1/f2 from 3.12 (ss_cold, 0.7 V, -40 C) to 6.15 (ff_hot, 0.9 V,
+125 C); f2 at least 14.4 MHz (ss_cold). tt, 0.8 V, 27 C: f1 = 176.7 MHz, f2 = 41.6 MHz.
+Run times (unloaded machine, run B): tsweep about 8 minutes a point, mismatch about 4 minutes a
+sample, power 14 minutes, idle 10, ringstart 3, convtime 1.3, supply 5; the whole bench advances
+about 40 ns of circuit time a minute and is stopped at its 15-minute budget. Run A's CI wall time
+is in the closing line of its log; the budget of 240 CPU-minutes (R11) is exceeded (about 330).
 
 ## Files
 

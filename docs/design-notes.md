@@ -40,3 +40,13 @@ Each entry: what failed, why, and what was done. Newest last.
    each shifter output with a kit inverter input (about a flip-flop D pin's capacitance); the
    whole bench keeps the real flip-flops. The idle deck stops the conversion after 300 ns rather
    than after 64 reference periods, for the same reason.
+9. **The operating point stopped at ss_cold, 0.8 and 0.9 V (tsweep, CI run A).** ngspice's
+   transient operating point of ms_osc failed with 'timestep too small' at two of the twelve
+   points, so those runs gave no figure. Fix (benches/ringsim.py, benches/ringstart.sp): each
+   transient starts from zero (uic) with the supply on, CLR high until 140 ns while both rings
+   settle to idle, and RUN at 150 ns; the frequency measured after RUN is unchanged (tt:
+   41.6055 against 41.6002 MHz). ringstart at ss_cold then gave 2 cycles.
+10. **Mismatch misses its rows (first cut).** 3 sigma of the trimmed error is 3.40 C at -40 C and
+   2.68 C at 125 C against 2.5 C (30 samples). The sizing estimate (about 2.3 C) took S_1 at 125 C
+   only; the spread at -40 C is larger. Cause: 3.6 um^2 of nmos gate in the sensing ring. Remedy,
+   not done yet: a wider sensing ring (power 24 uW leaves room for about 1.5x the width).
