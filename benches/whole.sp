@@ -130,7 +130,9 @@ Astop [v2_d] [stop2] dacm
 .model dinv d_inverter(rise_delay=20p fall_delay=20p input_load=1f)
 .model dff d_dff(clk_delay=2n set_delay=2n reset_delay=2n ic=0)
 
-.options method=gear reltol=1e-4
+* KLU: ngspice's default SPARSE 1.3 spent 30 ms a factorisation on ms_cnt_s alone at ss_cold
+* (fill-in from its pivot choice), KLU 0.1 ms
+.options method=gear reltol=1e-4 klu
 .save v(vdd) v(xcore.xosc.cks) v(xcore.rout) v(xcore.run) v(xcore.eoc) v(xcore.clr) v(gos_m) v(valid_m)
 + v(err_m) v(stop2) v(rd0_m) v(rd1_m) v(rd2_m) v(rd3_m) v(rd4_m) v(rd5_m) v(rd6_m) v(rd7_m) v(rd8_m)
 + v(rd9_m) v(rd10_m) v(rd11_m) v(rd12_m) v(rd13_m) v(rd14_m) v(rd15_m)

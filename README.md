@@ -59,27 +59,27 @@ fresh clone of commit "Ring benches: six measured periods" (8 cores, shared with
 `signoff run signoff/marten.toml` whole, started 00:37 on 2026-12-24; **B** = `signoff sim` of single
 benches on the same schematics, 2026-12-23/24 (the bench named; power and idle as committed;
 ringstart, supply and tsweep at ss_cold before or after the changes noted). The verdict of
-run A was not SIGNOFF OPEN: two tsweep points (ss_cold at 0.8 and 0.9 V) stopped at ngspice's
+run A was SIGNOFF FAIL: two tsweep points (ss_cold at 0.8 and 0.9 V) stopped at ngspice's
 operating point, and the whole bench timed out at every corner as planned; the operating-point
 fault was mended afterwards (each ring transient now starts from zero; run B re-ran ss_cold).
 The next CI run is the first whole run of this commit.
 
 | row | limit | worst figure | where | state | run |
 |---|---|---|---|---|---|
-| ratio_slope | >= 0.05 %/C | 0.099 %/C | ss_cold, 0.7 V | met at the 10 points run (ss_cold 0.8, 0.9 V: see run B) | A |
+| ratio_slope | >= 0.05 %/C | 0.099 %/C | ss_cold, 0.7 V (ss_cold 0.8 V: 0.134, run B) | met at the points run; ss_cold 0.8 and 0.9 V gave no figure in run A | A, B |
 | trim_error | within +-5 C | 12.28 C | ss_cold, 0.7 V (also ff_hot 0.7 V 9.78, sf_cold 0.7 V 9.25, ff_hot 0.8 V 6.62, ff_hot 0.9 V 6.16; tt 0.8 V 1.64) | **not met**: out of reach (docs/attempts/trim_error.md) | A |
-| mismatch_cold | 3 sigma <= 2.5 C | 3.40 C (mean +2.45, sigma 1.13) | tt, 30 samples | **not met** | A |
-| mismatch_hot | 3 sigma <= 2.5 C | 2.68 C (mean -0.37, sigma 0.89) | tt, 30 samples | **not met** | A |
+| mismatch_cold | mean +- 3 sigma within +-2.5 C | +5.84 C (mean +2.45, sigma 1.13) | tt, 30 samples | **not met** | A |
+| mismatch_hot | mean +- 3 sigma within +-2.5 C | -3.05 C (mean -0.37, sigma 0.89) | tt, 30 samples | **not met** | A |
 | conv_time | <= 400 us | 123.2 us (f2 = 14.39 MHz, 52 host cycles at 1 MHz) | ss_cold | met | A |
-| power_conv | <= 40 uW | 24.2 uW | tt | met | B (power, 23:47) |
-| idle_current | <= 1 uA | 0.466 uA | ff_hot | met | B (idle, 23:47) |
+| power_conv | <= 40 uW | 24.2 uW | tt | met | A (and B) |
+| idle_current | <= 1 uA | 0.457 uA | ff_hot | met | A |
 | function_tt | within +-1 code | not measured: the run needs over an hour | tt | **pending** (R11) | A (time-out at 15 min) |
 | function | within +-1 code | not measured | every corner | **pending** (R11) | A (time-outs) |
-| ring_start | <= 3 cycles | 2 cycles | ss_cold (tt: 1) | met at the two corners run | B (ringstart) |
+| ring_start | <= 3 cycles | 1 cycle at every corner (A, operating point); 2 cycles at ss_cold from a zero start (B) | every corner | met | A, B |
 | model_agreement | <= 1 % | no model yet | | pending | |
 | seq_bench, seq_checks, seq_reset | 0 / >= 100 / 0 | no full bench yet (smoke bench: 76 passed, 0 failed) | | pending | `make seq-smoke` |
 | flow_routed, flow_slack_*, flow_derate | | no flow yet | | pending | |
-| supply_sensitivity (stretch) | <= 0.2 C/mV | 0.60 C/mV | tt, 27 C | not met (gates nothing) | B (supply, 00:02) |
+| supply_sensitivity (stretch) | <= 0.2 C/mV | 0.56 C/mV | tt, 27 C | not met (gates nothing) | A |
 | quant_step (stretch) | <= 0.25 C | no model yet (design figure about 0.24 C a code) | | | |
 
 Other figures (run A, tsweep): R = f1/f2 from 3.12 (ss_cold, 0.7 V, -40 C) to 6.15 (ff_hot, 0.9 V,
@@ -87,7 +87,7 @@ Other figures (run A, tsweep): R = f1/f2 from 3.12 (ss_cold, 0.7 V, -40 C) to 6.
 Run times (unloaded machine, run B): tsweep about 8 minutes a point, mismatch about 4 minutes a
 sample, power 14 minutes, idle 10, ringstart 3, convtime 1.3, supply 5; the whole bench advances
 about 40 ns of circuit time a minute and is stopped at its 15-minute budget. Run A's CI wall time
-is in the closing line of its log; the budget of 240 CPU-minutes (R11) is exceeded (about 330).
+was 2,870 s (48 minutes) on a machine shared with other jobs; the budget of 240 CPU-minutes (R11) is exceeded, mostly by the five whole-bench runs that stop at their 15-minute budget and by tsweep (12 points) and mismatch (30 samples).
 
 ## Files
 
