@@ -50,3 +50,9 @@ Each entry: what failed, why, and what was done. Newest last.
    2.68 C at 125 C against 2.5 C (30 samples). The sizing estimate (about 2.3 C) took S_1 at 125 C
    only; the spread at -40 C is larger. Cause: 3.6 um^2 of nmos gate in the sensing ring. Remedy,
    not done yet: a wider sensing ring (power 24 uW leaves room for about 1.5x the width).
+11. **Measurement noise of the ring benches.** The same mismatch sample measured twice, from an
+   operating point (run A) and from a zero start (after note 9), gave f1 = 175.2372 and
+   175.1833 MHz at 27 C (0.03 %) and trimmed errors 2.85 and 3.45 C at -40 C. The frequency over
+   three QS0 periods carries the transient's time-step noise; with about 0.15 C a code at 1024,
+   0.03 % is two codes. More measured periods (the plan's ten) cost run time that CI does not
+   have yet (R11); the mismatch and trim figures carry this noise, about +-0.3 C.
