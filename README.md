@@ -66,8 +66,8 @@ The next CI run is the first whole run of this commit.
 
 | row | limit | worst figure | where | state | run |
 |---|---|---|---|---|---|
-| ratio_slope | >= 0.05 %/C | 0.099 %/C | ss_cold, 0.7 V (ss_cold 0.8 V: 0.134, run B) | met at the points run; ss_cold 0.8 and 0.9 V gave no figure in run A | A, B |
-| trim_error | within +-5 C | 12.28 C | ss_cold, 0.7 V (also ff_hot 0.7 V 9.78, sf_cold 0.7 V 9.25, ff_hot 0.8 V 6.62, ff_hot 0.9 V 6.16; tt 0.8 V 1.64) | **not met**: out of reach (docs/attempts/trim_error.md) | A |
+| ratio_slope | >= 0.05 %/C | 0.099 %/C | ss_cold, 0.7 V (run B from a zero start: ss_cold 0.8 V 0.134, 0.9 V 0.132) | met at all twelve points (ten in A, two in B) | A, B |
+| trim_error | within +-5 C | 12.28 C | ss_cold, 0.7 V (also ss_cold 0.9 V 11.43 and 0.8 V 9.42 in B; ff_hot 0.7 V 9.78, sf_cold 0.7 V 9.25, ff_hot 0.8 V 6.62, ff_hot 0.9 V 6.16; tt 0.8 V 1.64) | **not met**: out of reach (docs/attempts/trim_error.md) | A, B |
 | mismatch_cold | mean +- 3 sigma within +-2.5 C | +5.84 C (mean +2.45, sigma 1.13) | tt, 30 samples | **not met** | A |
 | mismatch_hot | mean +- 3 sigma within +-2.5 C | -3.05 C (mean -0.37, sigma 0.89) | tt, 30 samples | **not met** | A |
 | conv_time | <= 400 us | 123.2 us (f2 = 14.39 MHz, 52 host cycles at 1 MHz) | ss_cold | met | A |
