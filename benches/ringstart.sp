@@ -42,9 +42,10 @@ foreach node xosc.cks rout
   let k = 1
   let tprev = 0
   meas tran tprev when v(run)=$&half rise=1
+  let trun = tprev
   let periods = vector(12)
   while k <= 12
-    meas tran tk when v($node)=$&half rise=$&k
+    meas tran tk when v($node)=$&half rise=$&k td=$&trun
     let periods[k-1] = tk - tprev
     let tprev = tk
     let k = k + 1

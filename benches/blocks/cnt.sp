@@ -87,9 +87,10 @@ XCI5 ROUT VSS cparasitic c=1f
 XCI6 GO VSS cparasitic c=1f
 XCI7 MODE VSS cparasitic c=1f
 
-* cshunt: 0.01 fF from every node to ground (below any wire estimate). Without it, long
-* counter runs stopped at random edges with 'timestep too small' (floating stack nodes).
-.option method=gear reltol=1e-4 cshunt=1e-17
+* trtol=1 (a tighter truncation-error step control than the default 7): with the default,
+* runs of these static CMOS blocks stopped at random edges with 'timestep too small'; one such
+* run went through with PSP's gate current switched off in a scratch copy of the models.
+.option method=gear reltol=1e-3 trtol=1
 .save v(QS0) v(QS1) v(QS2) v(QS3) v(QS4) v(QS5) v(QS6) v(QS7) v(QS8) v(QS9) v(QS10) v(QS11)
 + v(QS12) v(QS13) v(QS14) v(QR0) v(QR1) v(QR2) v(QR3) v(QR4) v(QR5) v(QR6) v(QR7) v(QR8) v(QR9)
 

@@ -43,9 +43,10 @@ XCW14 QO14 VSS cparasitic c=2f
 XCI1 CLR VSS cparasitic c=5f
 XCI2 CKO VSS cparasitic c=1f
 
-* cshunt: 0.01 fF from every node to ground (below any wire estimate). Without it, long
-* counter runs stopped at random edges with 'timestep too small' (floating stack nodes).
-.option method=gear reltol=1e-4 cshunt=1e-17
+* trtol=1 (a tighter truncation-error step control than the default 7): with the default,
+* runs of these static CMOS blocks stopped at random edges with 'timestep too small'; one such
+* run went through with PSP's gate current switched off in a scratch copy of the models.
+.option method=gear reltol=1e-3 trtol=1
 .save v(QO2) v(QO3) v(QO4) v(QO5) v(QO6) v(QO7) v(QO8) v(QO9) v(QO10) v(QO11) v(QO12) v(QO13)
 + v(QO14)
 

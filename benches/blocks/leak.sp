@@ -90,9 +90,10 @@ XCI5 LIN VSS cparasitic c=2f
 XCI6 QR0 VSS cparasitic c=1f
 XCI7 QR6 VSS cparasitic c=1f
 
-* cshunt: 0.01 fF from every node to ground (below any wire estimate). Without it, long
-* counter runs stopped at random edges with 'timestep too small' (floating stack nodes).
-.option method=gear reltol=1e-4 cshunt=1e-17
+* trtol=1 (a tighter truncation-error step control than the default 7): with the default,
+* runs of these static CMOS blocks stopped at random edges with 'timestep too small'; one such
+* run went through with PSP's gate current switched off in a scratch copy of the models.
+.option method=gear reltol=1e-4 trtol=1
 .save v(QA) v(QB) v(S2) v(S4) v(EOC) v(LOUT) v(DOUT) i(V1) i(V2) i(V3) i(V4) i(V5) i(V6) i(V7)
 .control
 tran 1n 6u uic

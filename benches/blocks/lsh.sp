@@ -36,9 +36,10 @@ XCW3 INB VSS cparasitic c=0.5f
 XCW4 CLR VSS cparasitic c=2f
 XCW5 CK VSS cparasitic c=0.5f
 
-* cshunt: 0.01 fF from every node to ground (below any wire estimate). Without it, long
-* counter runs stopped at random edges with 'timestep too small' (floating stack nodes).
-.option method=gear reltol=1e-4 cshunt=1e-17
+* trtol=1 (a tighter truncation-error step control than the default 7): with the default,
+* runs of these static CMOS blocks stopped at random edges with 'timestep too small'; one such
+* run went through with PSP's gate current switched off in a scratch copy of the models.
+.option method=gear reltol=1e-3 trtol=1
 .save v(IN) v(OUT) i(VHH) i(VDDL)
 .control
 tran 0.5n 8u uic

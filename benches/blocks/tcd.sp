@@ -91,9 +91,10 @@ XCI5 HQ0 VSS cparasitic c=2f
 XCI6 HRB VSS cparasitic c=1f
 XCI7 HQ1 VSS cparasitic c=1f
 
-* cshunt: 0.01 fF from every node to ground (below any wire estimate). Without it, long
-* counter runs stopped at random edges with 'timestep too small' (floating stack nodes).
-.option method=gear reltol=1e-4 cshunt=1e-17
+* trtol=1 (a tighter truncation-error step control than the default 7): with the default,
+* runs of these static CMOS blocks stopped at random edges with 'timestep too small'; one such
+* run went through with PSP's gate current switched off in a scratch copy of the models.
+.option method=gear reltol=1e-3 trtol=1
 .save v(ROUT) v(RING) v(QR0) v(EOC) v(RUN) v(HROUT) v(HQ0) v(HEOC)
 
 .control

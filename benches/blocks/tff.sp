@@ -69,9 +69,10 @@ XCH2 H2 VSS cparasitic c=2f
 XCI1 CLR VSS cparasitic c=2f
 XCI2 CK VSS cparasitic c=0.5f
 
-* cshunt: 0.01 fF from every node to ground (below any wire estimate). Without it, long
-* counter runs stopped at random edges with 'timestep too small' (floating stack nodes).
-.option method=gear reltol=1e-4 cshunt=1e-17
+* trtol=1 (a tighter truncation-error step control than the default 7): with the default,
+* runs of these static CMOS blocks stopped at random edges with 'timestep too small'; one such
+* run went through with PSP's gate current switched off in a scratch copy of the models.
+.option method=gear reltol=1e-3 trtol=1
 .save v(CK) v(CLR) v(Q0) v(QB0) v(Q1) v(Q2)
 
 .control

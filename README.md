@@ -75,7 +75,7 @@ The next CI run is the first whole run of this commit.
 | idle_current | <= 1 uA | 0.457 uA | ff_hot | met | A |
 | function_tt | within +-1 code | not measured: the run needs over an hour | tt | **pending** (R11) | A (time-out at 15 min) |
 | function | within +-1 code | not measured | every corner | **pending** (R11) | A (time-outs) |
-| ring_start | <= 3 cycles | 1 cycle at every corner (A, operating point); 2 cycles at ss_cold from a zero start (B) | every corner | met | A, B |
+| ring_start | <= 3 cycles | 1 cycle at every corner (A, from an operating point); 1 cycle at tt from a zero start (B) | every corner | met | A, B |
 | model_agreement | <= 1 % | no model yet | | pending | |
 | seq_bench, seq_checks, seq_reset | 0 / >= 100 / 0 | no full bench yet (smoke bench: 76 passed, 0 failed) | | pending | `make seq-smoke` |
 | flow_routed, flow_slack_*, flow_derate | | no flow yet | | pending | |

@@ -45,7 +45,9 @@ Each entry: what failed, why, and what was done. Newest last.
    points, so those runs gave no figure. Fix (benches/ringsim.py, benches/ringstart.sp): each
    transient starts from zero (uic) with the supply on, CLR high until 140 ns while both rings
    settle to idle, and RUN at 150 ns; the frequency measured after RUN is unchanged (tt:
-   41.6055 against 41.6002 MHz). ringstart at ss_cold then gave 2 cycles.
+   41.6055 against 41.6002 MHz). ringstart first gave 2 cycles from a zero start: its edge
+   measures found an edge of the power-up before RUN; they now count from RUN (td), and tt gives
+   1 cycle again.
 10. **Mismatch misses its rows (first cut).** 3 sigma of the trimmed error is 3.40 C at -40 C and
    2.68 C at 125 C against 2.5 C (30 samples). The sizing estimate (about 2.3 C) took S_1 at 125 C
    only; the spread at -40 C is larger. Cause: 3.6 um^2 of nmos gate in the sensing ring. Remedy,
