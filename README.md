@@ -84,10 +84,15 @@ The next CI run is the first whole run of this commit.
 
 Other figures (run A, tsweep): R = f1/f2 from 3.12 (ss_cold, 0.7 V, -40 C) to 6.15 (ff_hot, 0.9 V,
 125 C); f2 at least 14.4 MHz (ss_cold). tt, 0.8 V, 27 C: f1 = 176.7 MHz, f2 = 41.6 MHz.
-Run times (unloaded machine, run B): tsweep about 8 minutes a point, mismatch about 4 minutes a
-sample, power 14 minutes, idle 10, ringstart 3, convtime 1.3, supply 5; the whole bench advances
+Run times (run B, on a machine shared with other jobs): tsweep 6-11 minutes a point, mismatch
+about 2 minutes a sample, power 14 minutes, idle 10, ringstart 3, convtime 0.5-1.3, supply 5; the whole bench advances
 about 40 ns of circuit time a minute and is stopped at its 15-minute budget. Run A's CI wall time
 was 2,870 s (48 minutes) on a machine shared with other jobs; the budget of 240 CPU-minutes (R11) is exceeded, mostly by the five whole-bench runs that stop at their 15-minute budget and by tsweep (12 points) and mismatch (30 samples).
+
+The typical correction (`model/correction.toml`, c0..c2 and D27 = 4350) was fitted by
+`python -m marten.correction` from a tsweep at tt, 0.8 V of the same rings, run before the ring
+benches were cut to six measured periods; its fit residual is 1.49 C (the ratio's curvature past
+second order).
 
 ## Files
 
