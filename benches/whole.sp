@@ -37,12 +37,16 @@
 *              times f1 (R4: inside (0, 1), near 0.5)
 *   f1_mhz, f2_mhz  the ring frequencies of conversion 1; seq_err the sequencer's err at the end
 *   run_time_s the run's wall-clock time
+*
+* Notes: docs/bench-whole.md (run times, traps).
+
 * the blocks of ms_core (one list for the decks that simulate it whole)
 .include $ROOT/benches/core_includes.inc
 
-* supplies, ramped from 0 in 2 ns: the run starts from a power-up, not from an operating point
-* (with the latches of ms_core ngspice's operating point needed source stepping at tt, and at
-* ss_cold it had not converged after 40 minutes)
+* supplies, ramped from 0 in 2 ns: the run starts from a power-up, whose operating point (all at
+* 0 V) is trivial. From the supplies at full value, gmin stepping failed on ms_osc's rings and
+* flip-flops, source stepping took 50 s at tt, and with the host's bridges it failed unless CLR
+* was held by a source that is 0 V at the operating point.
 Vdd vdd 0 pwl(0 0 2n {vdd})
 Vhost vhost 0 pwl(0 0 2n {vhost})
 
@@ -65,9 +69,9 @@ Vhi hi_s 0 {vhost}
 Ahost [clk_4 rst_s req_s pre_s nboot_s lo_s lo_s hi_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s]
 + [clk_d rst_d reqs_d pre_d nboot_d mode_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d
 + t2_d t1_d t0_d] abr
-* host glue: req = REQ or valid (back to back); clr forced high at the operating point (BOOT,
-* from a source at 0 V there, so that ngspice's source stepping keeps it), then during PRE go
-* forced high and clr forced low
+* host glue: req = REQ or valid (back to back); clr forced high from the start to 20 ns (BOOT,
+* the complement of a source that is 0 V at the operating point, so it holds while the supplies
+* ramp), then during PRE go forced high and clr forced low
 Areq [reqs_d valid_d] req_d dor
 Ago [go_d pre_d] gox_d dor
 Anpre pre_d npre_d dinv

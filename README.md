@@ -73,7 +73,7 @@ The next CI run is the first whole run of this commit.
 | conv_time | <= 400 us | 123.2 us (f2 = 14.39 MHz, 52 host cycles at 1 MHz) | ss_cold | met | A |
 | power_conv | <= 40 uW | 24.2 uW | tt | met | A (and B) |
 | idle_current | <= 1 uA | 0.457 uA | ff_hot | met | A |
-| function_tt | within +-1 code | not measured: the run needs over an hour | tt | **pending** (R11) | A (time-out at 15 min) |
+| function_tt | within +-1 code | not measured in CI (the run needs over an hour); a run of benches/whole.sp by hand at tt took 103 min and gave 0.27 code (D = 272 in both conversions, 64 R = 272.26, 64 reference edges, delta f1 = 0.22; docs/bench-whole.md) | tt | **pending** (R11) | A (time-out at 15 min); hand run |
 | function | within +-1 code | not measured | every corner | **pending** (R11) | A (time-outs) |
 | ring_start | <= 3 cycles | 1 cycle at every corner (A, from an operating point); 1 cycle at tt from a zero start (B) | every corner | met | A, B |
 | model_agreement | <= 1 % | no model yet | | pending | |
