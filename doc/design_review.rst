@@ -16,7 +16,10 @@ sits one code above the plan's floor(64 R + delta f1). Fixed in the sequencer: i
 the settled count in both modes before scaling (``rtl/marten_seq.sv``; the smoke bench
 ``tb/seq_smoke_tb.sv`` checks it against a stand-in core that completes its last cycle). The
 model, when it comes, carries the same edge. The whole-circuit bench judges code_err on the
-sequencer's reading, so the transistor rings decide whether the rule is right at each corner.
+sequencer's reading, so the transistor rings decide whether the rule is right at each corner:
+a run by hand at tt gave D = 272 in both conversions against 64 R = 272.26 (0.27 code,
+``docs/bench-whole.md``); the other corners are not run yet (the bench needs over an hour a
+corner).
 
 2. No bench runs the 1024-cycle path on transistors
 ---------------------------------------------------
