@@ -8,7 +8,7 @@
 #   make rings       type out the ring netlists from spice/gen_rings.py
 #   make correction  fit model/correction.toml from a typical tsweep (tt, 0.8 V)
 #   make seq-smoke   the sequencer's smoke bench in Icarus
-# Long sweeps are make targets, not CI; their results are recorded in docs/.
+# Long sweeps are make targets, not CI; their results are recorded in doc/.
 
 PYTHON ?= python3
 SIGNOFF ?= signoff

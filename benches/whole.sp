@@ -38,7 +38,7 @@
 *   f1_mhz, f2_mhz  the ring frequencies of conversion 1; seq_err the sequencer's err at the end
 *   run_time_s the run's wall-clock time
 *
-* Notes: docs/bench-whole.md (run times, traps).
+* Notes: doc/bench-whole.md (run times, traps).
 
 * the blocks of ms_core (one list for the decks that simulate it whole)
 .include $ROOT/benches/core_includes.inc

@@ -4,7 +4,7 @@ Second review of the plan: cases that held
 Four cases from a second reading of the plan and the specification (nothing was simulated in
 that reading). Each entry says what the case is, whether it held for the plan, and what the
 project does about it now. The first review's findings R1-R13 and their tests are in
-``docs/review.md``.
+``doc/design_review.rst``.
 
 1. The stopped sensing ring completes its last cycle
 ----------------------------------------------------
@@ -18,7 +18,7 @@ the settled count in both modes before scaling (``rtl/marten_seq.sv``; the smoke
 model, when it comes, carries the same edge. The whole-circuit bench judges code_err on the
 sequencer's reading, so the transistor rings decide whether the rule is right at each corner:
 a run by hand at tt gave D = 272 in both conversions against 64 R = 272.26 (0.27 code,
-``docs/bench-whole.md``); the other corners are not run yet (the bench needs over an hour a
+``doc/bench-whole.md``); the other corners are not run yet (the bench needs over an hour a
 corner).
 
 2. No bench runs the 1024-cycle path on transistors

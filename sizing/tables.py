@@ -10,7 +10,7 @@
    `make sizing` makes; run it first).
 
 Tables go to build/tables/*.csv (vth_vs_length, gmid, inverter_delay); the threshold plot to
-docs/vth_vs_length.png.
+doc/vth_vs_length.png.
 """
 
 import csv

@@ -3,7 +3,7 @@ NAND and an even number of stages in a loop. Run `python3 spice/gen_rings.py` (o
 after changing a stage count; the outputs are committed beside this script and say that they
 are generated. The stage and NAND blocks themselves are hand-written.
 
-Stage counts (docs/sizing.md): the sensing ring is long enough that f1 <= ~100 MHz at tt (power
+Stage counts (doc/sizing.md): the sensing ring is long enough that f1 <= ~100 MHz at tt (power
 V^2 f C) and the first counter stage has margin at ff_cold; the reference ring sets f2 >= 3 MHz
 at ss_cold (conversion time) with R = f1/f2 >= 2.5 at every corner.
 """

@@ -15,7 +15,7 @@
 * MP5 (x low) takes a to VHOST: the contention ends by itself and no static current remains.
 * Without MP4 and MP5, x and a stop a threshold short of the rail (b sinks to VHOST - |Vtp| while
 * the mirror conducts) and the output inverter and MP3 draw tens of nA that decay for
-* microseconds (measured; see docs/blocks-digital.md).
+* microseconds (measured; see doc/blocks-digital.md).
 * Worst contention: the start of x falling at sf_cold (0.7 V on a slow nmos gate against fast
 * pmos at 1.32 V). Worst speed: x rising at ss_cold, where VHOST = 1.08 V barely covers two
 * slow pmos thresholds in the diode + MP3 path.

@@ -5,7 +5,7 @@
 * ring runs with more overdrive, mobility-limited, and its frequency falls with temperature
 * while the sensing ring's rises: R = f1/f2 rises by about 0.16 %/C.
 * Lp stays at 0.13 um: of the references tried (Ln = Lp from 0.3 to 2 um, stacked; long nmos with
-* short pmos; docs/sizing.md) the long-nmos, short-pmos one gave the least worst trimmed error
+* short pmos; doc/sizing.md) the long-nmos, short-pmos one gave the least worst trimmed error
 * over the twelve process-supply points and the narrowest spread of R over corners (x2.4), so R
 * stays within 2.6..6.4 everywhere.
 * k = 2 as in the sensing stage (the same flavour); Wn = 1.0 um, Wp = 0.5 um (nmos-dominant, the

@@ -5,7 +5,7 @@
 * QR6..QR9 come from sources (2 kOhm), set to the pattern that the full count holds at its
 * 1024th edge (all ones), so a 1024-mode terminal count takes 64 simulated edges, not 1024
 * (the full 1024-edge count is slow in ngspice; it was run once at tt outside this bench, see
-* docs/blocks-digital.md). ROUT is RING through a kit
+* doc/blocks-digital.md). ROUT is RING through a kit
 * sg13g2_buf_1 on VDD (the buffered ring output of ms_osc), so ROUT reaches ms_tcd later than
 * RING reaches QR0's flip-flop (the pessimistic direction for hold). RUN drives 20 fF (both
 * rings' NAND enables); EOC drives an ms_lsh into a kit sg13g2_dfrbp_1 D pin on VHOST. GO is

@@ -14,8 +14,8 @@ README's results table with the run that made them.
 | R6 slope sign | slope_min_pct signs each step by the overall change | tests/test_transfer.py (rising, falling, reversing ratios, worst first and last) | done |
 | R7 skewed corner | sf_cold is a locked corner; tsweep, whole and every all-corner row run there | signoff run | sf_cold runs; fs and the other crossings are not run yet (pending `crossings`) |
 | R8 model agreement at low R | R >= 2.6 at every corner and temperature by the stage counts (sizing: R 2.64..6.38) | tsweep prints r_min and r_max | R measured; the model and agree bench are pending |
-| R9 power, mismatch area and speed collide | S_1, S_2 measured first (sizing sweep: +0.46 and -0.34 C/mV), areas sized from them; power from V^2 f C | docs/sizing.md; power and mismatch benches | measured; see the README's rows power_conv and mismatch_* |
-| R10 process is no common shift | L_ref, k, N/P lengths and widths chosen by the worst trimmed error over all twelve process-supply points | `make sizing` (docs/sizing-sweep.md); tsweep at the locked corners | done; the row trim_error stays out of reach (docs/attempts/trim_error.md) |
+| R9 power, mismatch area and speed collide | S_1, S_2 measured first (sizing sweep: +0.46 and -0.34 C/mV), areas sized from them; power from V^2 f C | doc/sizing.md; power and mismatch benches | measured; see the README's rows power_conv and mismatch_* |
+| R10 process is no common shift | L_ref, k, N/P lengths and widths chosen by the worst trimmed error over all twelve process-supply points | `make sizing` (doc/sizing-sweep.md); tsweep at the locked corners | done; the row trim_error stays out of reach (doc/attempts/trim_error.md) |
 | R11 CI time | stacked stages (k = 2) and 7 + 21 stages instead of 31 + 111; each ring alone for 9 own periods (six measured); each bench prints its run time; the whole bench has a 15-minute budget | the README's run times | open: the kit's PSP model costs about 6 ms a Newton iteration for ms_core, so the whole bench needs over an hour a corner and stops at its budget; the rows function_tt and function are pending |
-| R12 deep stacks lose short-channel behaviour | k swept with L_ref (k = 1, 2, 3) and s, its spread and S measured on the stacked stage | docs/sizing-sweep.md | done: k = 2 costs 0.8 C of worst trimmed error against k = 1 |
+| R12 deep stacks lose short-channel behaviour | k swept with L_ref (k = 1, 2, 3) and s, its spread and S measured on the stacked stage | doc/sizing-sweep.md | done: k = 2 costs 0.8 C of worst trimmed error against k = 1 |
 | R13 quantisation budget | R x s >= 0.2 %/C: R >= 2.6 and s >= 0.158 %/C give R s >= 0.41 %/C, about 0.24 C a code at 1024 | tsweep (r_min, slope_min_pct) | met by design figures; the quant_step row comes with the model (pending) |

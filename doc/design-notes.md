@@ -10,7 +10,7 @@ Each entry: what failed, why, and what was done. Newest last.
    for equal long reference lengths, 27.6 C at best. Cause: the ratio's slope moves with supply
    (threshold term alpha tc/(V - Vth)), and in this kit the longer device has the lower threshold,
    so the reference can't follow the sensing ring. Fix attempts: nmos-dominant rings, long-nmos /
-   short-pmos reference (11.8 C for the chosen pair). Still out of reach: docs/attempts/trim_error.md.
+   short-pmos reference (11.8 C for the chosen pair). Still out of reach: doc/attempts/trim_error.md.
 3. **'Timestep too small' at the operating point (sizing, ss, 0.9 V, k = 3).** The kit's MOS
    models stopped the operating point of a three-high stack. Fix in the sizing runs only: a retry
    with rshunt = 1e13 (sizing/rings.py); no shunt is in any product bench.

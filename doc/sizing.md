@@ -36,7 +36,7 @@ every reference flavour and applies the product's own measurement (marten.transf
 correction fitted at tt, 0.8 V; at each point a trim at 27 C at its own supply and codes
 quantised at 1024; the worst |error| over the twelve points, the least slope, and
 S_i = d(error at 125 C)/d(mV on ring i). Four rounds, 20 flavours, 70 pairs:
-docs/sizing-sweep.md (generated) lists them all.
+doc/sizing-sweep.md (generated) lists them all.
 
 Chosen by the worst trimmed error (R10), then the slope, and for run time (R11):
 
@@ -63,7 +63,7 @@ Sweep prediction for the chosen pair (sizing rings, trim at each supply, correct
 | ff | 7.5 C | 2.3 C | 3.0 C |
 
 The worst is 11.8 C against the 5 C limit, and the supply dominates: the row trim_error is out of
-reach for this topology and trim (analysis and attempts: docs/attempts/trim_error.md). Least slope
+reach for this topology and trim (analysis and attempts: doc/attempts/trim_error.md). Least slope
 0.158 %/C (budget 0.08, limit 0.05).
 
 ## 3. Stage counts, frequencies, R and power

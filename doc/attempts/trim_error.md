@@ -5,7 +5,7 @@ one-point gain trim at 27 C at the operating supply and the one second-order cor
 at typical, codes quantised at 1024, at tt, ss, sf and ff x 0.7, 0.8 and 0.9 V.
 
 Each attempt is a round of the sizing sweep (`make sizing`: sizing/sweep.py, sizing/choose.py;
-every pair listed in docs/sizing-sweep.md). Figures come from five-stage sizing rings on the
+every pair listed in doc/sizing-sweep.md). Figures come from five-stage sizing rings on the
 schematic (ngspice, the kit's corner models); the product's own figure at the locked corners is
 the tsweep bench's, in the README's results table.
 
@@ -47,7 +47,7 @@ Sensing Wn:Wp = 1.0:0.3 (k = 1, 2, 3) against references Ln 0.3, 0.5, 0.7 um wit
 Wn:Wp = 1.0:0.5 or 1.0:0.3 (k = 1, 2). Best: 10.95 C (sensing k = 1 against Ln 0.5 k = 2). Chosen
 for the product: sensing k = 2 against Ln 0.5 / Lp 0.13, k = 2, Wn:Wp 1.0:0.5: 11.8 C (sf, 0.7 V),
 least slope 0.158 %/C, because its stages are 3.4x slower than k = 1 and the whole-circuit
-transient needs it (R11; docs/sizing.md).
+transient needs it (R11; doc/sizing.md).
 
 Best figure: 11.8 C predicted by the sweep for the chosen pair; the transistor figure at the
 locked corners is the tsweep bench's (README).
