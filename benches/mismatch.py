@@ -1,11 +1,10 @@
-"""mismatch: trimmed error at -40 and 125 C of one mismatch sample (rows mismatch_cold/_hot).
-
-signoff runs this once for each sample, with the kit's mismatch models and the sample's seed in
-$SIGNOFF_HEADER; this bench draws nothing itself. Each ring alone in ms_osc at 27, -40 and
-125 C (ringsim.py); the sample is trimmed at 27 C from its own count and read through the
-typical correction of model/correction.toml, codes quantised at 1024 (marten.transfer).
-signoff takes 3 sigma about the mean over the samples.
-"""
+# ------------------------------------------------------------------------------------------
+# mismatch.py  trimmed error of one mismatch sample
+# ------------------------------------------------------------------------------------------
+"""Rows mismatch_cold and mismatch_hot. signoff runs this once a sample, with the kit's
+mismatch models and the sample's seed in $SIGNOFF_HEADER. Each ring alone in ms_osc at 27,
+-40 and 125 C; the sample is trimmed at 27 C from its own count and read through the typical
+correction, codes quantised at 1024."""
 
 import sys
 import time
@@ -28,6 +27,7 @@ def main():
     print(f"# f1 = {[round(f / 1e6, 4) for f in f1]} MHz, f2 = {[round(f / 1e6, 4) for f in f2]} MHz")
     print(f"err_cold_c = {errors[0]:.4f}")
     print(f"err_hot_c = {errors[2]:.4f}")
+    print(f"spread_max_pct = {100 * max(ringsim.spreads):.4f}")
     print(f"mismatch_runtime_s = {time.time() - started:.1f}")
 
 

@@ -1,17 +1,12 @@
-"""Each ring alone in ms_osc, on transistors, at a list of temperatures: shared by the command
-benches tsweep, mismatch, supply and convtime.
+# ------------------------------------------------------------------------------------------
+# ringsim.py  one ring of ms_osc alone, on transistors
+# ------------------------------------------------------------------------------------------
+"""Frequency of one ring of ms_osc at a list of temperatures, for the command benches
+tsweep, mismatch, supply and convtime.
 
-The deck includes signoff's header ($SIGNOFF_HEADER: models, corner, seed, vdd) and netlist
-($SIGNOFF_NETLIST: the leaf blocks), and the levels above from spice/. One ring runs (its RUN
-rises through 1 kOhm with a 100 ps edge after a clear) while the other is held off. The ring
-drives its buffer and its first two counter stages inside ms_osc, as in ms_core; the next
-stages outside ms_osc (counters, ms_tcd, shifters) hang on the flip-flops' outputs, which the
-ring's frequency does not see, so they are left out here to halve the run (they are in the
-ringstart, power, idle and whole benches). The frequency comes from the first counter stage:
-f = 2 f(QS0) or 2 f(QR0), measured by marten.waveform over three QS0 periods (six ring periods)
-after the first (the simulation has no noise; the period is the same from one cycle to the next
-within 0.01 %).
-ngspice runs here one after another, one thread each, in $SIGNOFF_DIR.
+One ring runs while the other is held off; it drives its buffer and its first two counter
+stages inside ms_osc, as in ms_core. The frequency is twice that of the first counter stage
+(QS0 or QR0), timed from the ring's own RUN edge by marten.waveform.ring_frequency.
 """
 
 import os
@@ -21,33 +16,41 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from marten.waveform import frequency, read_wrdata  # noqa: E402
+from marten.errors import MeasurementError  # noqa: E402
+from marten.waveform import read_wrdata, rising_edges, ring_frequency  # noqa: E402
 
-LEVELS = ["ms_ring_s", "ms_ring_r", "ms_osc"]
-START = 150e-9         # RUN rises here. Each transient starts from zero (uic): the kit's models
-                       # stopped the operating point at ss, 0.8 and 0.9 V ('timestep too
-                       # small'), so the supply is on from t = 0, CLR is high until 140 ns and
-                       # both rings settle to idle (21 stages of up to 3 ns) before RUN
-PERIODS = 9            # ring periods simulated after START (8 are measured or skipped)
-# The longest period of each ring over -40..125 C at each process and supply, ns, from the sizing
-# sweep (build/sizing/periods.csv, five-stage rings scaled to 7 and 21 stages). It sizes only the
-# first transient's window (1.25 times this); later windows follow the period just measured.
-LONGEST_NS = {
-    ("tt", 0.7): (12.1, 37.9), ("tt", 0.8): (6.3, 24.0), ("tt", 0.9): (4.0, 19.1),
-    ("ss", 0.7): (24.7, 65.2), ("ss", 0.8): (10.2, 33.3), ("ss", 0.9): (5.6, 23.7),
-    ("sf", 0.7): (10.1, 32.0), ("sf", 0.8): (5.5, 22.1), ("sf", 0.9): (3.5, 17.8),
-    ("ff", 0.7): (6.8, 25.2), ("ff", 0.8): (4.1, 19.1), ("ff", 0.9): (2.8, 15.8),
-}
+# --- the window ------------------------------------------------------------------------------
+# Each transient starts from zero (uic) with the supply on: the kit's models stopped the
+# operating point of ms_osc at ss, 0.8 and 0.9 V. The rings settle to idle within half a ring
+# period while CLR is held; RUN rises after half a counter period, through 1 kOhm with a
+# 100 ps edge.
+LEAD = 0.5             # counter periods from t = 0 to RUN
+LEAD_MIN = 10e-9
+SETTLE = 1.0           # counter periods skipped after RUN
+PERIODS = 2            # counter periods measured
+MARGIN = 1.1           # window beyond the periods needed
+TOLERANCE = 2e-3       # measured periods must agree within this
+ATTEMPTS = 6
+FIRST_GUESS = {"sensing": 12e-9, "reference": 50e-9}   # counter period, s; the loop follows the ring
 
+# The frequency converges with the largest time step, not with the error control: at a
+# twentieth of a stage delay both rings read within 0.02 % of a step twice as fine, while a
+# fixed share of the counter period left the 21-stage ring 0.3 % off at ss, 0.7 V, -40 C.
+STEPS_PER_DELAY = 20
+METHOD = "method=trap reltol=1e-4"
 
-def first_period(ring, supply):
-    """A period a little longer than the ring's at this corner (fs is taken as sf)."""
-    process = {"fs": "sf"}.get(os.environ.get("SIGNOFF_PROCESS", "ss"), os.environ.get("SIGNOFF_PROCESS", "ss"))
-    volts = min((0.7, 0.8, 0.9), key=lambda v: abs(v - supply))
-    longest = LONGEST_NS.get((process, volts), LONGEST_NS[("ss", 0.7)])
-    return 1.25e-9 * longest[0 if ring == "sensing" else 1]
+sys.path.insert(0, str(ROOT / "spice"))
+from gen_rings import RINGS  # noqa: E402
+
+STAGES = {"sensing": RINGS["ms_ring_s"][2] + 1, "reference": RINGS["ms_ring_r"][2] + 1}
+
+LEVELS = ["ms_ring_s", "ms_ring_r", "ms_osc"]          # levels above the listed leaves
+
+spreads = []           # half-window spread of every measurement of this run
 
 
 class BenchError(RuntimeError):
@@ -65,57 +68,108 @@ def vdd():
     return float(env("SIGNOFF_VDD"))
 
 
-def deck(ring, temps, supply, tag, guess):
-    """A deck that runs one ring at each temperature and writes its first counter stage."""
+def _own_levels():
+    """The levels that the netlist from signoff does not define: a drawn ms_osc comes from
+    signoff as its extracted netlist and must not be shadowed by a schematic here."""
+    netlist = Path(env("SIGNOFF_NETLIST")).read_text()
+    defined = {m.lower() for m in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist)}
+    return [name for name in LEVELS if name not in defined]
+
+
+def deck(ring, temp, supply, start, tstop, tmax, data):
     on, off = ("runs", "runr") if ring == "sensing" else ("runr", "runs")
     node = "qs0" if ring == "sensing" else "qr0"
-    lines = [f"* ring alone: {ring}, {tag}",
-             f'.include "{env("SIGNOFF_HEADER")}"', f'.include "{env("SIGNOFF_NETLIST")}"',
-             *[f'.include "{ROOT}/spice/{name}.spice"' for name in LEVELS],
+    lines = [f"* {ring} ring alone at {temp:g} C, {supply:g} V",
+             f'.include "{env("SIGNOFF_HEADER")}"',
+             f'.include "{env("SIGNOFF_NETLIST")}"',
+             *[f'.include "{ROOT}/spice/{name}.spice"' for name in _own_levels()],
              f".param vsup={supply}",
              "Vdd vdd 0 {vsup}",
-             f"Von {on}_s 0 pwl(0 0 {START} 0 {START + 100e-12} {{vsup}})", f"Ron {on}_s {on} 1k",
-             f"Voff {off}_s 0 0", f"Roff {off}_s {off} 1k",
-             "Vclr clr_s 0 pwl(0 {vsup} 140n {vsup} 140.1n 0)", "Rclr clr_s clr 1k",
+             f"Von {on}_s 0 pwl(0 0 {start:.4e} 0 {start + 100e-12:.4e} {{vsup}})",
+             f"Ron {on}_s {on} 1k",
+             f"Voff {off}_s 0 0",
+             f"Roff {off}_s {off} 1k",
+             f"Vclr clr_s 0 pwl(0 {{vsup}} {0.6 * start:.4e} {{vsup}} {0.6 * start + 100e-12:.4e} 0)",
+             "Rclr clr_s clr 1k",
              "Xosc runs runr clr rout qs0 qs1 qs1b qr0 qr1 qr1b vdd 0 ms_osc",
-             f".save v({node})", ".options method=gear reltol=1e-4", ".control",
-             f"let per = {guess}"]
-    for temp in temps:
-        lines += [f"option temp={temp}",
-                  f"let tstop = {START} + {PERIODS}*per*1.08", "let tstep = per/40",
-                  "tran $&tstep $&tstop uic",
-                  f"wrdata {tag}_{ring}_{_name(temp)}.dat v({node})",
-                  f"meas tran ta when v({node})={supply / 2} rise=2",
-                  f"meas tran tb when v({node})={supply / 2} rise=4",
-                  "let per = (tb - ta)/4"]
-    lines += [".endc", ".end"]
+             f".save v({on}) v({node})",
+             f".options {METHOD}",
+             ".control",
+             f"option temp={temp}",
+             f"tran {tmax:.4e} {tstop:.4e} 0 {tmax:.4e} uic",
+             f"wrdata {data} v({on}) v({node})",
+             ".endc",
+             ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _simulate(folder, name, text, minutes):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{path.name}: ngspice timed out after {minutes} min") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n")
+           if re.search(r"^\s*(Error|ERROR|error:)|Timestep too small|aborted", line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"{path.name}: ngspice failed ({done.returncode}): {bad[:2]}")
+
+
+def measure(ring, temp, supply, tag, guess, minutes=10):
+    """(f in Hz with its spread, the counter period found) of one ring at one temperature.
+    The window and the largest step follow the ring: the run is repeated with the period it
+    found until the step is at most a STEPS_PER_DELAY-th of a stage delay and the window
+    holds SETTLE + PERIODS periods after RUN."""
+    folder = Path(env("SIGNOFF_DIR"))
+    level = supply / 2
+    for attempt in range(ATTEMPTS):
+        start = max(LEAD * guess, LEAD_MIN)
+        tstop = start + (SETTLE + PERIODS + 0.75) * guess * MARGIN
+        tmax = guess / (4 * STAGES[ring] * STEPS_PER_DELAY)
+        name = f"{tag}_{ring}_{_name(temp)}"
+        data = f"{name}.dat"
+        _simulate(folder, name, deck(ring, temp, supply, start, tstop, tmax, data), minutes)
+        t, (run, q) = read_wrdata(folder / data)
+        starts = rising_edges(t, run, level)
+        if starts.size != 1:
+            raise BenchError(f"{name}: RUN crosses {level} V upwards {starts.size} times")
+        edges = rising_edges(t, q, level)
+        edges = edges[edges > starts[0]]
+        if edges.size < 3:
+            guess *= 3
+            continue
+        period = float(np.median(np.diff(edges)))
+        if period * 1.1 < guess or starts[0] + (SETTLE + PERIODS + 0.6) * period > t[-1]:
+            guess = period
+            continue
+        try:
+            f = ring_frequency(t, q, level, starts[0], PERIODS, SETTLE, TOLERANCE)
+        except MeasurementError as error:
+            raise BenchError(f"{name}: {error}") from error
+        return f, period
+    raise BenchError(f"{tag} {ring} at {temp:g} C: no steady counter period after {ATTEMPTS} runs")
 
 
 def _name(temp):
     return f"m{-temp:g}" if temp < 0 else f"p{temp:g}"
 
 
-def run(ring, temps, supply=None, tag="run", minutes=14):
-    """Frequency of one ring alone at each temperature (Hz), in the order of temps."""
-    folder = Path(env("SIGNOFF_DIR"))
+def run(ring, temps, supply=None, tag="run"):
+    """Frequency of one ring alone at each temperature (Hz, twice the counter's), in the
+    order of temps. Each value carries its spread (marten.waveform.RingFrequency)."""
     supply = vdd() if supply is None else supply
-    path = folder / f"{tag}_{ring}.sp"
-    path.write_text(deck(ring, temps, supply, tag, first_period(ring, supply)))
     started = time.time()
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{path.name}: ngspice timed out after {minutes} min") from error
-    log = done.stdout + done.stderr
-    (folder / f"{tag}_{ring}.log").write_text(log)
-    bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|ERROR|error:)|Timestep too small|aborted", line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"{path.name}: ngspice failed ({done.returncode}): {bad[:2]}")
-    node_level = supply / 2
+    guess = FIRST_GUESS[ring]
     result = []
     for temp in temps:
-        t, values = read_wrdata(folder / f"{tag}_{ring}_{_name(temp)}.dat")
-        result.append(2.0 * frequency(t, values[0], node_level, skip=1, periods=3))
+        f, guess = measure(ring, temp, supply, tag, guess)
+        result.append(2.0 * f)
+        spreads.append(f.spread)
+        print(f"# {tag} {ring} {temp:g} C: f = {2e-6 * f:.5f} MHz, half-window spread "
+              f"{100 * f.spread:.4f} %", flush=True)
     print(f"# {tag} {ring}: {len(temps)} temperatures in {time.time() - started:.1f} s", flush=True)
     return result

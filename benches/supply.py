@@ -1,11 +1,9 @@
-"""supply (stretch row supply_sensitivity): change of the trimmed reading with the sensor rail
-at 27 C, the trim held from 0.8 V.
-
-Each ring alone in ms_osc at 27 C at 0.79, 0.80 and 0.81 V (ringsim.py). The part is trimmed at
-0.80 V; the same TRIM word then reads the codes at 0.79 and 0.81 V through the typical
-correction (marten.transfer, codes quantised at 1024):
-  sens_c_per_mv = |T(0.81 V) - T(0.79 V)| / 20 mV.
-"""
+# ------------------------------------------------------------------------------------------
+# supply.py  trimmed reading against the sensor rail at 27 C
+# ------------------------------------------------------------------------------------------
+"""Stretch row supply_sensitivity. Each ring alone in ms_osc at 27 C at 0.79, 0.80 and
+0.81 V. The part is trimmed at 0.80 V; the same TRIM word then reads the codes at 0.79 and
+0.81 V through the typical correction, and sens_c_per_mv = |T(0.81 V) - T(0.79 V)| / 20 mV."""
 
 import sys
 import time
@@ -24,14 +22,17 @@ def main():
     corr = load_correction(ringsim.ROOT / "model" / "correction.toml")
     r = {}
     for volts in SUPPLIES:
-        f1 = ringsim.run("sensing", [27], supply=volts, tag=f"supply{int(volts * 1000)}")[0]
-        f2 = ringsim.run("reference", [27], supply=volts, tag=f"supply{int(volts * 1000)}")[0]
+        tag = f"supply{int(round(volts * 1000))}"
+        f1 = ringsim.run("sensing", [27], supply=volts, tag=tag)[0]
+        f2 = ringsim.run("reference", [27], supply=volts, tag=tag)[0]
         r[volts] = float(transfer.ratio(f1, f2))
+
     trim = transfer.trim_word(transfer.code(r[0.80], 1024), corr.d27)
     temps = {v: transfer.temperature(transfer.reading(transfer.code(r[v], 1024), trim), corr) for v in SUPPLIES}
     for volts in SUPPLIES:
         print(f"# {volts:.2f} V: R = {r[volts]:.6f}, T_est = {temps[volts]:.3f} C")
     print(f"sens_c_per_mv = {abs(temps[0.81] - temps[0.79]) / 20:.4f}")
+    print(f"spread_max_pct = {100 * max(ringsim.spreads):.4f}")
     print(f"supply_runtime_s = {time.time() - started:.1f}")
 
 

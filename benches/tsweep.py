@@ -1,14 +1,10 @@
-"""tsweep: the temperature transfer on transistors (rows ratio_slope and trim_error).
-
-Each ring alone in ms_osc (ringsim.py) at -40..125 C in 15 C steps and at 27 C, at the corner's
-process and the supply that signoff sets. R = f1/f2 at each temperature; then, with the
-product's measurement code (marten.transfer):
-  slope_min_pct  least local slope of ln R, each 15 C step signed by the overall direction (R6)
-  err_abs_c      largest |T_est - T| after the one-point gain trim at 27 C at this supply and
-                 the typical correction of model/correction.toml, codes quantised at 1024
-It also writes tsweep.csv (temp_c,f1_hz,f2_hz) in $SIGNOFF_DIR, which `make correction` reads
-from a typical run. Figures come from the schematic until ms_osc is drawn.
-"""
+# ------------------------------------------------------------------------------------------
+# tsweep.py  temperature transfer of both rings, trimmed error
+# ------------------------------------------------------------------------------------------
+"""Rows ratio_slope and trim_error: each ring alone in ms_osc from -40 to 125 C in 15 C steps
+and at 27 C, at the corner's process and the supply that signoff sets. Also writes
+tsweep.csv (temp_c,f1_hz,f2_hz) in $SIGNOFF_DIR, which `make correction` reads from a
+typical run."""
 
 import sys
 import time
@@ -29,11 +25,14 @@ def main():
     started = time.time()
     f1 = ringsim.run("sensing", TEMPS, tag="tsweep")
     f2 = ringsim.run("reference", TEMPS, tag="tsweep")
+
     folder = Path(ringsim.env("SIGNOFF_DIR"))
     with (folder / "tsweep.csv").open("w") as handle:
         handle.write("temp_c,f1_hz,f2_hz\n")
         for row in zip(TEMPS, f1, f2):
             handle.write("%g,%.9e,%.9e\n" % row)
+
+    # transfer and slope
     r = transfer.ratio(f1, f2)
     for temp, a, b, x in zip(TEMPS, f1, f2, r):
         print(f"# T = {temp:4d} C  f1 = {a / 1e6:9.4f} MHz  f2 = {b / 1e6:9.4f} MHz  R = {x:.5f}")
@@ -41,10 +40,13 @@ def main():
     print(f"r_min = {np.min(r):.4f}")
     print(f"r_max = {np.max(r):.4f}")
     print(f"f2_min_mhz = {np.min(f2) / 1e6:.4f}")
+
+    # trimmed error
     errors = transfer.trimmed_errors(TEMPS, r, load_correction(CORRECTION))
     for temp, e in zip(TEMPS, errors):
         print(f"# T = {temp:4d} C  trimmed error {e:+.3f} C")
     print(f"err_abs_c = {transfer.err_abs(errors):.4f}")
+    print(f"spread_max_pct = {100 * max(ringsim.spreads):.4f}")
     print(f"tsweep_runtime_s = {time.time() - started:.1f}")
 
 

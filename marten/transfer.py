@@ -6,9 +6,10 @@ the second-order correction and the trimmed error.
     D' = D << log2(1024 / N)             the sequencer's scale (a 64-cycle count times 16)
     TRIM = round(2^14 * D27 / D'(27 C))  this part's one-point gain trim, 1.0 = 16384
     READING = round(D' * TRIM / 2^14)    16 bits, saturating
-    T = c0 + c1 x + c2 x^2,  x = READING / D27
+    T = c0 + c1 u + c2 u^2,  u = x, ln x or 1/x,  x = READING / D27
 
-D27 and c0..c2 are fitted once at typical (tt, 0.8 V); D27 is its 1024-cycle code at 27 C.
+D27, the variable u and c0..c2 are fitted once at typical (tt, 0.8 V); D27 is its
+1024-cycle code at 27 C.
 """
 
 import math
@@ -16,6 +17,7 @@ from typing import NamedTuple
 
 import numpy as np
 import scipy.linalg
+import scipy.optimize
 
 from marten.errors import MeasurementError
 
@@ -26,12 +28,22 @@ MODES = (64, 1024)
 T_TRIM = 27.0        # trim temperature, C
 
 
+# the correction's variable u of x = READING / D27
+VARIABLES = {
+    "x":     lambda x: x,
+    "ln_x":  np.log,
+    "inv_x": lambda x: 1.0 / x,
+}
+FITS = ("least_squares", "least_worst")
+
+
 class Correction(NamedTuple):
-    """T = c0 + c1 x + c2 x^2 with x = READING / d27."""
+    """T = c0 + c1 u + c2 u^2 with u = VARIABLES[variable](READING / d27)."""
     c0: float
     c1: float
     c2: float
     d27: int
+    variable: str = "x"
 
 
 def ratio(f1, f2):
@@ -120,10 +132,19 @@ def reading(d, trim):
     return min((d * trim + TRIM_ONE // 2) >> 14, WORD_MAX)
 
 
+def _variable(name):
+    if name not in VARIABLES:
+        raise MeasurementError(f"correction variable {name!r} is none of {sorted(VARIABLES)}")
+    return VARIABLES[name]
+
+
 def temperature(rd, correction):
-    """T = c0 + c1 x + c2 x^2 with x = READING / D27."""
-    x = rd / correction.d27
-    return correction.c0 + correction.c1 * x + correction.c2 * x * x
+    """T = c0 + c1 u + c2 u^2 with u = variable(READING / D27)."""
+    x = np.asarray(rd, dtype=float) / correction.d27
+    if np.any(x <= 0):
+        raise MeasurementError(f"a reading of {rd} is not > 0")
+    u = _variable(correction.variable)(x)
+    return correction.c0 + correction.c1 * u + correction.c2 * u * u
 
 
 def _r_at_27(temps, ratios):
@@ -140,16 +161,54 @@ def _readings(temps, ratios, d27, n):
     return np.array([reading(scaled_code(float(r), n), trim) for r in ratios])
 
 
-def fit_correction(temps, ratios):
+def _least_worst(a, b):
+    """Coefficients c minimising max |a c - b|, as a linear programme in (c, e):
+    minimise e subject to a c - b <= e and b - a c <= e."""
+    rows, cols = a.shape
+    ones = np.ones((rows, 1))
+    bound = np.vstack([np.hstack([a, -ones]), np.hstack([-a, -ones])])
+    limit = np.concatenate([b, -b])
+    cost = np.zeros(cols + 1)
+    cost[-1] = 1.0
+    done = scipy.optimize.linprog(cost, A_ub=bound, b_ub=limit, bounds=[(None, None)] * (cols + 1),
+                                  method="highs")
+    if not done.success:
+        raise MeasurementError(f"least-worst fit failed: {done.message}")
+    return done.x[:cols]
+
+
+def fit_correction(temps, ratios, variable="x", fit="least_squares"):
     """The typical fit: D27 = code(R(27 C), 1024), TRIM = 1.0 (16384), x = READING / D27,
-    and least squares of T on [1, x, x^2] -> Correction(c0, c1, c2, D27)."""
+    u = variable(x), and T on [1, u, u^2] by least squares or by the least worst error
+    -> Correction(c0, c1, c2, D27, variable)."""
     temps, ratios = _sweep(temps, ratios)
     if temps.size < 3:
         raise MeasurementError(f"a second-order fit needs >= 3 temperatures, got {temps.size}")
+    if fit not in FITS:
+        raise MeasurementError(f"fit {fit!r} is none of {FITS}")
     d27 = code(_r_at_27(temps, ratios), 1024)
-    x = _readings(temps, ratios, d27, 1024) / d27
-    (c0, c1, c2), *_ = scipy.linalg.lstsq(np.vander(x, 3, increasing=True), temps)
-    return Correction(float(c0), float(c1), float(c2), d27)
+    u = _variable(variable)(_readings(temps, ratios, d27, 1024) / d27)
+    a = np.vander(u, 3, increasing=True)
+    if fit == "least_squares":
+        (c0, c1, c2), *_ = scipy.linalg.lstsq(a, temps)
+    else:
+        c0, c1, c2 = _least_worst(a, temps)
+    return Correction(float(c0), float(c1), float(c2), d27, variable)
+
+
+def choose_correction(temps, ratios):
+    """Every variable with every fit, each judged by its worst trimmed error over the sweep
+    itself. Returns (best Correction, its fit, its worst error, [(variable, fit, worst)])."""
+    table = []
+    best = None
+    for variable in VARIABLES:
+        for fit in FITS:
+            corr = fit_correction(temps, ratios, variable, fit)
+            worst = err_abs(trimmed_errors(temps, ratios, corr))
+            table.append((variable, fit, worst))
+            if best is None or worst < best[2]:
+                best = (corr, fit, worst)
+    return (*best, table)
 
 
 def trimmed_errors(temps, ratios, correction, n=1024):

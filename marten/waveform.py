@@ -82,3 +82,46 @@ def frequency(t, v, level, skip=2, periods=None):
             f"{len(edges)} rising edges through {level} after skipping {skip}: "
             f"need {max(periods, 1) + 1}")
     return periods / (edges[periods] - edges[0])
+
+
+class RingFrequency(float):
+    """A ring's frequency in Hz, carrying the window it came from: `spread` is the relative
+    difference between the mean periods of the window's first and second halves, and
+    `edges` the rising-edge times that bound the measured periods."""
+
+    def __new__(cls, value, spread, edges):
+        self = super().__new__(cls, value)
+        self.spread = float(spread)
+        self.edges = np.asarray(edges, dtype=float)
+        return self
+
+
+def ring_frequency(t, v, level, start, periods=4, settle=2, tolerance=2e-3):
+    """Frequency of a clock that starts at `start` (the enable's crossing), from its rising
+    edges after the start-up: the first edge after start + settle * p is taken, where p is
+    the median spacing of the edges after `start`, then `periods` whole periods follow.
+    Fails when any measured period lies more than `tolerance` (relative) from their mean,
+    which a glitch or an edge before the enable would cause."""
+    if periods < 2 or settle < 0 or not (tolerance > 0):
+        raise MeasurementError(f"periods={periods} must be >= 2, settle={settle} >= 0, tolerance > 0")
+    if not np.isfinite(start):
+        raise MeasurementError(f"start {start!r} is not finite")
+    edges = rising_edges(t, v, level)
+    edges = edges[edges > start]
+    if edges.size < 3:
+        raise MeasurementError(f"{edges.size} rising edges through {level} after the start at {start:.4g} s")
+    spacing = float(np.median(np.diff(edges)))
+    window = edges[edges >= start + settle * spacing][: periods + 1]
+    if window.size < periods + 1:
+        raise MeasurementError(
+            f"{window.size} rising edges after start-up ({settle} periods of {spacing:.4g} s after "
+            f"{start:.4g} s): need {periods + 1}")
+    each = np.diff(window)
+    mean = float(np.mean(each))
+    worst = float(np.max(np.abs(each / mean - 1)))
+    if worst > tolerance:
+        raise MeasurementError(
+            f"periods disagree by {100 * worst:.3g} % (> {100 * tolerance:.3g} %): {each}")
+    half = periods // 2
+    spread = abs(np.mean(each[:half]) / np.mean(each[-half:]) - 1)
+    return RingFrequency(periods / (window[-1] - window[0]), spread, window)

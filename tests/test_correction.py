@@ -11,7 +11,7 @@ import pytest
 
 from marten import MeasurementError
 from marten.correction import KEYS, load_correction, main, read_tsweep, write_correction
-from marten.transfer import Correction, err_abs, fit_correction, ratio, trimmed_errors
+from marten.transfer import FITS, VARIABLES, Correction, err_abs, fit_correction, ratio, trimmed_errors
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -37,18 +37,27 @@ def test_main_writes_the_fit(tmp_path, capsys):
 
     temps, f1, f2 = read_tsweep(TYPICAL)
     r = ratio(f1, f2)
+    table = tomllib.loads(text)
+    chosen = fit_correction(temps, r, table["variable"], table["fit"])
+    assert load_correction(out) == chosen
+    assert chosen.d27 == 4096                     # R(27 C) = 60 MHz / 15 MHz = 4
+    residual = table["residual_max_abs_c"]
+    assert residual == err_abs(trimmed_errors(temps, r, chosen))
+    for variable in VARIABLES:
+        for method in FITS:
+            other = fit_correction(temps, r, variable, method)
+            assert residual <= err_abs(trimmed_errors(temps, r, other)) + 1e-12
+            assert f"u = {variable:<6} {method:<14} worst" in text
     fit = fit_correction(temps, r)
-    assert load_correction(out) == fit
-    assert fit.d27 == 4096                        # R(27 C) = 60 MHz / 15 MHz = 4
-    residual = tomllib.loads(text)["residual_max_abs_c"]
-    assert residual == err_abs(trimmed_errors(temps, r, fit))
-    # Against an unquantised quadratic fit of the same sweep made here with numpy.polyfit
-    # (1.80 C residual: the case's own curvature): within one code, 1/(4096*0.001) = 0.24 C.
+    # The least-squares fit in x against an unquantised quadratic fit of the same sweep made
+    # here with numpy.polyfit (1.80 C residual: the case's own curvature): within one code,
+    # 1/(4096*0.001) = 0.24 C; the chosen candidate does at least as well.
     x = r / r[temps.index(27.0)]
     p = np.polynomial.polynomial.polyfit(x, temps, 2)
     ideal = np.max(np.abs(np.polynomial.polynomial.polyval(x, p) - temps))
     assert ideal == pytest.approx(1.80, abs=0.01)
-    assert abs(residual - ideal) < 0.24
+    assert abs(err_abs(trimmed_errors(temps, r, fit)) - ideal) < 0.24
+    assert residual <= err_abs(trimmed_errors(temps, r, fit))
     assert np.allclose([fit.c0, fit.c1, fit.c2], p, rtol=2e-3)
 
 

@@ -6,9 +6,10 @@ import numpy as np
 import pytest
 
 from marten import MeasurementError
-from marten.transfer import (Correction, code, err_abs, fit_correction, ratio, reading,
-                             scaled_code, slope_min_pct, temperature, trim_word,
-                             trimmed_errors)
+from marten import transfer
+from marten.transfer import (FITS, VARIABLES, Correction, choose_correction, code, err_abs,
+                             fit_correction, ratio, reading, scaled_code, slope_min_pct,
+                             temperature, trim_word, trimmed_errors)
 
 # --- ratio -------------------------------------------------------------------------------
 
@@ -171,7 +172,63 @@ def test_fit_uses_quantised_codes():
 
 def test_fit_ignores_point_order():
     order = np.array([12, 0, 6, 3, 9, 1, 11, 2, 10, 4, 8, 5, 7])
-    assert np.allclose(fit_correction(T_TYP[order], R_TYP[order]), fit_correction(T_TYP, R_TYP))
+    for variable in VARIABLES:
+        for fit in FITS:
+            shuffled = fit_correction(T_TYP[order], R_TYP[order], variable, fit)
+            plain = fit_correction(T_TYP, R_TYP, variable, fit)
+            assert shuffled.variable == plain.variable == variable
+            assert np.allclose(shuffled[:4], plain[:4], rtol=1e-6)
+
+
+# --- the correction's variable and fit ------------------------------------------------------
+
+def _quadratic_in(variable, coefficients):
+    """Temperatures exactly quadratic in u = variable(x) over the synthetic codes."""
+    u = VARIABLES[variable](CODES / 4096)
+    return coefficients[0] + coefficients[1] * u + coefficients[2] * u * u
+
+
+@pytest.mark.parametrize("variable, coefficients", [
+    ("x", (-923.0, 1100.0, -150.0)),
+    ("ln_x", (27.0, 800.0, -120.0)),
+    ("inv_x", (1077.0, -1200.0, 150.0)),
+])
+def test_choose_finds_the_variable_of_an_exact_quadratic(variable, coefficients):
+    temps = _quadratic_in(variable, coefficients)
+    corr, fit, worst, table = choose_correction(temps, R_TYP)
+    assert corr.variable == variable
+    assert worst < 1e-3
+    assert len(table) == len(VARIABLES) * len(FITS)
+    others = [w for v, f, w in table if v != variable]
+    assert min(others) > worst
+
+
+def test_least_worst_never_worse_than_least_squares():
+    """A sweep with a cubic term: the least-worst fit's worst error is at most the
+    least-squares one's, and both errors differ (the cubic is not fitted away)."""
+    temps = T_TYP + 0.002 * (CODES - 4096) ** 3 / 600**2 / 100
+    temps[6] = 27.0
+    for variable in VARIABLES:
+        worst = {f: err_abs(trimmed_errors(temps, R_TYP, fit_correction(temps, R_TYP, variable, f)))
+                 for f in FITS}
+        assert worst["least_worst"] <= worst["least_squares"] + 1e-9
+    corr, fit, best, table = choose_correction(temps, R_TYP)
+    assert best == min(w for *_, w in table)
+
+
+def test_choose_picks_the_least_worst_in_either_order(monkeypatch):
+    """The candidate with the least worst error wins wherever it stands in the order."""
+    temps = _quadratic_in("inv_x", (1077.0, -1200.0, 150.0))
+    forward = choose_correction(temps, R_TYP)
+    monkeypatch.setattr(transfer, "VARIABLES", dict(reversed(list(VARIABLES.items()))))
+    backward = choose_correction(temps, R_TYP)
+    assert forward[0].variable == backward[0].variable == "inv_x"
+
+
+@pytest.mark.parametrize("variable, fit", [("sqrt_x", "least_squares"), ("x", "median")])
+def test_unknown_variable_or_fit_raises(variable, fit):
+    with pytest.raises(MeasurementError):
+        fit_correction(T_TYP, R_TYP, variable, fit)
 
 
 def test_trimmed_error_sign_is_estimate_minus_true():

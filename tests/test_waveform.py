@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from marten import MeasurementError
-from marten.waveform import frequency, read_wrdata, rising_edges
+from marten.waveform import frequency, read_wrdata, ring_frequency, rising_edges
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.8
@@ -169,3 +169,90 @@ def test_bad_wrdata_raises(name):
 def test_bad_arrays_raise(t, v):
     with pytest.raises(MeasurementError):
         rising_edges(np.array(t), np.array(v), 0.5)
+
+
+# --- ring_frequency: a clock enabled at a known time -------------------------------------------
+
+RUN_AT = 150e-9
+
+
+def enabled(t, f, first_delay, duty=0.5):
+    """0 until the enable at RUN_AT; then a clock at f whose first rising VDD/2 crossing comes
+    first_delay after the enable."""
+    return np.where(t < RUN_AT, 0.0, square(t, f, duty, RUN_AT + first_delay - EDGE / 2))
+
+
+def pulses(rises, width):
+    """Trapezoid pulses whose rising VDD/2 crossings are `rises`, each `width` long, with
+    EDGE ramps (crossings fall between samples, so they are not quantised to DT)."""
+    v = np.zeros_like(T)
+    for r in rises:
+        v += np.clip((T - r) / EDGE + 0.5, 0, 1) * np.clip((r + width - T) / EDGE + 0.5, 0, 1)
+    return VDD * v
+
+
+def test_ring_frequency_known_clock():
+    v = enabled(T, F1, 0.5 / F1)
+    f = ring_frequency(T, v, LEVEL, RUN_AT)
+    assert f == pytest.approx(F1, rel=1e-4)
+    assert f.spread < 1e-4
+    assert f.edges[0] >= RUN_AT + 1.25 / F1 - 1e-12
+
+
+def test_ring_frequency_half_rate_is_half():
+    """A clock at F1 / 2 reads half of F1: a factor of two is not lost."""
+    v = enabled(T, F1 / 2, 0.5 / F1)
+    assert ring_frequency(T, v, LEVEL, RUN_AT) == pytest.approx(F1 / 2, rel=1e-4)
+
+
+def test_ring_frequency_ignores_a_glitch_before_the_enable():
+    """A power-up glitch through VDD/2 at 4.3 ns and 7.5 ns (review S1) is no edge."""
+    v = enabled(T, F2, 0.5 / F2)
+    glitch = (T > 4.3e-9) & (T < 7.5e-9)
+    v = np.where(glitch, 0.6, v)
+    assert ring_frequency(T, v, LEVEL, RUN_AT) == pytest.approx(F2, rel=1e-4)
+
+
+def test_ring_frequency_skips_a_slow_start():
+    """The first two periods after the enable are 30 % long; the window starts after them."""
+    period = 1 / F1
+    first = [RUN_AT + 0.65 * period, RUN_AT + 1.95 * period]
+    steady = RUN_AT + 1.95 * period + period * np.arange(1, 40)
+    v = pulses(np.concatenate([first, steady]), 0.4 * period)
+    f = ring_frequency(T, v, LEVEL, RUN_AT, settle=2.5)
+    assert f == pytest.approx(F1, rel=1e-4)
+
+
+def test_ring_frequency_fails_on_a_glitch_inside_the_window():
+    v = enabled(T, F2, 0.5 / F2)
+    inside = (T > RUN_AT + 3.2 / F2) & (T < RUN_AT + 3.2 / F2 + 1e-9)
+    v = np.where(inside, VDD, v)
+    with pytest.raises(MeasurementError, match="disagree"):
+        ring_frequency(T, v, LEVEL, RUN_AT)
+
+
+def test_ring_frequency_reports_the_spread():
+    """Periods growing by 0.01 % a period: the two halves of four periods differ by 0.02 %."""
+    period = 1 / F2
+    rises = RUN_AT + 0.5 * period + np.cumsum(period * (1 + 1e-4 * np.arange(30)))
+    f = ring_frequency(T, pulses(rises, 0.4 * period), LEVEL, RUN_AT)
+    assert f.spread == pytest.approx(2e-4, rel=0.05)
+
+
+@pytest.mark.parametrize("kwargs", [
+    {"periods": 40},                  # the window is too short for 40 periods
+    {"periods": 1},
+    {"settle": -1},
+    {"tolerance": 0},
+])
+def test_ring_frequency_bad_window_raises(kwargs):
+    v = enabled(T, F2, 0.5 / F2)
+    with pytest.raises(MeasurementError):
+        ring_frequency(T, v, LEVEL, RUN_AT, **kwargs)
+
+
+def test_ring_frequency_dead_ring_raises():
+    v = enabled(T, F2, 0.5 / F2)
+    v = np.where(T > RUN_AT, 0.0, v)
+    with pytest.raises(MeasurementError):
+        ring_frequency(T, v, LEVEL, RUN_AT)
