@@ -58,3 +58,18 @@ Each entry: what failed, why, and what was done. Newest last.
    three QS0 periods carries the transient's time-step noise; with about 0.15 C a code at 1024,
    0.03 % is two codes. More measured periods (the plan's ten) cost run time that CI does not
    have yet (R11); the mismatch and trim figures carry this noise, about +-0.3 C.
+12. **Ring frequency moved with the time step (review S1, S15, S16).** With the largest step at a
+   fixed share of the counter period, the frequency itself, not only its cycle-to-cycle spread,
+   followed the step. Sensing ring at tt, 0.8 V, 27 C with gear and reltol 1e-4: 176.41, 176.65,
+   177.71, 178.43, 178.56 and 178.59 MHz for 50, 100, 200, 400, 800 and 1600 steps a QS0 period.
+   The 21-stage reference ring at ss, 0.7 V, -40 C read 14.39 to 14.61 MHz across step and method
+   and settled at 14.574 MHz only at 1600 steps (gear and trapezoidal agree there). Cause: the
+   error per transition scales with the step over the stage delay, and the 21-stage ring has
+   three times as many delays in a period as the 7-stage one, so a step set from the period is
+   three times coarser on its edges. Fix (benches/ringsim.py): trapezoidal integration and the
+   largest step at a twentieth of a stage delay (period / (4 x stages x 20)); the window follows
+   the ring (the run is repeated with the period it found until the step and the window fit); the
+   periods after RUN must agree within 0.2 %. Against a step twice as fine, the four cases (both
+   rings at tt 0.8 V 27 C and ss 0.7 V -40 C) move by 0.005, 0.003, 0.002 and 0.017 %; two periods
+   against four by under 0.0001 %. KLU made no difference to the run time (device evaluation
+   dominates). Runs by hand with benches/ringsim.py in scratch folders, schematic, 24 Dec.
