@@ -1,13 +1,9 @@
-* ms_cnt_r: reference-side ripple counter, bits 2..9.
-*
-* CKB is bit 1's QB (from ms_osc). Eight ms_tffl stages chained QB -> CK, so the chain counts
-* rising edges of the reference ring up; ms_tcd decodes all-ones of bits 0..5 or 0..9. CLR
-* high clears all bits asynchronously. QB9 is left internal (bit 9 is the last).
-*
-* The stages run at <= f2/4, so they are the low-leakage ms_tffl (the disabled-current row at
-* ff_hot). Wire loads: ~5 um between adjacent stages (0.5 fF on each QB net).
-*
+*-------------------------------------------------------------------------------------------
+* ms_cnt_r.spice  reference ripple counter, bits 2 to 9
+*-------------------------------------------------------------------------------------------
 .subckt ms_cnt_r CKB CLR Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 VDD VSS
+
+* stages clocked QB to CK, counting up
 X2 CKB CLR Q2 qb2 VDD VSS ms_tffl
 X3 qb2 CLR Q3 qb3 VDD VSS ms_tffl
 X4 qb3 CLR Q4 qb4 VDD VSS ms_tffl
@@ -16,6 +12,8 @@ X6 qb5 CLR Q6 qb6 VDD VSS ms_tffl
 X7 qb6 CLR Q7 qb7 VDD VSS ms_tffl
 X8 qb7 CLR Q8 qb8 VDD VSS ms_tffl
 X9 qb8 CLR Q9 qb9 VDD VSS ms_tffl
+
+* estimated wire loads, ~5 um between stages
 XCW2 qb2 VSS cparasitic c=0.5f
 XCW3 qb3 VSS cparasitic c=0.5f
 XCW4 qb4 VSS cparasitic c=0.5f

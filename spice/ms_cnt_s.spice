@@ -1,15 +1,9 @@
-* ms_cnt_s: sensing-side ripple counter, bits 2..14.
-*
-* CKB is bit 1's QB (from ms_osc). Bits 2..13 are ms_tffl stages chained QB -> CK, so each
-* stage toggles when the one below falls (Q rises on the rising edge of the previous QB) and
-* the chain counts up. Bit 14 is ms_ovf, the sticky overflow: set when bit 13 carries out
-* (QB13 rises), held until CLR. CLR high clears all bits asynchronously.
-*
-* The stages above bit 1 run at <= f1/4 (<= 63 MHz at ff_cold, <= 7.5 MHz at ss_cold), so they
-* are the low-leakage ms_tffl (the disabled-current row at ff_hot). Wire loads: ~5 um between
-* adjacent stages (0.5 fF on each QB net).
-*
+*-------------------------------------------------------------------------------------------
+* ms_cnt_s.spice  sensing ripple counter, bits 2 to 14
+*-------------------------------------------------------------------------------------------
 .subckt ms_cnt_s CKB CLR Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 VDD VSS
+
+* stages clocked QB to CK, counting up
 X2 CKB CLR Q2 qb2 VDD VSS ms_tffl
 X3 qb2 CLR Q3 qb3 VDD VSS ms_tffl
 X4 qb3 CLR Q4 qb4 VDD VSS ms_tffl
@@ -22,7 +16,9 @@ X10 qb9 CLR Q10 qb10 VDD VSS ms_tffl
 X11 qb10 CLR Q11 qb11 VDD VSS ms_tffl
 X12 qb11 CLR Q12 qb12 VDD VSS ms_tffl
 X13 qb12 CLR Q13 qb13 VDD VSS ms_tffl
-X14 qb13 CLR Q14 VDD VSS ms_ovf
+X14 qb13 CLR Q14 VDD VSS ms_ovf ; sticky overflow, set when bit 13 carries out
+
+* estimated wire loads, ~5 um between stages
 XCW2 qb2 VSS cparasitic c=0.5f
 XCW3 qb3 VSS cparasitic c=0.5f
 XCW4 qb4 VSS cparasitic c=0.5f

@@ -1,25 +1,25 @@
-* ms_core: the analog top of marten-sense, instantiation only.
-*
-* Host side (VHOST, 1.08-1.32 V): GO_H, CLR_H, MODE_H come in from the sequencer's flops and pass
-* the down-shifters ms_lsd; COUNT and EOC go out through sixteen up-shifters ms_lsh.
-* Sensor side (VDD, 0.7-0.9 V): ms_osc (both rings and their first two counter stages), the
-* ripple counters ms_cnt_s (bits 2..14, 14 sticky) and ms_cnt_r (bits 2..9), and ms_tcd, whose
-* AND tree arms the EOC latch that the next reference edge sets; RUN = GO & !EOC enables both
-* rings (RUNS and RUNR tied).
+*-------------------------------------------------------------------------------------------
+* ms_core.spice  analog top of marten-sense, instantiation only
+*-------------------------------------------------------------------------------------------
 .subckt ms_core GO_H CLR_H MODE_H CNT_H0 CNT_H1 CNT_H2 CNT_H3 CNT_H4 CNT_H5 CNT_H6 CNT_H7
 + CNT_H8 CNT_H9 CNT_H10 CNT_H11 CNT_H12 CNT_H13 CNT_H14 EOC_H VDD VHOST VSS
+
 * host-to-sensor input buffers
 XDG GO_H go VDD VSS ms_lsd
 XDC CLR_H clr VDD VSS ms_lsd
 XDM MODE_H mode VDD VSS ms_lsd
-* rings and first counter stages
+
+* rings and first counter stages, both started by RUN
 XOSC run run clr rout qs0 qs1 qs1b qr0 qr1 qr1b VDD VSS ms_osc
+
 * ripple counters
 XCS qs1b clr qs2 qs3 qs4 qs5 qs6 qs7 qs8 qs9 qs10 qs11 qs12 qs13 qs14 VDD VSS ms_cnt_s
 XCR qr1b clr qr2 qr3 qr4 qr5 qr6 qr7 qr8 qr9 VDD VSS ms_cnt_r
+
 * terminal-count detector, EOC latch and RUN gate
 XTCD rout qr0 qr1 qr2 qr3 qr4 qr5 qr6 qr7 qr8 qr9 mode go clr eoc run VDD VSS ms_tcd
-* sensor-to-host up-shifters: COUNT[14:0] and EOC
+
+* up-shifters, COUNT[14:0] and EOC
 XU0 qs0 CNT_H0 VDD VHOST VSS ms_lsh
 XU1 qs1 CNT_H1 VDD VHOST VSS ms_lsh
 XU2 qs2 CNT_H2 VDD VHOST VSS ms_lsh
@@ -36,8 +36,8 @@ XU12 qs12 CNT_H12 VDD VHOST VSS ms_lsh
 XU13 qs13 CNT_H13 VDD VHOST VSS ms_lsh
 XU14 qs14 CNT_H14 VDD VHOST VSS ms_lsh
 XUE eoc EOC_H VDD VHOST VSS ms_lsh
-* estimated wire loads of the long nets: RUN to both ring NANDs (~40 um), CLR to 27 flip-flops
-* (~150 um), the sensor-side count bits to their shifters (~20 um each, in the blocks' own loads)
+
+* estimated wire loads: RUN to both ring enables (~40 um), CLR to 27 flip-flops (~150 um)
 XCW1 run VSS cparasitic c=4f
 XCW2 clr VSS cparasitic c=15f
 XCW3 go VSS cparasitic c=2f

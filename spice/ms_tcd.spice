@@ -1,35 +1,11 @@
-* ms_tcd: terminal-count detector, EOC latch and RUN gate.
-*
-*   ARM = QR0 & ... & QR5 & (MODE ? QR6 & QR7 & QR8 & QR9 : 1)     (static CMOS AND tree)
-*     n1 = NAND3(QR0,QR1,QR2)  n2 = NAND3(QR3,QR4,QR5)  n3 = NAND4(QR6..QR9)
-*     m3 = INV(NAND2(MODE,n3)) ARM = NOR3(n1,n2,m3)
-*   EOC flip-flop: a static TG master-slave D flip-flop (ms_tff's topology) clocked by ROUT,
-*     D' = NOR2(ARM, EOC) into the master, so on a RISING edge of ROUT the slave takes
-*     sa = ARM | EOC: it sets when armed and, once set, stays set (set-only) until CLR high
-*     clears it asynchronously (the master NOR and the clocked slave NOR, as in ms_tff).
-*     EOC = INV(INV(sa)).
-*   RUN = NOR2(sa, GOB) = GO & !EOC, taken straight from the slave node: one gate after the
-*     latch, so delta (ROUT rising to RUN falling) is I1 -> TG2 (its pmos, turned on by ckb
-*     falling, passes the 1) -> NOR pull-down.
-*
-* Hold: ROUT's rising edge also makes QR0 (a ms_tff on the same ring) toggle, so ARM falls one
-* ms_tff clock-to-Q plus NAND3 and NOR3 after the edge. The master input gate closes within
-* I1 + I2 of the edge, and once sa is set the EOC term of D' holds D' low by itself, so the
-* hold need is a few gate delays shorter than ARM's fall (benches/blocks/tcd.sp measures both).
-*
-* Sizes:
-* - delta path (I1 nmos, TG2 pmos, RUN nmos on sa) at 0.13 um and widened (0.4, 0.3, 1.0 um);
-*   RUN drives both rings' NAND enables (~20 fF). Its series pmos are 0.6 um wide, the one on
-*   GOB 0.5 um long (it stands off whenever GO is low): RUN rising (GO) is not timed against
-*   anything, both rings start from the same RUN.
-* - everything else is for leakage at ff_hot (one copy): AND-tree pmos at L = 0.5 um (the tree
-*   has a whole reference period to settle, and a slow tree only helps hold), nmos at 0.13 um
-*   (longer nmos leak more in this kit), 0.2 um wide; I1's pmos 0.22/0.3 um (ROUT idles high,
-*   so that pmos is the one that stands off).
-*
+*-------------------------------------------------------------------------------------------
+* ms_tcd.spice  terminal-count detector, EOC latch and RUN gate
+*-------------------------------------------------------------------------------------------
 .subckt ms_tcd ROUT QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 QR8 QR9 MODE GO CLR EOC RUN VDD VSS
-*
-* ---- AND tree ----
+
+*---- AND tree ------------------------------------------------------------------------------
+* Sized for leakage at ff_hot: pmos 0.5 um long, since the tree has a whole reference period to
+* settle and a slow tree only helps the latch's hold; nmos 0.2/0.13 um (longer nmos leak more).
 * n1 = NAND3(QR0,QR1,QR2)
 XMP20 n1 QR0 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP21 n1 QR1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -58,52 +34,51 @@ XMP30 t3 MODE VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u p
 XMP31 t3 n3 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN30 t3 MODE a30 VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.038p pd=1.08u ps=0.58u
 XMN31 a30 n3 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.038p as=0.068p pd=0.58u ps=1.08u
-* m3 = INV(t3): nmos 2-stack (t3 idles high in 64 mode)
+* m3 = INV(t3), nmos 2-stack since t3 idles high in 64 mode
 XMP32 m3 t3 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMN32 m3 t3 a32 VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.038p pd=1.08u ps=0.58u
 XMN33 a32 t3 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.038p as=0.068p pd=0.58u ps=1.08u
-* ARM = NOR3(n1, n2, m3): series pmos, wider to make up for the stack of three
+* ARM = NOR3(n1, n2, m3), series pmos 0.3 um for the stack of three
 XMP34 a34 m3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.057p as=0.102p pd=0.68u ps=1.28u
 XMP35 a35 n2 a34 VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.057p as=0.057p pd=0.68u ps=0.68u
 XMP36 arm n1 a35 VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.057p pd=1.28u ps=0.68u
 XMN34 arm m3 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 XMN35 arm n2 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 XMN36 arm n1 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
-* D' = NOR2(ARM, EOC): the set-only feedback
+* D' = NOR2(ARM, EOC), set-only feedback
 XMP37 a37 EOC VDD VDD sg13_lv_pmos w=0.22u l=0.5u ad=0.0418p as=0.0748p pd=0.6u ps=1.12u
 XMP38 dp arm a37 VDD sg13_lv_pmos w=0.22u l=0.5u ad=0.0748p as=0.0418p pd=1.12u ps=0.6u
 XMN37 dp EOC VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 XMN38 dp arm VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
-*
-* ---- EOC flip-flop, clocked by ROUT ----
-* I1 (ROUT -> ckb): nmos widened for delta (ckb falling opens TG2's pmos)
-XMN1 ckb ROUT VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-XMP1 ckb ROUT VDD VDD sg13_lv_pmos w=0.22u l=0.3u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
-* I2 (ckb -> ckp)
+
+*---- EOC flip-flop, clocked by ROUT --------------------------------------------------------
+* I1
+XMN1 ckb ROUT VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; stop path: ckb falling opens TG2's pmos
+XMP1 ckb ROUT VDD VDD sg13_lv_pmos w=0.22u l=0.3u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u ; ROUT idles high, this one stands off
+* I2
 XMN2 ckp ckb VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 XMP2 ckp ckb VDD VDD sg13_lv_pmos w=0.22u l=0.3u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
-* TG1, master input (on while ROUT low)
+* TG1, master input
 XMN3 dp ckb ma VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 XMP3 dp ckp ma VDD sg13_lv_pmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* master NOR(ma, CLR) -> mb: pmos 0.3/0.2 um (they help charge sa and the RUN gate through
-* TG2; 0.2 um long leaks half of 0.13 um: one of them stands off while mb is low)
-XMP4 p4 CLR VDD VDD sg13_lv_pmos w=0.3u l=0.2u ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XMP5 mb ma p4 VDD sg13_lv_pmos w=0.3u l=0.2u ad=0.102p as=0.057p pd=1.28u ps=0.68u
+* master NOR(ma, CLR)
+XMP4 p4 CLR VDD VDD sg13_lv_pmos w=0.3u l=0.2u ad=0.057p as=0.102p pd=0.68u ps=1.28u ; charges sa and RUN's gate through TG2
+XMP5 mb ma p4 VDD sg13_lv_pmos w=0.3u l=0.2u ad=0.102p as=0.057p pd=1.28u ps=0.68u ; 0.2 um leaks half of 0.13 um
 XMN4 mb ma VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 XMN5 mb CLR n5 VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.038p pd=1.08u ps=0.58u
 XMN5B n5 CLR VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.038p as=0.068p pd=0.58u ps=1.08u
-* CINV, master keeper (on while ROUT high)
+* CINV, master keeper
 XMP6 p6 mb VDD VDD sg13_lv_pmos w=0.15u l=0.3u ad=0.0285p as=0.051p pd=0.53u ps=0.98u
 XMP7 ma ckb p6 VDD sg13_lv_pmos w=0.15u l=0.3u ad=0.051p as=0.0285p pd=0.98u ps=0.53u
 XMN7 ma ckp n7 VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.038p pd=1.08u ps=0.58u
 XMN6 n7 mb VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.038p as=0.068p pd=0.58u ps=1.08u
-* TG2, slave input (on while ROUT high): pmos 0.3/0.13 passes the set (a 1) on ckb falling
+* TG2, slave input
 XMN8 mb ckp sa VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
-XMP8 mb ckb sa VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* slave forward inverter sa -> sb
+XMP8 mb ckb sa VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stop path: passes the set on ckb falling
+* slave inverter
 XMN9 sb sa VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 XMP9 sb sa VDD VDD sg13_lv_pmos w=0.22u l=0.3u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
-* CNOR, slave keeper and clear (on while ROUT low)
+* CNOR, slave keeper and clear
 XMP10 p10 CLR VDD VDD sg13_lv_pmos w=0.15u l=0.3u ad=0.0285p as=0.051p pd=0.53u ps=0.98u
 XMP11 p11 sb p10 VDD sg13_lv_pmos w=0.15u l=0.3u ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
 XMP12 sa ckp p11 VDD sg13_lv_pmos w=0.15u l=0.3u ad=0.051p as=0.0285p pd=0.98u ps=0.53u
@@ -111,20 +86,20 @@ XMN12 sa ckb n12 VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.038p pd=1.08u ps
 XMN10 n12 sb VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.038p as=0.068p pd=0.58u ps=1.08u
 XMN11 n12 CLR n11 VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.038p as=0.038p pd=0.58u ps=0.58u
 XMN11B n11 CLR VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.038p as=0.068p pd=0.58u ps=1.08u
-* EOC = INV(sb): one level-shifter input, D' gate, wire
+* EOC = INV(sb), one shifter input, D' and wire
 XMN13 EOC sb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMP13 EOC sb VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-*
-* ---- RUN = NOR2(sa, GOB) = GO & !EOC, ~20 fF ----
+
+*---- RUN gate, NOR2(sa, GOB) into both ring enables (~20 fF) --------------------------------
 XMN40 gob GO n40 VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.038p pd=1.08u ps=0.58u
 XMN40B n40 GO VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.038p as=0.068p pd=0.58u ps=1.08u
 XMP40 gob GO VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMP41 p41 gob VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.114p as=0.204p pd=0.98u ps=1.88u
-XMP42 RUN sa p41 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.114p pd=1.88u ps=0.98u
-XMN41 RUN sa VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMP41 p41 gob VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.114p as=0.204p pd=0.98u ps=1.88u ; stands off while GO is low
+XMP42 RUN sa p41 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.114p pd=1.88u ps=0.98u ; RUN rising is not timed
+XMN41 RUN sa VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; stop path: one gate after the latch
 XMN42 RUN gob VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-*
-* estimated wire loads (~0.1 fF/um): the tree spans the reference counter (~20 um)
+
+*---- estimated wire loads, ~0.1 fF/um over the reference counter ---------------------------
 XCW1 n1 VSS cparasitic c=0.5f
 XCW2 n2 VSS cparasitic c=0.5f
 XCW3 n3 VSS cparasitic c=0.5f
@@ -138,8 +113,7 @@ XCW10 mb VSS cparasitic c=0.3f
 XCW11 sa VSS cparasitic c=0.3f
 XCW12 sb VSS cparasitic c=0.2f
 XCW13 gob VSS cparasitic c=0.3f
-* the CLR 2-stacks' middle nodes: they float while CLR is low and charge injection takes them
-* below VSS; local wire (with it ngspice stalled less often in long counter runs)
+* CLR 2-stack middles float below VSS while CLR is low; ngspice stalled less with these
 XCW14 n5 VSS cparasitic c=0.1f
 XCW15 n11 VSS cparasitic c=0.1f
 .ends ms_tcd
