@@ -1,17 +1,11 @@
-* The blocks of ms_core, for the decks that simulate it whole (power, idle, whole).
-.include $ROOT/spice/ms_stage_s.spice
-.include $ROOT/spice/ms_nand_s.spice
-.include $ROOT/spice/ms_stage_r.spice
-.include $ROOT/spice/ms_nand_r.spice
+*-------------------------------------------------------------------------------------------
+* core_includes.inc  levels of ms_core above the listed leaf cells
+*-------------------------------------------------------------------------------------------
+* The leaf cells (signoff/marten.toml, library.cells) come from signoff, as their schematic or
+* their extracted layout; including them here would hide a drawn cell (review S7).
 .include $ROOT/spice/ms_ring_s.spice
 .include $ROOT/spice/ms_ring_r.spice
-.include $ROOT/spice/ms_tff.spice
-.include $ROOT/spice/ms_tffl.spice
-.include $ROOT/spice/ms_ovf.spice
 .include $ROOT/spice/ms_osc.spice
 .include $ROOT/spice/ms_cnt_s.spice
 .include $ROOT/spice/ms_cnt_r.spice
-.include $ROOT/spice/ms_tcd.spice
-.include $ROOT/spice/ms_lsh.spice
-.include $ROOT/spice/ms_lsd.spice
 .include $ROOT/spice/ms_core.spice
