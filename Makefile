@@ -9,6 +9,7 @@
 #   make layout      draw the core ms_osc (build/layout/ms_osc.gds) and its LVS schematics
 #   make layout-plot the layout picture doc/ms_osc_layout.png
 #   make correction  fit model/correction.toml from a typical tsweep (tt, 0.8 V)
+#   make crossings   each block's shortest bench at the corner crossings (not in CI)
 #   make seq-smoke   the sequencer's smoke bench and its latency bench in Icarus
 #   make conv1024    one 1024-cycle conversion of ms_core at tt, and ms_cnt_s past overflow
 #                    (hours on one core; recorded in doc/bench-whole.md, not run in CI)
@@ -93,6 +94,17 @@ $(BUILD)/layout/schematic/%.spice: spice/%.spice
 
 layout-plot: $(BUILD)/layout/ms_osc.gds
 	$(PYTHON) layout/plot_layout.py $< doc/ms_osc_layout.png
+
+# Each block's shortest bench at the corner crossings, outside CI; results in doc/crossings.md.
+CROSSING_BENCHES := blk_tff blk_cnt blk_tcd blk_lsh blk_lsd blk_leak ringstart
+
+crossings: build
+	mkdir -p $(BUILD)/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench | tee $(BUILD)/crossings/$$bench.txt || exit 1; \
+	done
+
+.PHONY: crossings
 
 clean:
 	rm -rf $(BUILD)

@@ -5,8 +5,10 @@
 tsweep, mismatch, supply and convtime.
 
 One ring runs while the other is held off; it drives its buffer and its first two counter
-stages inside ms_osc, as in ms_core. The frequency is twice that of the first counter stage
-(QS0 or QR0), timed from the ring's own RUN edge by marten.waveform.ring_frequency.
+stages inside ms_osc, as in ms_core. The frequency is that of the buffered ring output, the
+first counter stage's clock (cks inside ms_osc, or ROUT), timed from the ring's own RUN edge by
+marten.waveform.ring_frequency. The counter stage's own delay moves over its first toggles
+after a clear, so its output is no steady measure of the ring's period.
 """
 
 import os
@@ -26,20 +28,19 @@ from marten.waveform import read_wrdata, rising_edges, ring_frequency  # noqa: E
 # --- the window ------------------------------------------------------------------------------
 # Each transient starts from zero (uic) with the supply on: the kit's models stopped the
 # operating point of ms_osc at ss, 0.8 and 0.9 V. The rings settle to idle within half a ring
-# period while CLR is held; RUN rises after half a counter period, through 1 kOhm with a
-# 100 ps edge.
-LEAD = 0.5             # counter periods from t = 0 to RUN
+# period while CLR is held; RUN rises after one ring period, through 1 kOhm with a 100 ps edge.
+LEAD = 1.0             # ring periods from t = 0 to RUN
 LEAD_MIN = 10e-9
-SETTLE = 1.0           # counter periods skipped after RUN
-PERIODS = 2            # counter periods measured
+SETTLE = 2.0           # ring periods skipped after RUN
+PERIODS = 4            # ring periods measured
 MARGIN = 1.1           # window beyond the periods needed
 TOLERANCE = 2e-3       # measured periods must agree within this
 ATTEMPTS = 6
-FIRST_GUESS = {"sensing": 12e-9, "reference": 50e-9}   # counter period, s; the loop follows the ring
+FIRST_GUESS = {"sensing": 6e-9, "reference": 25e-9}    # ring period, s; the loop follows the ring
 
 # The frequency converges with the largest time step, not with the error control: at a
 # twentieth of a stage delay both rings read within 0.02 % of a step twice as fine, while a
-# fixed share of the counter period left the 21-stage ring 0.3 % off at ss, 0.7 V, -40 C.
+# fixed share of the period left the 21-stage ring 0.3 % off at ss, 0.7 V, -40 C.
 STEPS_PER_DELAY = 20
 METHOD = "method=trap reltol=1e-4"
 
@@ -78,7 +79,7 @@ def _own_levels():
 
 def deck(ring, temp, supply, start, tstop, tmax, data):
     on, off = ("runs", "runr") if ring == "sensing" else ("runr", "runs")
-    node = "qs0" if ring == "sensing" else "qr0"
+    node = "xosc.cks" if ring == "sensing" else "rout"
     lines = [f"* {ring} ring alone at {temp:g} C, {supply:g} V",
              f'.include "{env("SIGNOFF_HEADER")}"',
              f'.include "{env("SIGNOFF_NETLIST")}"',
@@ -120,16 +121,17 @@ def _simulate(folder, name, text, minutes):
 
 
 def measure(ring, temp, supply, tag, guess, minutes=10):
-    """(f in Hz with its spread, the counter period found) of one ring at one temperature.
+    """(f in Hz with its spread, the ring period found) of one ring at one temperature.
     The window and the largest step follow the ring: the run is repeated with the period it
     found until the step is at most a STEPS_PER_DELAY-th of a stage delay and the window
     holds SETTLE + PERIODS periods after RUN."""
     folder = Path(env("SIGNOFF_DIR"))
     level = supply / 2
+    span = SETTLE + PERIODS + 1
     for attempt in range(ATTEMPTS):
         start = max(LEAD * guess, LEAD_MIN)
-        tstop = start + (SETTLE + PERIODS + 0.75) * guess * MARGIN
-        tmax = guess / (4 * STAGES[ring] * STEPS_PER_DELAY)
+        tstop = start + span * guess * MARGIN
+        tmax = guess / (2 * STAGES[ring] * STEPS_PER_DELAY)
         name = f"{tag}_{ring}_{_name(temp)}"
         data = f"{name}.dat"
         _simulate(folder, name, deck(ring, temp, supply, start, tstop, tmax, data), minutes)
@@ -143,15 +145,18 @@ def measure(ring, temp, supply, tag, guess, minutes=10):
             guess *= 3
             continue
         period = float(np.median(np.diff(edges)))
-        if period * 1.1 < guess or starts[0] + (SETTLE + PERIODS + 0.6) * period > t[-1]:
+        if period * 1.1 < guess:
             guess = period
+            continue
+        if np.count_nonzero(edges >= starts[0] + SETTLE * period) < PERIODS + 1:
+            guess, span = max(guess, period), span + 1
             continue
         try:
             f = ring_frequency(t, q, level, starts[0], PERIODS, SETTLE, TOLERANCE)
         except MeasurementError as error:
             raise BenchError(f"{name}: {error}") from error
         return f, period
-    raise BenchError(f"{tag} {ring} at {temp:g} C: no steady counter period after {ATTEMPTS} runs")
+    raise BenchError(f"{tag} {ring} at {temp:g} C: no steady period after {ATTEMPTS} runs")
 
 
 def _name(temp):
@@ -159,17 +164,16 @@ def _name(temp):
 
 
 def run(ring, temps, supply=None, tag="run"):
-    """Frequency of one ring alone at each temperature (Hz, twice the counter's), in the
-    order of temps. Each value carries its spread (marten.waveform.RingFrequency)."""
+    """Frequency of one ring alone at each temperature (Hz), in the order of temps."""
     supply = vdd() if supply is None else supply
     started = time.time()
     guess = FIRST_GUESS[ring]
     result = []
     for temp in temps:
         f, guess = measure(ring, temp, supply, tag, guess)
-        result.append(2.0 * f)
+        result.append(float(f))
         spreads.append(f.spread)
-        print(f"# {tag} {ring} {temp:g} C: f = {2e-6 * f:.5f} MHz, half-window spread "
+        print(f"# {tag} {ring} {temp:g} C: f = {1e-6 * f:.5f} MHz, half-window spread "
               f"{100 * f.spread:.4f} %", flush=True)
     print(f"# {tag} {ring}: {len(temps)} temperatures in {time.time() - started:.1f} s", flush=True)
     return result

@@ -73,3 +73,26 @@ Each entry: what failed, why, and what was done. Newest last.
    rings at tt 0.8 V 27 C and ss 0.7 V -40 C) move by 0.005, 0.003, 0.002 and 0.017 %; two periods
    against four by under 0.0001 %. KLU made no difference to the run time (device evaluation
    dominates). Runs by hand with benches/ringsim.py in scratch folders, schematic, 24 Dec.
+13. **Act.c at an active step (layout, first DRC run).** The reference NAND's enable nmos is
+   twice as wide as its stack, and where the two met at an uncontacted diffusion the wide active
+   ended 0.19 um past its gate, under Act.c's 0.23 um. Fix (layout/ms_osc.py): the step sits
+   0.23 um beyond the wider gate, gates across such a step stand 0.1 um further apart, and every
+   contacted diffusion is at least 0.23 um beyond its gate.
+14. **The first floorplan slowed the sensing ring by half (layout, extracted ringstart at tt).**
+   With both rings serpentined over four rows and the flip-flops beside them, the sensing period
+   was 8.6 ns against 5.62 ns on the schematic, and its periods wandered by 2 % as it beat with
+   the reference ring. Cause: the loop closed through a 25 um riser (outs 24.5 fF, of it 5.8 fF
+   to the qs0b riser and 5.0 fF to the outr riser beside it), port tracks ran the length of the
+   rows, and ring nodes lay on neighbouring tracks at the minimum space (Magic's sidewall term
+   is about 0.2 fF/um there). Fix: the rings out and back over two middle rows, the flip-flops
+   in their own rows above and below, risers 1.26 um apart, ring nodes with their neighbouring
+   tracks empty, ports labelled where their nets already run. The sensing period is now
+   6.22 ns (+10.8 % on the schematic with its estimated loads), outs 7.7 fF, and the coupling
+   between the two rings' nodes about 7 fF in all.
+15. **ringstart read the rings' beat as a slow start (extracted core).** On the extracted core
+   the bench gave 10 and 11 cycles at tt: its steady period was the 12th period alone, and the
+   sensing ring's periods beat with the reference ring by up to 0.7 % (R near 4), on top of the
+   time-step noise of a 0.5 ns largest step. Fix (benches/ringstart.sp): the steady period is
+   the mean of periods 7 to 12, the largest step is 50 ps, and the bench prints the beat as
+   ripple_pct. The schematic's figures stay at 1 cycle (ripple 0.02 %); the extracted core
+   gives 1 cycle at every corner.
