@@ -4,11 +4,11 @@
 """Both rings of ms_osc run together from one RUN, as in ms_core, for a 64-cycle conversion's
 window, with the sensor rail fed through a supply impedance and each output loaded by its next
 stages. R measured so is compared with R from each ring alone (benches/ringsim.py) at the same
-temperature, and the difference is turned into trimmed-error degrees by the local slope of
-ln R. Temperatures are chosen where R lies near a whole number, where the two rings would pull
-towards each other."""
+temperature, and the difference is turned into degrees by the local slope of ln R. The
+temperatures are 27 C, where the trim is taken, and those of a sweep where R lies nearest a
+whole number, where the two rings would pull towards each other. coupling_err_c is the largest
+change of that shift from its value at 27 C: what the trimmed error gains."""
 
-import os
 import sys
 import time
 from pathlib import Path
@@ -27,9 +27,9 @@ DECAP_FARAD = 20e-12    # decoupling at the core
 CYCLES = 64             # reference periods in the window, as a 64-cycle conversion
 SKIP = 2                # reference periods after RUN left out of the window
 
-TEMPS = [float(t) for t in os.environ.get("COUPLING_TEMPS", "20 27 35").split()]
+SWEEP = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
+NEAREST = 3             # temperatures of the sweep whose R lies nearest a whole number
 SLOPE_STEP = 5.0        # C either side for the local slope of ln R
-
 
 def deck(temp, supply, start, tstop, tmax, data):
     lines = [f"* both rings together at {temp:g} C, {supply:g} V",
@@ -92,11 +92,24 @@ def together(temp, supply, sensing_period, reference_period):
     return f1 / f2, supply - float(np.min(rail[inside]))
 
 
+def near_whole(supply):
+    """27 C and the NEAREST sweep temperatures whose R, each ring alone, lies nearest a whole
+    number."""
+    f1 = ringsim.run("sensing", SWEEP, supply=supply, tag="scan")
+    f2 = ringsim.run("reference", SWEEP, supply=supply, tag="scan")
+    r = np.array(f1) / np.array(f2)
+    off = np.abs(r - np.round(r))
+    for temp, x, d in zip(SWEEP, r, off):
+        print(f"# scan {temp:4d} C: R = {x:.5f}, {d:.4f} from a whole number")
+    chosen = [SWEEP[i] for i in np.argsort(off)[:NEAREST]]
+    return sorted(set(chosen) | {27})
+
+
 def main():
     started = time.time()
     supply = ringsim.vdd()
-    worst = 0.0
-    for temp in TEMPS:
+    shifts = {}
+    for temp in near_whole(supply):
         around = [temp - SLOPE_STEP, temp, temp + SLOPE_STEP]
         f1 = ringsim.run("sensing", around, supply=supply, tag=f"alone{ringsim._name(temp)}")
         f2 = ringsim.run("reference", around, supply=supply, tag=f"alone{ringsim._name(temp)}")
@@ -105,14 +118,15 @@ def main():
         if not slope > 0:
             raise MeasurementError(f"ln R does not rise around {temp:g} C: {r_alone}")
         r_both, droop = together(temp, supply, 1 / f1[1], 1 / f2[1])
-        shift = np.log(r_both / r_alone[1]) / slope
-        worst = max(worst, abs(shift))
+        shifts[temp] = np.log(r_both / r_alone[1]) / slope
         print(f"# {temp:g} C: R alone {r_alone[1]:.6f}, together {r_both:.6f}, "
-              f"{100 * (r_both / r_alone[1] - 1):+.4f} % = {shift:+.3f} C, rail droop {1e3 * droop:.2f} mV",
-              flush=True)
-    print(f"coupling_err_c = {worst:.4f}")
-    print(f"coupling_runtime_s = {time.time() - started:.1f}")
+              f"{100 * (r_both / r_alone[1] - 1):+.4f} % = {shifts[temp]:+.3f} C, "
+              f"rail droop {1e3 * droop:.2f} mV", flush=True)
 
+    # the trim at 27 C takes out what is common to every temperature
+    print(f"coupling_offset_c = {shifts[27]:.4f}")
+    print(f"coupling_err_c = {max(abs(v - shifts[27]) for v in shifts.values()):.4f}")
+    print(f"coupling_runtime_s = {time.time() - started:.1f}")
 
 if __name__ == "__main__":
     main()

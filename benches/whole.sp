@@ -1,77 +1,36 @@
-* whole: ms_core with marten_seq cosimulated (d_cosim, Icarus), two 64-cycle conversions back to back
-*
-* Rows function_tt and function (figure code_err, at fclk_mhz = 50). ms_core is on transistors;
-* marten_seq runs in Icarus through XSPICE d_cosim (build/cosim/marten_seq_cosim.vvp, `make cosim`).
-* The interface is the product's: the sequencer's go, clr and mode_o leave through dac_bridges
-* (0..VHOST, 100 ps edges) into kit sg13g2_buf_1 cells on VHOST, which drive GO_H, CLR_H, MODE_H;
-* each of CNT_H0..14 and EOC_H loads the D pin of a kit sg13g2_dfrbp_1 on VHOST clocked by the host
-* clock, and enters the sequencer through an adc_bridge at VHOST/2. The host clock is a pulse
-* source with 100 ps edges through a tree of five kit buffers. No ideal element sits between
-* ms_core's blocks; the XSPICE gates below act on the host's digital signals only.
-*
-* Sequence (t in host cycles T = 1/fclk):
-*   0      power-up: VDD and VHOST ramp from 0 in 2 ns with CLR_H forced high (BOOT) and GO_H
-*          low; the host flops and the sequencer in reset (rst_n low).
-*   20 ns  PRE rises: the host forces GO_H high and CLR_H low, so the rings run and the counters
-*          take a count: the first conversion starts from an unreset counter (review R1).
-*   2 T    rst_n rises (the sequencer's reset holds clr, which PRE masks; its reset synchroniser
-*          releases it at 3.25 T).
-*   4.75 T req rises; the sequencer enters CLEAR at 5.25 T; PRE ends at 5.5 T (110 ns at 50 MHz:
-*          some 20 sensing periods at tt, a few at ss_cold) and from then on go, clr, mode_o are
-*          the sequencer's alone.
-*   valid  req follows valid (req = REQ OR valid), so the second conversion starts at once from
-*          DONE, with EOC still high and the count of the first conversion held (R1).
-*   The transient stops a few ns after the second rising edge of valid (two d_dff count them).
-*
-* Figures (each conversion k = 1, 2, judged from its own RUN window, RUN = ms_core's node run):
-*   d1, d2     the sequencer's reading / 16 (TRIM = 1.0, 64-cycle mode): the count less one
-*   r1, r2     f1/f2, each the mean frequency of the ring's buffered counted output (sensing:
-*              xcore.xosc.cks, reference: xcore.rout) from its 4th rising edge to its last one
-*              before RUN falls
-*   code_err   the worse of |d_k - 64 r_k|; valid missing at either conversion voids the run
-*   nref1/2    reference edges counted from RUN rising to EOC rising (64 is right; review R3)
-*   eoc_w1_ns  EOC's width at the first conversion (until the second CLEAR clears it)
-*   eoc_held   1 if EOC never fell before CLR and RUN rose once per conversion, else 0 (R3)
-*   t1s_cyc1, t1r_cyc1   RUN rising to each ring's first counted edge, in own periods (R4)
-*   dfs1, dfs2 delta*f1: the 64th reference edge to RUN falling (the sensing ring's stop),
-*              times f1 (R4: inside (0, 1), near 0.5)
-*   f1_mhz, f2_mhz  the ring frequencies of conversion 1; seq_err the sequencer's err at the end
-*   run_time_s the run's wall-clock time
-*
-* Notes: doc/bench-whole.md (run times, traps).
+whole: ms_core with marten_seq cosimulated, two 64-cycle conversions back to back
+* ---------------------------------------------------------------------------------------------
+* whole.sp: the whole circuit and its sequencer at 50 MHz
+* ---------------------------------------------------------------------------------------------
 
-* the blocks of ms_core (one list for the decks that simulate it whole)
 .include $ROOT/benches/core_includes.inc
 
-* supplies, ramped from 0 in 2 ns: the run starts from a power-up, whose operating point (all at
-* 0 V) is trivial. From the supplies at full value, gmin stepping failed on ms_osc's rings and
-* flip-flops, source stepping took 50 s at tt, and with the host's bridges it failed unless CLR
-* was held by a source that is 0 V at the operating point.
-Vdd vdd 0 pwl(0 0 2n {vdd})
+* ============================================================================== supplies, clock
+* The run starts from a power-up ramp, whose operating point (all at 0 V) is trivial. From the
+* supplies at full value gmin stepping failed on ms_osc, and source stepping through the
+* host's bridges left CLR low and the latches unreset.
+Vdd   vdd   0 pwl(0 0 2n {vdd})
 Vhost vhost 0 pwl(0 0 2n {vhost})
+Vclk  clk_s 0 pulse(0 {vhost} {0.25e-6/fclk_mhz} 100p 100p {0.5e-6/fclk_mhz-100p} {1e-6/fclk_mhz})
+XCK0  clk_r clk_s vhost 0 sg13g2_buf_1
+XCK1  clk_h clk_r vhost 0 sg13g2_buf_1
 
-* --- host clock: pulse with 100 ps edges, rising at (n + 0.25) T, through kit buffers
-Vclk clk_s 0 pulse(0 {vhost} {0.25e-6/fclk_mhz} 100p 100p {0.5e-6/fclk_mhz-100p} {1e-6/fclk_mhz})
-XCK0 clk_r clk_s vhost 0 sg13g2_buf_1
-XCK1 clk_1 clk_r vhost 0 sg13g2_buf_1
-XCK2 clk_2 clk_r vhost 0 sg13g2_buf_1
-XCK3 clk_3 clk_r vhost 0 sg13g2_buf_1
-XCK4 clk_4 clk_r vhost 0 sg13g2_buf_1
-
-* --- host signals: rst_n, REQ, PRE; mode = 0 (64 cycles), trim = 16384 (bit 14)
-Vrst rst_s 0 pwl(0 0 {2e-6/fclk_mhz} 0 {2e-6/fclk_mhz+100p} {vhost})
-Vreq req_s 0 pwl(0 0 {4.75e-6/fclk_mhz} 0 {4.75e-6/fclk_mhz+100p} {vhost} {7.75e-6/fclk_mhz} {vhost}
+* ========================================================= host: rst_n, REQ, PRE, MODE, TRIM
+* mode = 0 (64 cycles), trim = 16384 (1.0). PRE runs the rings from 20 ns to 5.5 host cycles
+* with CLR low, so the first conversion starts from an unreset counter (R1).
+Vrst   rst_s   0 pwl(0 0 {2e-6/fclk_mhz} 0 {2e-6/fclk_mhz+100p} {vhost})
+Vreq   req_s   0 pwl(0 0 {4.75e-6/fclk_mhz} 0 {4.75e-6/fclk_mhz+100p} {vhost} {7.75e-6/fclk_mhz} {vhost}
 + {7.75e-6/fclk_mhz+100p} 0)
-Vpre pre_s 0 pwl(0 0 20n 0 20.1n {vhost} {5.5e-6/fclk_mhz} {vhost} {5.5e-6/fclk_mhz+100p} 0)
+Vpre   pre_s   0 pwl(0 0 20n 0 20.1n {vhost} {5.5e-6/fclk_mhz} {vhost} {5.5e-6/fclk_mhz+100p} 0)
 Vnboot nboot_s 0 pwl(0 0 20n 0 20.1n {vhost})
-Vlo lo_s 0 0
-Vhi hi_s 0 {vhost}
-Ahost [clk_4 rst_s req_s pre_s nboot_s lo_s lo_s hi_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s]
+Vlo    lo_s    0 0
+Vhi    hi_s    0 {vhost}
+Ahost [clk_h rst_s req_s pre_s nboot_s lo_s lo_s hi_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s]
 + [clk_d rst_d reqs_d pre_d nboot_d mode_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d
 + t2_d t1_d t0_d] abr
-* host glue: req = REQ or valid (back to back); clr forced high from the start to 20 ns (BOOT,
-* the complement of a source that is 0 V at the operating point, so it holds while the supplies
-* ramp), then during PRE go forced high and clr forced low
+* req = REQ or valid, so the second conversion starts from DONE at once (R1). clr is forced
+* high until 20 ns (BOOT), since d_cosim drives every output 0 until its first event, then
+* forced low with go high during PRE.
 Areq [reqs_d valid_d] req_d dor
 Ago [go_d pre_d] gox_d dor
 Anpre pre_d npre_d dinv
@@ -79,7 +38,7 @@ Aboot nboot_d boot_d dinv
 Aclrb [clr_d boot_d] clrb_d dor
 Aclr [clrb_d npre_d] clrx_d dand
 
-* --- the sequencer, cosimulated
+* ===================================================================== sequencer, cosimulated
 Aseq [clk_d rst_d req_d mode_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d
 + t1_d t0_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d eoc_d]
 + [go_d clr_d modeo_d busy_d valid_d err_d ovf_d rd15_d rd14_d rd13_d rd12_d rd11_d rd10_d rd9_d rd8_d
@@ -96,28 +55,30 @@ XBM mode_h mode_s vhost 0 sg13g2_buf_1
 Xcore go_h clr_h mode_h cnt_h0 cnt_h1 cnt_h2 cnt_h3 cnt_h4 cnt_h5 cnt_h6 cnt_h7 cnt_h8 cnt_h9 cnt_h10
 + cnt_h11 cnt_h12 cnt_h13 cnt_h14 eoc_h vdd vhost 0 ms_core
 
-* --- ms_core outputs: each loads a host flip-flop's D pin and enters the sequencer
-XF0 fq0 fqb0 clk_1 cnt_h0 rst_s vhost 0 sg13g2_dfrbp_1
-XF1 fq1 fqb1 clk_1 cnt_h1 rst_s vhost 0 sg13g2_dfrbp_1
-XF2 fq2 fqb2 clk_1 cnt_h2 rst_s vhost 0 sg13g2_dfrbp_1
-XF3 fq3 fqb3 clk_1 cnt_h3 rst_s vhost 0 sg13g2_dfrbp_1
-XF4 fq4 fqb4 clk_2 cnt_h4 rst_s vhost 0 sg13g2_dfrbp_1
-XF5 fq5 fqb5 clk_2 cnt_h5 rst_s vhost 0 sg13g2_dfrbp_1
-XF6 fq6 fqb6 clk_2 cnt_h6 rst_s vhost 0 sg13g2_dfrbp_1
-XF7 fq7 fqb7 clk_2 cnt_h7 rst_s vhost 0 sg13g2_dfrbp_1
-XF8 fq8 fqb8 clk_3 cnt_h8 rst_s vhost 0 sg13g2_dfrbp_1
-XF9 fq9 fqb9 clk_3 cnt_h9 rst_s vhost 0 sg13g2_dfrbp_1
-XF10 fq10 fqb10 clk_3 cnt_h10 rst_s vhost 0 sg13g2_dfrbp_1
-XF11 fq11 fqb11 clk_3 cnt_h11 rst_s vhost 0 sg13g2_dfrbp_1
-XF12 fq12 fqb12 clk_4 cnt_h12 rst_s vhost 0 sg13g2_dfrbp_1
-XF13 fq13 fqb13 clk_4 cnt_h13 rst_s vhost 0 sg13g2_dfrbp_1
-XF14 fq14 fqb14 clk_4 cnt_h14 rst_s vhost 0 sg13g2_dfrbp_1
-XFE fqe fqbe clk_4 eoc_h rst_s vhost 0 sg13g2_dfrbp_1
+* ====================================================== ms_core outputs: host loads, sequencer
+* sg13g2_buf_4's input (3.3-4.0 fF) is heavier than the host flip-flop's D pin on both edges,
+* with 4 devices instead of 34 (S14)
+XL0  ld0  cnt_h0  vhost 0 sg13g2_buf_4
+XL1  ld1  cnt_h1  vhost 0 sg13g2_buf_4
+XL2  ld2  cnt_h2  vhost 0 sg13g2_buf_4
+XL3  ld3  cnt_h3  vhost 0 sg13g2_buf_4
+XL4  ld4  cnt_h4  vhost 0 sg13g2_buf_4
+XL5  ld5  cnt_h5  vhost 0 sg13g2_buf_4
+XL6  ld6  cnt_h6  vhost 0 sg13g2_buf_4
+XL7  ld7  cnt_h7  vhost 0 sg13g2_buf_4
+XL8  ld8  cnt_h8  vhost 0 sg13g2_buf_4
+XL9  ld9  cnt_h9  vhost 0 sg13g2_buf_4
+XL10 ld10 cnt_h10 vhost 0 sg13g2_buf_4
+XL11 ld11 cnt_h11 vhost 0 sg13g2_buf_4
+XL12 ld12 cnt_h12 vhost 0 sg13g2_buf_4
+XL13 ld13 cnt_h13 vhost 0 sg13g2_buf_4
+XL14 ld14 cnt_h14 vhost 0 sg13g2_buf_4
+XLE  lde  eoc_h   vhost 0 sg13g2_buf_4
 Acore [cnt_h14 cnt_h13 cnt_h12 cnt_h11 cnt_h10 cnt_h9 cnt_h8 cnt_h7 cnt_h6 cnt_h5 cnt_h4 cnt_h3 cnt_h2
 + cnt_h1 cnt_h0 eoc_h] [c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d
 + eoc_d] abr
 
-* --- observation of the sequencer (0/1 V) and the stop after the second valid
+* ========================================= observation of the sequencer, stop after second valid
 Aobs [go_d valid_d err_d rd15_d rd14_d rd13_d rd12_d rd11_d rd10_d rd9_d rd8_d rd7_d rd6_d rd5_d rd4_d
 + rd3_d rd2_d rd1_d rd0_d] [gos_m valid_m err_m rd15_m rd14_m rd13_m rd12_m rd11_m rd10_m rd9_m rd8_m
 + rd7_m rd6_m rd5_m rd4_m rd3_m rd2_m rd1_m rd0_m] dacm
@@ -125,7 +86,7 @@ Av1 nv1_d valid_d NULL NULL v1_d nv1_d dff
 Av2 nv2_d nv1_d NULL NULL v2_d nv2_d dff
 Astop [v2_d] [stop2] dacm
 
-* --- XSPICE models: every delay set (their defaults are 1 ns)
+* ============================================================== XSPICE models, every delay set
 .model abr adc_bridge(in_low={vhost/2} in_high={vhost/2} rise_delay=20p fall_delay=20p)
 .model dach dac_bridge(out_low=0 out_high={vhost} out_undef={vhost/2} input_load=1f t_rise=100p t_fall=100p)
 .model dacm dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=100p t_fall=100p)
@@ -134,35 +95,42 @@ Astop [v2_d] [stop2] dacm
 .model dinv d_inverter(rise_delay=20p fall_delay=20p input_load=1f)
 .model dff d_dff(clk_delay=2n set_delay=2n reset_delay=2n ic=0)
 
-* KLU: ngspice's default SPARSE 1.3 spent 30 ms a factorisation on ms_cnt_s alone at ss_cold
-* (fill-in from its pivot choice), KLU 0.1 ms
-.options method=gear reltol=1e-4 klu
+* ========================================================================== simulator settings
+* KLU, since SPARSE spent 30 ms a factorisation on ms_cnt_s alone. reltol 1e-3 holds in this deck
+* only: it moves both ring frequencies by a few per cent, but the count and 64 f1/f2 come from
+* the same waveforms.
+.options method=gear reltol=1e-3 klu
 .save v(vdd) v(xcore.xosc.cks) v(xcore.rout) v(xcore.run) v(xcore.eoc) v(xcore.clr) v(gos_m) v(valid_m)
 + v(err_m) v(stop2) v(rd0_m) v(rd1_m) v(rd2_m) v(rd3_m) v(rd4_m) v(rd5_m) v(rd6_m) v(rd7_m) v(rd8_m)
 + v(rd9_m) v(rd10_m) v(rd11_m) v(rd12_m) v(rd13_m) v(rd14_m) v(rd15_m)
 
 .control
 set dol = "$"
-* The window holds two conversions with f2 down to 3 MHz (the budget's floor at ss_cold; 14 MHz
-* measured there): the run stops a few ns after the second valid, or at once if the sequencer
-* raises err; either way a missing valid then fails the measures below.
+* The run stops a few ns after the second valid, or at once if the sequencer raises err; a
+* missing valid then fails the measures below. 50 us holds two conversions with f2 down to 3 MHz.
 stop when v(stop2) > 0.5
 stop when v(err_m) > 0.5
-* ngspice lowers trtol from 7 to 1 for the whole circuit when there are XSPICE devices, which
-* multiplied the time steps several-fold here; the bridges and gates need no such accuracy
-set xtrtol=7
-* steps up to 1 ns between the host clock's edges while the rings are stopped
-tran 0.1n 50u 0 1n
+
+* XSPICE devices make ngspice lower trtol to 1 for the whole circuit; 20 with the largest step
+* at 0.2 ns cost 30 % fewer Newton iterations than 7 with 1 ns. Steps of 1 ns (while the
+* rings are slow or stopped) ended runs at tt and ss_cold with 'timestep too small' at the
+* next state change; 0.2 ns is the d_cosim delay.
+set xtrtol=20
+tran 0.1n 50u 0 0.2n
+rusage all > rusage.txt
+write whole.raw
+
+* ============================================================================== sequence times
 meas tran vddv find v(vdd) at=50n
 let half = vddv/2
-* a missing valid fails one of these, and every figure rests on them
 meas tran tv1 when v(valid_m)=0.5 rise=1
 meas tran tv2 when v(valid_m)=0.5 rise=2
 meas tran tg1 when v(gos_m)=0.5 rise=1
 meas tran tg2 when v(gos_m)=0.5 rise=2
 meas tran tcl2 when v(xcore.clr)=$&half rise=1 td=$&tv1
 meas tran tend when v(stop2)=0.5 rise=1
-* rising and falling edges, sample by sample, for counting inside windows
+
+* ====================================================== edges, sample by sample, for counting
 let np = length(time)
 let tm = time[1,np-1]
 let ds = v(xcore.xosc.cks) gt half
@@ -192,6 +160,8 @@ let f2v = vector(2)
 let t1sv = vector(2)
 let t1rv = vector(2)
 let held = 1
+
+* ========================================================================= each conversion
 let k = 0
 while k < 2
   let tg = tgs[k]
@@ -218,13 +188,14 @@ while k < 2
   let nr = mean(er * win) * length(win)
   let nref = mean(er * (tm gt trr) * (tm lt ter)) * length(win)
   let nrv[k] = nref
-  * R3: EOC never falls before the next CLR, RUN rises once in the conversion
+  * R3: EOC never falls before the next CLR, RUN rises once in the conversion. A count from
+  * mean times length is a whole number only to rounding, so it is compared with a margin.
   let nfall = mean(fe * (tm gt ter) * (tm lt tn)) * length(win)
   let nrun = mean(eu * (tm gt tg) * (tm lt tv)) * length(win)
-  if nfall > 0
+  if nfall > 0.5
     let held = 0
   end
-  if nrun <> 1
+  if abs(nrun - 1) > 0.5
     let held = 0
   end
   if ns > 8
@@ -255,6 +226,8 @@ while k < 2
   end
   let k = k + 1
 end
+
+* ==================================================================================== figures
 let code_err = vecmax(errv)
 let d1 = dv[0]
 let d2 = dv[1]
@@ -269,10 +242,12 @@ let dfs1 = dfv[0]
 let dfs2 = dfv[1]
 let f1_mhz = f1v[0]/1e6
 let f2_mhz = f2v[0]/1e6
-meas tran seq_err find v(err_m) at=$&tend
+* err a ns after the second valid: the stop time itself, rounded, can fall past the last point
+let tsq = tv2 + 1n
+meas tran seq_err find v(err_m) at=$&tsq
 print d1 d2 r1 r2 nref1 nref2 eoc_w1_ns eoc_held t1s_cyc1 t1r_cyc1 dfs1 dfs2 f1_mhz f2_mhz
 print code_err
-* wall-clock seconds of this ngspice process (its pid is the shell's parent)
+* wall-clock seconds of this ngspice process, whose pid is the shell's parent
 shell ps -o etimes -p $dol{PPID} | tail -n 1 | xargs echo run_time_s =
 .endc
 .end

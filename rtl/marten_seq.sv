@@ -123,7 +123,9 @@ module marten_seq #(
       tmr   <= (st_n != st || idle_st) ? '0 : tmr + 1'b1;
       {eoc_m, eoc_s, eoc_d} <= {eoc, eoc_m, eoc_s};
       req_q <= req;
-      if (st == READ) begin
+      // Sample only while READ continues. The edge that leaves READ must not replace the
+      // agreed count with a third sample that no compare has seen (S13).
+      if (st == READ && st_n == READ) begin
         rd_new <= cnt;
         rd_old <= rd_new;
       end

@@ -214,6 +214,22 @@ module seq_smoke_tb;
     core.t_stg = 8.0;
     check(last_clear >= 4 && last_clear <= 6, "back to back: CLEAR 4 cycles, or until eoc low");
 
+    // A late edge whose carry ripples through READ: the two reads agree on 0x0FFF, and the
+    // 0x0FFF -> 0x1000 carry (8 ns a stage) has cleared two bits at the edge that leaves READ.
+    // The agreed count must be the one multiplied, never a sample taken at that edge (S13).
+    set_rings(40.000, 159.940);     // raw count 0x0FFF, D = 4094
+    fork
+      convert(1, 16384);
+      begin
+        @(negedge go); repeat (SETTLE + 2) @(posedge clk);                  // second read
+        #1 core.s_osc = 1'b0;
+        #1 core.s_osc = 1'b1;
+      end
+    join
+    expect_ok("carry through READ", 40.000, 159.940, 1, 16384);
+    repeat (10) @(negedge clk);
+    check(core.sb === 15'h1000, "carry through READ: the late edge reached bit 12");
+
     // Back to back, 64 cycles, then 1024 at the same ratio: one scale (R5).
     set_rings(37.000, 151.234);
     convert(0, 16384);

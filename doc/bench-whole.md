@@ -1,110 +1,190 @@
-# The whole-circuit bench and the latency bench
+# The whole-circuit bench
 
-## benches/whole.sp
+## 1. Function
 
-Rows `function_tt` and `function` (figure `whole.code_err`, at `fclk_mhz = 50`, limit 1 code).
+`benches/whole.sp` runs ms_core on transistors with marten_seq cosimulated in Icarus through
+XSPICE d_cosim (`build/cosim/marten_seq_cosim.vvp`, made by `make cosim`), and makes two 64-cycle
+conversions back to back at a 50 MHz host clock. It gives the figure `whole.code_err` of the
+rows function_tt and function (limit 1 code): the worse of the two |d - 64 f1/f2|, where d is the
+sequencer's reading divided by 16 (TRIM = 1.0) and f1, f2 are the mean frequencies of the run's
+own rings. Every figure below is from the schematic (ms_osc not drawn yet) with the blocks as of
+24 Dec: rings of NAND + 6 and NAND + 20 stages.
 
-**What it simulates.** ms_core on transistors (every block of `benches/core_includes.inc`) with
-marten_seq cosimulated in Icarus by XSPICE d_cosim (`build/cosim/marten_seq_cosim.vvp`, made by
-`make cosim`). The interface is the product's: go, clr and mode_o leave the sequencer through
-dac_bridges (0..VHOST, 100 ps edges) into kit `sg13g2_buf_1` cells on VHOST that drive GO_H,
-CLR_H and MODE_H; each of CNT_H0..14 and EOC_H loads the D pin of a kit `sg13g2_dfrbp_1` on VHOST,
-clocked by the host clock, and enters the sequencer through an adc_bridge at VHOST/2. The host
-clock is a 50 MHz pulse with 100 ps edges through a tree of five kit buffers. Every bridge, gate
-and the d_cosim have their delays set (XSPICE's default is 1 ns). Nothing ideal sits between
-ms_core's blocks; the few XSPICE gates act on host signals only (req = REQ or valid, and the
-PRE/BOOT forcing below).
+## 2. Interface and loads
 
-**Sequence.** VDD and VHOST ramp from 0 in 2 ns with CLR_H forced high (BOOT) and the sequencer
-and host flops in reset. From 20 ns to 5.5 host cycles the host forces GO_H high and CLR_H low
-(PRE): the rings run and the counters take a count, so the first conversion starts from an
-unreset counter (review R1). REQ rises at 4.75 cycles, the sequencer enters CLEAR at 5.25, PRE
-ends at 5.5; from then on go, clr and mode_o are the sequencer's alone. req follows valid, so the
-second conversion starts from DONE at once, with EOC still high and the first count held (R1).
-The transient (up to 50 µs, two conversions with f2 down to the 3 MHz budget floor) stops a few
-ns after the second rising edge of valid, counted by two d_dff, or at once if err rises.
+The signals cross between the sequencer and ms_core as in the product. Nothing ideal sits in or
+between ms_core's blocks; the XSPICE gates act on host signals only.
 
-**Figures.** For each conversion k, inside its own RUN window (ms_core's node `run`):
-`d_k` = the sequencer's reading / 16 (TRIM = 1.0, 64-cycle mode; the reading bits through
-dac_bridges, sampled 1 ns after valid); `r_k` = f1/f2, each the mean frequency of the ring's
-buffered counted output (`xcore.xosc.cks`, `xcore.rout`) from its 4th rising edge to its last
-one before RUN falls. `code_err` = max |d_k − 64 r_k|. A valid that never comes fails the
-measures `tv1`/`tv2` on which every figure rests, so the run is void, never a small number (checked
-on a copy of the tt results with valid's second edge removed: `tv2` failed, ngspice errors
-followed, and signoff's parser reports the run as failed). For the record: `nref1/2` (reference
-edges from RUN rising to EOC rising, R3), `eoc_w1_ns`, `eoc_held` (EOC never fell before CLR
-and RUN rose once per conversion), `t1s_cyc1`/`t1r_cyc1` (RUN to each ring's first counted edge,
-in own periods, R4), `dfs1/2` (δ·f1: 64th reference edge to RUN falling, times f1, R4), `f1_mhz`,
-`f2_mhz`, `seq_err`, `run_time_s`.
+| signal | path |
+|---|---|
+| go, clr, mode_o | sequencer output, dac_bridge (0 to VHOST, 100 ps edges), kit `sg13g2_buf_1` on VHOST, GO_H, CLR_H, MODE_H |
+| CNT_H0..14, EOC_H | ms_lsh output, one kit `sg13g2_buf_4` input on VHOST as load, adc_bridge at VHOST/2, sequencer |
+| host clock | 50 MHz pulse with 100 ps edges, two kit `sg13g2_buf_1`, adc_bridge, sequencer |
+| rst_n, REQ, PRE, BOOT | sources through adc_bridges; req = REQ or valid |
 
-**Results** (runs by hand in a scratch folder with the header of `signoff sim`: the kit's corner
-libraries, stdcell netlist, `.temp`, `.param vdd vhost fclk_mhz=50`; blocks as of 24 Dec, rings
-of NAND + 6 and NAND + 20 stages, as f1 and f2 show):
+The `sg13g2_buf_4` input (3.3 to 4.0 fF in the kit's typical 1.2 V Liberty) is heavier than the
+D pin of the host's `sg13g2_dfrbp_1` on both edges (review S14), and it has 4 devices against the
+flip-flop's 34. The loads hang on the shifters' VHOST outputs and the rings run from VDD, so they
+cannot move f1 or f2.
 
-| corner | d1 | d2 | r1 | r2 | code_err | nref | eoc_w1 | δ·f1 | first edges (own periods) | f1, f2 MHz | run time |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (op start, SPARSE) | 272 | 272 | 4.2540 | 4.2542 | 0.27 | 64, 64 | 802 ns | 0.216, 0.216 | 1.15, 1.03 | 176.9, 41.6 | 103 min |
+## 3. Sequence
 
-Runs at tt with `.options klu` and at ss_cold were still going when this was written; sf_cold,
-ff_cold and ff_hot were not run (see run time).
+The run starts from a power-up ramp (both rails from 0 V in 2 ns), whose operating point is
+trivial. Times are in host cycles T.
 
-**Run time: over the 15-minute rule.** A run costs ~2 s of CPU per simulated ns at tt while the
-rings run and ~0.6 s/ns at ss_cold (KLU). Each accepted time step takes ~6 Newton iterations of
-~11 ms each: ~1,940 PSP transistors (ms_core 1,363, the 16 host flip-flops 544, buffers 32) at
-~5 µs per device and iteration; the steps average ~60 ps because the two rings, the counters and
-the shifters switch asynchronously (about ten edges per ns at tt). Two 64-cycle conversions with
-the sequencer's CLEAR, SETTLE (32 cycles) and reads are ~5 µs at tt and ~11 µs at ss_cold. What
-was measured on 250 ns windows at tt (the first conversion's start):
+| time | event |
+|---|---|
+| 0 to 20 ns | BOOT holds CLR high; sequencer and host in reset |
+| 20 ns to 5.5 T | PRE forces GO high and CLR low: the rings run and the counters take a count, so the first conversion starts from an unreset counter (R1) |
+| 2 T | rst_n rises |
+| 4.75 T | REQ rises; CLEAR from 5.25 T; from 5.5 T go, clr and mode_o are the sequencer's |
+| first valid | req follows valid, so the second conversion starts from DONE with EOC high and the first count held (R1) |
+| 2 ns after the second valid | the run stops (two d_dff count the valids); err stops it at once |
 
-| change | Newton iterations | effect on the figures |
-|---|---|---|
-| as committed (reltol 1e-4, trtol 7, tmax 1 ns) | 27,000 | reference |
-| tmax 0.1 ns instead of 1 ns | 28,700 | none |
-| trtol 30 (`set xtrtol=30`) | 16,300 | f1 −0.35 %, f2 −0.14 % |
-| reltol 1e-3 | 14,500 | f1 −0.5 %, f2 −0.15 % |
-| without the 16 host flip-flops | 24,400 (and 35 % less load time) | not judged |
-| abstol 1e-10, vntol 1e-5 | 26,600 | none |
+## 4. Figures
 
-Even all of these together leave the tt run near 30 minutes, so the bench as specified (five
-corners, each one run) cannot meet "no run over 15 min" nor the 240 CPU-minute CI budget, which
-the architecture estimated by hand (review R11). The choice (a bench `minutes`, fewer corners in
-CI, looser tolerances, or a lighter host load) is the owner's; none is made here.
+Each conversion k is judged inside its own RUN window (ms_core's node `run`); every edge is timed
+from RUN, never counted from t = 0.
 
-**Traps met.**
-- ngspice lowers `trtol` from 7 to 1 for the whole circuit when any XSPICE `A` device is present
-  ("Reducing trtol to 1 for xspice 'A' devices"): several times the time steps. `set xtrtol=7`
-  (a control variable, not an option) restores ngspice's default.
-- ngspice's default solver, SPARSE 1.3, spent 31 ms per factorisation on ms_cnt_s alone at
-  ss_cold (fill-in; 12.6 of 15.7 s), against 0.1 ms with KLU; the first ss_cold run sat in gmin
-  stepping for 40 minutes. `.options klu`.
-- The operating point with the supplies at full value: gmin stepping fails on ms_osc (ring and
-  flip-flops together; either alone converges), source stepping takes ~50 s at tt, and with the
-  host bridges it failed outright, since source stepping scales the sources behind the
-  adc_bridges and CLR then read 0, leaving the latches unreset. With CLR low the operating point
-  has no solution either. The deck therefore starts from a power-up ramp (all at 0 V: trivial).
-- d_cosim prints "Warning simulated event is in the past" at every rejected time step after it
-  has advanced (some 17,000 times in a tt run): harmless, but the log is large.
-- adc_bridge and dac_bridge take vector ports (`[a] [b]`) even for one bit.
-- In `.control`, ngspice expands `$NAME` before `shell` sees it; the run time is printed with
-  `set dol = "$"` and `$dol{PPID}`. signoff strips anything after a ` ;` or a `$ ` in a line.
-- A failed `meas` inside a loop voids a signoff run (its name is used again), so edge counts are
-  taken from sample vectors (`gt`, products, `mean*length`), never by measuring until failure.
-- `timeout` puts its child in its own process group: stop a run by the `timeout` process's id.
+| figure | meaning |
+|---|---|
+| d1, d2 | reading / 16, sampled 1 ns after valid |
+| r1, r2 | f1/f2, each from the ring's buffered counted output (`xcore.xosc.cks`, `xcore.rout`), 4th rising edge to the last before RUN falls |
+| code_err | max over k of \|d_k - 64 r_k\| |
+| nref1, nref2 | reference edges from RUN rising to EOC rising (64 is right, R3) |
+| eoc_w1_ns | EOC width at the first conversion, until the second CLEAR clears it |
+| eoc_held | 1 if EOC never fell before the next CLR and RUN rose once per conversion (R3) |
+| t1s_cyc1, t1r_cyc1 | RUN to each ring's first counted edge, in own periods (R4) |
+| dfs1, dfs2 | delta f1: 64th reference edge to RUN falling, times f1 (R4) |
+| f1_mhz, f2_mhz, seq_err, run_time_s | conversion 1's frequencies, the sequencer's err, wall-clock seconds |
 
-## tb/latency_tb.sv
+A valid that never comes fails the measures `tv1` and `tv2`, on which every figure rests, so the
+run is void rather than a small number.
 
-marten_seq at 1 MHz in 1024-cycle mode around a behavioural stand-in whose eoc rises exactly
-K = 350 host cycles after go rises (1 ns after that clock edge, the synchroniser's worst case) and
-falls 100 ns after clr rises. It counts the cycles from the edge before req rises to the edge at
-which valid rises, takes K away, and checks the reading; it exits 1 with no figure if valid never
-rises (watchdog K + 2000 cycles), if err rises, or if the reading is wrong.
+## 5. Simulator settings
 
-    iverilog -g2012 -s latency_tb -o build/seq/latency.vvp rtl/marten_seq.sv tb/latency_tb.sv
-    vvp -n build/seq/latency.vvp
+The deck runs with gear, KLU, reltol 1e-3, trtol 20 and a largest step of 0.2 ns. Its own
+`.options` line follows the one that signoff writes (gear, reltol 1e-4) and overrides it: the
+option listing of the deck that `signoff sim` wrote for tt reads GEAR, KLU, reltol 0.001 and
+trtol 20, and the log says "Override trtol to 20 for xspice 'A' devices".
 
-Result: `latency_first = 52` (after reset: CLEAR lasts CLEAR_MIN_LONG = 12), `latency_next = 44`
-(from DONE: CLEAR 4), `latency_cycles = 52`. The 52 cycles are: 1 to take req, 12 CLEAR, 2 of
-eoc synchroniser and 1 to act on its edge, 32 SETTLE, 3 READ, 1 MULTIPLY. At 1 MHz that is 52 µs,
-against the architecture's budget of ≤ 14 µs at 1 MHz beside 1024/f2 ≤ 341 µs; SETTLE alone is
-32 µs there, sized in host cycles for 50 MHz. conv_time stays below 400 µs only if
-1024/f2 ≤ 348 µs, i.e. f2 ≥ 2.95 MHz at ss_cold.
+The table gives each setting's measured effect. Windows W are 700 ns at tt on the bench itself
+(the first 350 ns of conversion 1); windows A are 330 ns at tt on a scratch copy with the
+sequencer and bridges replaced by sources, both rings running for 300 ns. Runs F are whole runs.
+Iterations are Newton iterations, the machine-independent measure of cost.
+
+| setting | run | f1 MHz | f2 MHz | iterations |
+|---|---|---|---|---|
+| reltol 1e-4, trtol 7, 1 ns | W | 176.98 | 41.596 | 62,676 |
+| reltol 1e-3, trtol 7, 1 ns | W | 170.84 | 40.463 | 27,683 |
+| reltol 1e-3, trtol 7, 1 ns | A | 170.34 | 40.417 | 17,179 |
+| trtol 20, 0.2 ns | A | 170.87 | 40.910 | 12,358 |
+| trtol 40, 0.2 ns | A | 172.61 | 40.876 | 11,597 |
+| trtol 20, 0.1 ns | A | 176.13 | 41.514 | 17,090 |
+| trtol 20, 0.4 ns | A | 164.71 | 39.330 | 11,475 |
+| abstol 1e-9 (trtol 7, 1 ns) | A | 171.31 | 40.566 | 17,508 |
+| sine host clock, no breakpoints (trtol 7, 1 ns) | A | 170.60 | 40.425 | 16,341 |
+| ff_hot, trtol 7, 1 ns | F | 371.75 | 62.216 | 244,637 |
+| ff_hot, trtol 20, 0.2 ns | F | 360.35 | 61.045 | 172,186 |
+| tt, trtol 7, 0.2 ns | F | 172.42 | 41.027 | 196,096 |
+| tt, trtol 20, 0.2 ns | F | 171.57 | 40.930 | 158,004 |
+| ss_cold, trtol 20, 0.2 ns | F | 45.20 | 14.552 | 270,754 |
+| ss_cold, trtol 20, 0.4 ns | F | 44.58 | 14.393 | 199,493 |
+
+reltol 1e-3 lowers f1 by 3.5 % and f2 by 2.7 % (R by 0.8 %) and costs 2.3 times fewer
+iterations. The step settings move f1 and f2 by up to 4 %. None of this enters code_err, because
+the count and 64 f1/f2 come from the same waveforms, but the frequencies printed here are not
+the rings' own: those come from the ring benches at reltol 1e-4 with a bounded step. gear's
+maxord 3 and itl4 40 changed nothing (identical iteration counts).
+
+## 6. Results
+
+Runs T (tt, sf_cold, ff_cold) are `signoff sim` of a scratch configuration that holds this deck
+under another bench name, with `--at fclk_mhz=50`. Runs H (ss_cold, ff_hot) are runs by hand of
+the same deck with the header that signoff writes; their eoc_held was read again from their
+waveforms after the fix in section 8.
+
+| corner | run | d1, d2 | 64 r1, 64 r2 | code_err | nref | eoc_w1 ns | eoc_held | first edges s, r | dfs1, dfs2 | f1, f2 MHz |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | T | 268, 268 | 268.277, 268.327 | 0.327 | 64, 64 | 797 | 1 | 1.138, 1.027 | 0.216, 0.215 | 171.57, 40.93 |
+| ss_cold | H | 198, 198 | 198.780, 198.786 | 0.786 | 64, 64 | 800 | 1 | 1.190, 1.054 | 0.208, 0.208 | 45.20, 14.55 |
+| sf_cold | T | 211, 211 | 211.250, 211.218 | 0.250 | 64, 64 | 790 | 1 | 1.198, 1.049 | 0.229, 0.228 | 98.24, 29.76 |
+| ff_cold | T | 280, 280 | 280.500, 280.217 | 0.500 | 64, 64 | 797 | 1 | 1.078, 1.014 | 0.204, 0.190 | 317.42, 72.42 |
+| ff_hot | H | 377, 377 | 377.792, 377.575 | 0.792 | 64, 64 | 792 | 1 | 0.993, 1.002 | 0.207, 0.209 | 360.35, 61.04 |
+
+Some of these runs may have loaded a .vvp built before the READ fix of review S13 (section 10).
+In every conversion valid came 38.5 host cycles after EOC, so the first two reads agreed, and
+the fix cannot change these readings.
+
+Every conversion counted exactly 64 reference edges, EOC stayed high from its edge until the next
+CLR, and RUN rose once per conversion. Read from the waveforms: the first counted edges come 0.99
+to 1.20 own periods after RUN (the sensing ring's first period is up to 20 % long at 0.7 V), and
+RUN falls 0.21 to 0.23 sensing periods after the 64th reference edge. The stopped sensing ring
+completed its cycle in flight (one edge 0.1 to 5 ns after RUN fell) in every conversion except
+the second at tt in a run with trtol 7 (d = 268 against 64 R = 268.875, an error of 0.875 code),
+so the completion depends on the ring's phase at the stop, and with delta f1 near 0.2 rather than
+0.5 the error can come close to 1 code.
+
+## 7. Run time
+
+The run time is set by the number of Newton iterations, about 5 a time point, at 8 to 12 ms
+each: device evaluation is 93 % of it (rusage). Every time point evaluates all 1,450 PSP devices,
+and the points follow the ring edges while RUN is high and the largest step while it is low.
+The times below were taken on a machine whose eight cores were all busy, as in CI.
+
+| corner | run | time | iterations | points (rejected) | simulated | points a ns, RUN / idle |
+|---|---|---|---|---|---|---|
+| tt | T | 24.4 min | 158,004 | 31,331 (1,360) | 5.13 us | 6.2 / 6.0 |
+| ss_cold | H | 49.5 min | 270,754 | 64,087 (393) | 10.81 us | 5.9 / 5.9 |
+| sf_cold | T | 22.8 min | 178,938 | 38,269 (1,330) | 6.29 us | 6.1 / 6.0 |
+| ff_cold | T | 19.4 min | 147,375 | 23,904 (2,104) | 3.77 us | 6.6 / 6.1 |
+| ff_hot | H | 31.7 min | 172,186 | 26,377 (2,595) | 4.09 us | 6.7 / 6.2 |
+
+ss_cold is the dearest: its conversions are 4.4 us each, and the largest step of 0.2 ns, not
+the ring edges, sets its points. The budget of 25 minutes at the dearest corner is not met, and
+`minutes` in `signoff/marten.toml` is 1.5 times the worst, 75, above the 30 minutes that a run
+may take. A largest step of 0.4 ns ran ss_cold in 26.4 minutes (code_err 0.275) but stopped
+ff_hot at 47 ns with 'timestep too small', so one fixed step bound cannot serve both corners.
+
+## 8. Traps met
+
+- ngspice lowers trtol to 1 for the whole circuit when an XSPICE device is present; `set xtrtol`
+  (a control variable, not an option) sets it.
+- With steps of 1 ns the run stopped with 'timestep too small' and no node named, at tt 1.2 ns
+  after the second CLEAR's CLR edge (the step had grown to 1 ns on the slow CLR ramp) and at
+  ss_cold in mid-conversion after a 1 ns step between ring edges. A d_cosim delay of 1 ns
+  instead of 0.2 ns did not help. With 0.2 ns every corner ran.
+- trtol 3, 10, 15, 20 and 30 with steps of 1 ns, trap, and reltol 2e-3 each stopped with
+  'timestep too small' early in the run: at 1.024 ns on a host clock buffer during the supply
+  ramp, at 97 ns on clk_h, at 202 ns on the GO buffer. trtol 20 and 40 with 0.2 ns passed.
+- A count taken as mean times length is a whole number only to rounding: `nrun <> 1` read
+  0.999999 as unequal and gave eoc_held = 0 at ss_cold. Counts are now compared with a margin.
+- `meas ... at=` the stop time failed at ss_cold, since the printed time rounds past the last
+  point; seq_err is taken 1 ns after the second valid.
+- signoff links the .vvp into the run folder under a lower-case name (`cosim*`) and points
+  sim_args there; a copy of a run's deck needs that link beside it, or d_cosim cannot open the
+  file and the run hangs. A run loads the .vvp once at its start, so `make cosim` must follow
+  every RTL change before a run.
+- d_cosim prints "simulated event is in the past" at every rejected step after it has advanced
+  (15,000 times at tt, 3 MB of log): harmless.
+- SPARSE spent 30 ms a factorisation on ms_cnt_s at ss_cold; KLU 0.1 ms.
+- adc_bridge and dac_bridge take vector ports even for one bit. In `.control`, `$NAME` is
+  expanded before `shell` sees it, so the run time uses `$dol{PPID}`.
+
+## 9. The 1024-cycle run (make conv1024)
+
+`benches/conv1024.sp` is the same bench in 1024-cycle mode with one conversion: it checks the
+reading against 1024 f1/f2 from its own rings (conv_ok = 1 for code_err of 1 code or less, 1024
+reference edges, ovf low, err low). `make conv1024` runs it at tt and then
+`benches/blocks/cnt_ovf.sp` (ms_cnt_s clocked alone through 4,100 carries, bit 14 sticky), and
+fails unless both checks read 1. It is not part of CI. The same deck in 64-cycle mode ran end to
+end in 10 minutes at tt (reading 4288 = 16 x 268, 64 reference edges), from which the 1024-cycle
+run was estimated at about 2.5 hours. Its first run, and that of cnt_ovf, were started at tt on
+the rings above (one core each); their results are not recorded yet.
+
+## 10. Sequencer latency (tb/latency_tb.sv)
+
+marten_seq at 1 MHz in 1024-cycle mode, around a stand-in whose eoc rises 350 host cycles after
+go. The latency is unchanged by the READ fix of review S13: 52 cycles after reset (12 of CLEAR),
+44 from DONE (4 of CLEAR); 1 to take req, 2 of eoc synchroniser and 1 to act on its edge, 32 of
+SETTLE, 3 of READ, 1 of MULTIPLY. `make seq-smoke` runs it after the smoke bench.
