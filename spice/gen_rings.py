@@ -1,11 +1,14 @@
-"""Types out the two ring netlists, spice/ms_ring_s.spice and spice/ms_ring_r.spice: an enable
-NAND and an even number of stages in a loop. Run `python3 spice/gen_rings.py` (or `make rings`)
-after changing a stage count; the outputs are committed beside this script and say that they
-are generated. The stage and NAND blocks themselves are hand-written.
+# ------------------------------------------------------------------------------------------
+# gen_rings.py  types out the two ring netlists
+# ------------------------------------------------------------------------------------------
+"""Writes spice/ms_ring_s.spice and spice/ms_ring_r.spice, each an enable NAND and an even
+number of stages in a loop. Run `make rings` after changing a stage count; the outputs are
+committed beside this script and say that they are generated. The stage and NAND blocks are
+hand-written.
 
-Stage counts (doc/sizing.md): the sensing ring is long enough that f1 <= ~100 MHz at tt (power
-V^2 f C) and the first counter stage has margin at ff_cold; the reference ring sets f2 >= 3 MHz
-at ss_cold (conversion time) with R = f1/f2 >= 2.5 at every corner.
+The stage counts keep R = f1/f2 between 2.5 and 8 at every corner and f2 at ss_cold above
+3.3 MHz, and stay few because every ring bench's cost grows with them (doc/sizing.md). Area for
+mismatch comes from the stack and the widths, not from stages.
 """
 
 from pathlib import Path

@@ -96,3 +96,88 @@ Each entry: what failed, why, and what was done. Newest last.
    the mean of periods 7 to 12, the largest step is 50 ps, and the bench prints the beat as
    ripple_pct. The schematic's figures stay at 1 cycle (ripple 0.02 %); the extracted core
    gives 1 cycle at every corner.
+16. **READ multiplied a sample it had not compared (review S13).** rd_new loaded cnt at every
+   edge in READ, the one that leaves it included, so MULTIPLY took a third sample that no
+   compare had seen, and a carry still rippling at that edge went into the reading with no ERR.
+   In the smoke bench's new case the two reads agree on 0x0FFF and the carry to 0x1000 has
+   cleared two bits at the leaving edge: the old RTL read 4091 for 4094. Fix
+   (rtl/marten_seq.sv): cnt is sampled only while the next state is READ, so the agreed count
+   is the one multiplied. The latency stays 52 host cycles (tb/latency_tb.sv).
+17. **The whole bench stopped with 'timestep too small' (reltol 1e-3, steps up to 1 ns).** At
+   tt the run stopped 1.2 ns after the second CLEAR's CLR edge, and at ss_cold in
+   mid-conversion, both right after a 1 ns step and with no node named; at reltol 1e-4 the steps
+   had never grown so far. Cause: the step grew to 1 ns across the slow CLR ramp (tt) or between
+   ring edges (ss_cold), the next state change fell inside it, and no smaller step then
+   converged. A d_cosim delay of 1 ns instead of 0.2 ns did not change it. Fix
+   (benches/whole.sp, benches/conv1024.sp): largest step 0.2 ns, with which all five corners
+   ran. A bound of 0.4 ns ran ss_cold but stopped ff_hot at 47 ns.
+18. **Looser step control fails early in the whole bench.** trtol 3, 10, 15, 20 and 30 with steps
+   up to 1 ns, the trapezoidal method and reltol 2e-3 each stopped with 'timestep too small'
+   within the first 500 ns, at a host clock buffer during the supply ramp, at a host clock edge
+   or at the GO buffer. trtol 20 and 40 passed with the 0.2 ns bound; trtol 20 is used, and cut
+   the Newton iterations by 20 to 30 % against 7.
+19. **Two record figures of the whole bench were wrong at ss_cold.** eoc_held read 0 because a
+   count taken as mean times length (0.9999999) was compared exactly with 1, and the measure of
+   seq_err at the stop time failed because the printed time rounds past the last point. Fix
+   (benches/whole.sp): counts are compared with a margin of 0.5, and err is read 1 ns after the
+   second valid. Read again from the same waveform, eoc_held is 1.
+20. **The whole bench still misses its run-time budget.** With the architecture's cuts
+   (kit-buffer loads, KLU, reltol 1e-3, trtol 20) and the 0.2 ns step bound of note 17, a run
+   takes 19 to 32 minutes at tt, sf_cold, ff_cold and ff_hot and 50 minutes at ss_cold, whose
+   two conversions last 8.8 us and whose points are set by the step bound (machine with all
+   cores busy). Cause: about 5 Newton iterations a point, and each evaluates all 1,450 PSP
+   devices (93 % of the time). Open: the budget of 25 minutes at the dearest corner; the
+   bench's `minutes` is 75.
+21. **The drawn core's wiring was many times its estimates (layout, extracted).** On the first
+   layout each flip-flop's ckb and ckp carried 6.7 to 7.2 fF against 0.4 fF estimated, a sensing
+   node 2.7 to 3.7 fF, outs 7.7 fF, and 6.6 fF joined the two rings; with the present ring sizes
+   (stacks of four, 5 um sensing nmos) the same script gave 15 to 23 fF on a sensing node, 39 fF
+   on outs and 31 fF between the rings. Cause: every terminal went to a Metal2 track of a
+   channel across its row, so nets ran the row's width at the minimum pitch (Magic's side term
+   is about 0.23 fF/um there) and every gate crossed channels of up to 16 tracks. Fix
+   (layout/ms_osc.py): ring nodes that pass the other ring's blocks run on Metal3 over the rails
+   with their loads' gates contacted between band and rail, actives sit at the channel side of
+   their bands, each channel's track count and order are chosen for the least estimated wiring,
+   and the flip-flops' nmos-side nets run on tracks beyond the core's edge (doc/layout.md,
+   section 4).
+22. **The sensing ring turned backwards over its own rail (layout script, rail routing).** With
+   the ring rows split only for equal widths, the sensing ring's first block in row 2 lay left of
+   its last block in row 1, so its turning node ran back over row 1's last sensing node on the
+   shared rail; parting them moved row 2's blocks 18 um to the right and the script stopped with
+   clashes left. Fix: the rows split between two reference blocks with more reference blocks
+   after the last sensing block of row 1 than before the first of row 2, and a turning node is
+   made to run rightwards before any clash is parted.
+23. **Metal1 and Metal3 below their minimum areas at the rail vias (layout, first DRC run of
+   the rework).** A gate fed from a rail kept only its 0.16 x 0.26 um contact pad (M1.d asks
+   0.09 um^2), and one rail node between two close pins was shorter than M3.d allows. Fix:
+   0.21 x 0.43 um Metal1 under every rail via and Metal3 segments of at least 0.72 um.
+24. **ringstart measured no reference period at ss_cold and still gave 1 cycle (re-sized
+   rings).** With stacks of four the reference period at ss_cold is about 200 ns, so 12 periods
+   no longer fit the 1.15 us window; the measures past its end failed and kept their old values,
+   and the schematic run printed settle_cycles = 1 with a steady reference period of 0. Fix
+   (benches/ringstart.sp): a 3.3 us window with a 100 ps step bound, and an edge missing from
+   the window sets settle_cycles to 99.
+25. **The flip-flops miss their wiring target (layout, open).** After the rework ckb and ckp
+   carry 4.6 to 4.8 fF and ma, mb, sa and sb 2.3 to 4.0 fF, against about 1.5 fF aimed at, and
+   the first stage's clock-to-output on the extracted core is 3.47 ns at tt and 11.96 ns at
+   ss_cold against 1.64 and 4.99 ns on the schematic. Cause: the cell is one row of 16 gate
+   columns (16 um), each column one gate net over both actives so that no clock crosses the
+   other in the channel; the clocks and latch nodes span 4 to 9 um, with ckb and ckp side by
+   side in every clocked column (0.95 fF between them). Open: a cell with the transmission
+   gates and keepers as split-gate columns and its internal nets on Metal1, about half as wide.
+26. **The mismatch rows were missed by the spread, not the mean (first cut, k = 2).** With the
+   refitted correction and the ring bench of note 12, the mismatch bench (30 samples, tt,
+   schematic) gave mean +0.20 and -0.30 C and sigma 0.97 and 1.05 C at -40 and 125 C, so 3.12
+   and -3.44 C against +-2.5 C. The +2.45 C mean of CI run A came from the stale correction and
+   the time-step error; the draws themselves move the mean by under 0.05 C. Cause: the pmos of
+   both rings, the narrow and slow side, whose 7.9 and 8.6 mV of sigma(Vth) meet the
+   sensitivity that changes most with temperature, and its length draw, whose fixed 2 nm no
+   width lowers (doc/sizing.md, section 4). Fix: both rings stacked four high with 2.5 times the
+   widths at the same ratios and stage counts. Mean +0.39 and -0.43 C, sigma 0.37 and 0.34 C,
+   worst 1.49 C; 26.7 uW.
+27. **The sensitivity decks stopped on the kit's model card (sizing/mismatch_sens.py).** A
+   device wrapper that passes the draws as instance parameters must also define pre_layout,
+   rfmode, z1, z2, wmin, trise and swsoa, which the kit's model card reads from its own
+   subcircuit; without them every expression of the card was undefined. Fix: the wrapper
+   carries the kit subcircuit's parameter list and .param swsoa=0; its nominal ring frequency
+   agrees with the kit's typical models within 0.002 %.

@@ -38,22 +38,25 @@ quantised at 1024; the worst |error| over the twelve points, the least slope, an
 S_i = d(error at 125 C)/d(mV on ring i). Four rounds, 20 flavours, 70 pairs:
 doc/sizing-sweep.md (generated) lists them all.
 
-Chosen by the worst trimmed error (R10), then the slope, and for run time (R11):
+The sweep chose the lengths, the width ratios and k = 2 by the worst trimmed error (R10), then the
+slope, and for run time (R11). The mismatch study of section 4 then raised the stack to k = 4 and
+the widths by 2.5 at the same ratios and stage counts:
 
 | | sensing ring (ms_stage_s, ms_nand_s) | reference ring (ms_stage_r, ms_nand_r) |
 |---|---|---|
 | lengths | Ln = Lp = 0.13 um | Ln = 0.5 um, Lp = 0.13 um |
-| stack k | 2 | 2 |
-| widths | Wn 2.0 um, Wp 0.6 um | Wn 1.0 um, Wp 0.5 um |
+| stack k | 4 (sweep: 2) | 4 (sweep: 2) |
+| widths | Wn 5.0 um, Wp 1.5 um (sweep: 2.0, 0.6) | Wn 2.5 um, Wp 1.25 um (sweep: 1.0, 0.5) |
 | stages | NAND + 6 | NAND + 20 |
-| gate area (n / p) | 3.6 / 1.1 um^2 | 21 / 2.7 um^2 |
+| gate area (n / p) | 19.5 / 5.7 um^2 | 108 / 13.8 um^2 |
 
 Why: (1) equal long references gave 42-48 C of worst trimmed error, the long-nmos short-pmos
 reference 27.6 C; (2) nmos-dominant rings (Wn > Wp) cut it to 14.9 C and then 11.0 C;
 (3) k = 2 costs 0.8 C against k = 1 (11.8 against 11.0 C) but each stage is 3.4x slower, so the
 rings need 3x fewer stages and every transient 3x fewer time steps (R11, R12).
 
-Sweep prediction for the chosen pair (sizing rings, trim at each supply, correction at tt 0.8 V):
+Sweep prediction for the chosen pair at k = 2 (sizing rings, trim at each supply, correction at tt
+0.8 V; the product's figures at k = 4 are in section 3):
 
 | process | 0.7 V | 0.8 V | 0.9 V |
 |---|---|---|---|
@@ -68,25 +71,148 @@ reach for this topology and trim (analysis and attempts: doc/attempts/trim_error
 
 ## 3. Stage counts, frequencies, R and power
 
-The stage counts set R = f1/f2 (sizing rings, scaled by the stage ratio 21/7): R = 2.64 (ss,
-0.7 V, -40 C) to 6.38 (ff, 0.9 V), inside the budget 2.5..8 (R8, R13: R s >= 0.41 %/C, about
-0.24 C a code at 1024). Product rings at tt, 0.8 V, 27 C (ms_osc, both rings running, ngspice,
-schematic): f1 = 176.8 MHz, f2 = 41.6 MHz, R = 4.25, sensor-rail current of ms_osc 27.0 uA
-(21.6 uW: both rings and their first two counter stages). Predicted from the sizing rings:
-f2 at ss, 0.7 V, -40 C = 15.3 MHz (budget >= 3 MHz; 1024 periods = 67 us); f1 at ff, 0.9 V,
--40 C = 357 MHz (the first counter stage's fastest clock).
+The stage counts set R = f1/f2 and stay at NAND + 6 and NAND + 20. The stack of four slows the
+rings three to 3.5 times against k = 2 and leaves R about where it was. Product rings, each alone in
+ms_osc (`signoff sim` of tsweep at the twelve points, mismatch and power on this section's
+schematics with estimated wire loads, after `make correction`; ngspice, 24 Dec):
 
-Power: a ring's power is V^2 f C = V^2 C_stage / (2 t_stage), independent of its stage count at a
-given width; fewer, wider stages at the same gate area cost more. The sensing ring's width is
-therefore set by mismatch and its power follows.
+| condition | f1 | f2 | R | least slope |
+|---|---|---|---|---|
+| tt, 0.8 V, 27 C | 60.04 MHz | 12.07 MHz | 4.97 | 0.144 %/C (tt, 0.8 V) |
+| ss, 0.7 V, -40 C (ss_cold) | 17.57 MHz | 4.72 MHz | 3.72 (least) | 0.129 %/C (ss, 0.7 V) |
+| ff, 0.9 V, -40 C (ff_cold) | 112.0 MHz | 21.66 MHz | 5.17 | |
+| ff, 0.9 V, 125 C (ff_hot) | 120.0 MHz | 17.37 MHz | 6.91 (greatest) | 0.165 %/C (ff, 0.9 V) |
 
-## 4. Mismatch sensitivity (R9)
+R stays within 3.72..6.91 over the twelve process-supply points and 13 temperatures (budget
+2.5..8), and the least slope anywhere is 0.127 %/C (budget 0.08). f2 at ss_cold is 4.72 MHz
+against the 3.3 MHz target, so 1024 periods take 217 us and the conversion 269 us with the
+sequencer's 52 us. The first counter stage's fastest clock is 120 MHz (ff, 0.9 V, 125 C),
+down from about 357 MHz at k = 2.
 
-From the sweep (sizing rings, tt, 0.8 V, +1 mV on every device of one ring, quantised at 1024
-codes, so good to about +-0.1 C/mV): S_1 = +0.46 C/mV (sensing), S_2 = -0.34 C/mV (reference),
-well below the plan's first estimate of 1 C/mV because the ratio's slope is about twice the
-budget's. With sigma(Vth) = 3.9 mV um / sqrt(WL) (nmos) and 2.2 (pmos) over the ring's gate
-area, the sensing ring's average nmos offset has sigma = 3.9/sqrt(3.6) = 2.0 mV and pmos 2.1 mV,
-the reference's 0.85 and 1.3 mV; that predicts about 0.7 C (1 sigma) from the sensing ring and
-0.3 C from the reference, 3 sigma near 2.3 C against the 2.5 C limit. The mismatch bench (30
-fixed-seed samples at tt) gives the figure in the README.
+The worst trimmed error over -40..125 C at each process-supply point (tsweep on the product's
+rings at k = 4, trim at 27 C at each supply, the correction refitted at tt, 0.8 V):
+
+| process | 0.7 V | 0.8 V | 0.9 V |
+|---|---|---|---|
+| tt | 3.26 C | 0.29 C | 2.13 C |
+| ss | 4.29 C | 8.18 C | 10.92 C |
+| sf | 10.77 C | 5.10 C | 4.04 C |
+| ff | 9.62 C | 7.07 C | 8.58 C |
+
+The worst is 10.92 C (ss, 0.9 V), against 12.28 C for the first cut at k = 2 (ss, 0.7 V, from the
+earlier ring bench); the row trim_error stays out of reach (doc/attempts/trim_error.md).
+
+Power: a ring's power is V^2 f C = V^2 C_stage / (2 t_stage), independent of its stage count at
+a given width. At k = 4 each stage has twice the devices of k = 2 and three to 3.5 times the delay,
+so 2.5 times the width costs about 1.2 times the power. Each ring alone with its buffer and
+first two flip-flops draws 15.2 uW (sensing) and 11.1 uW (reference) at tt, 0.8 V, 27 C, and the
+power bench gives 26.7 uW for ms_core converting (budget 36 uW, limit 40 uW).
+
+Run time: every ring bench bounds its step at a twentieth of a stage delay, so its points grow
+with the stage count, and each point evaluates all of ms_osc. With twice the ring devices a
+tsweep point takes 12.5 to 13.5 minutes on one core (sensing ring 3.6 minutes, reference ring
+9.4 minutes for 13 temperatures) against about 10 minutes at k = 2, and a mismatch sample
+240 s against about 220 s (machine shared with other jobs). A conversion has the same
+64 (2 N_s R + 2 N_r) ring transitions within 10 % (R at tt 4.97 against 4.29), but it lasts
+3.4 times longer (f2 at tt 12.07 against 41.6 MHz), and a transient whose largest step is fixed
+in time grows with the conversion's length, not with its transitions.
+
+## 4. Mismatch
+
+### 4.1 How the kit draws mismatch
+
+The kit's mismatch library draws, for every device instance, a threshold shift (delvto) with
+sigma 3.9 mV um / sqrt(W L) for nmos and 2.2 mV um / sqrt(W L) for pmos, a mobility factor
+(factuo) with 0.5 % and 0.33 % um / sqrt(W L), and W and L with a fixed sigma of 4 nm and 2 nm.
+For a group of N like devices in one ring, with a = d ln f / dx for a shift x of all of them
+together and b its second derivative, the trimmed error at T moves by
+
+    mean:   G(T) sigma^2 / 2 [D(T) - D(27)],   D = b - a^2 (1 - 1/N)
+    sigma:  G(T) sigma |a(T) - a(27)| / sqrt(N)
+
+where sigma is one device's own, G = dT/d ln R through the trim and the typical correction
+(about 600 C per unit of ln R), and the reference ring enters with the opposite sign. The mean
+term does not fall with N; the sigma term falls with the group's total area for delvto and
+factuo, and only with N for the fixed W and L draws.
+
+### 4.2 Measured sensitivities
+
+sizing/mismatch_sens.py shifts one draw on every nmos or every pmos of one ring by +h and -h
+(10 mV, 2 %, 8 nm, 4 nm) and times that ring alone in ms_osc with the product's ring bench at
+-40, 27 and 125 C (tt, 0.8 V, schematic); sizing/mismatch_predict.py turns the shifts into the
+figures above. The first cut (k = 2, section 2) gave the following sensitivities and
+contributions to sigma of the trimmed error:
+
+| ring | device | draw | sigma, one device | d ln f/dx at -40 / 27 / 125 C | sigma of error at -40 / 125 C |
+|---|---|---|---|---|---|
+| sensing | nmos | delvto | 7.5 mV | -0.166 / -0.154 / -0.144 %/mV | 0.14 / 0.10 C |
+| sensing | nmos | L | 2 nm | +0.035 / -0.007 / -0.071 %/nm | 0.13 / 0.16 C |
+| sensing | pmos | delvto | 7.9 mV | -0.455 / -0.399 / -0.320 %/mV | 0.71 / 0.79 C |
+| sensing | pmos | L | 2 nm | -0.602 / -0.744 / -0.880 %/nm | 0.45 / 0.35 C |
+| reference | nmos | delvto | 5.5 mV | -0.078 / -0.079 / -0.078 %/mV | 0.00 / 0.00 C |
+| reference | nmos | L | 2 nm | -0.149 / -0.167 / -0.195 %/nm | 0.03 / 0.04 C |
+| reference | pmos | delvto | 8.6 mV | -0.408 / -0.339 / -0.251 %/mV | 0.56 / 0.57 C |
+| reference | pmos | L | 2 nm | -0.475 / -0.559 / -0.606 %/nm | 0.16 / 0.07 C |
+
+The factuo and W draws add under 0.07 C each (all eight groups together 0.11 C at 125 C), and
+every group moves the mean by less than 0.2 C, the sum by -0.02 C at -40 C and -0.04 C at
+125 C. The prediction (mean +0.26 and -0.32 C, sigma 1.05 and 1.06 C) agrees with the product's
+mismatch bench on the same rings (30 samples, tt: mean +0.20 and -0.30 C, sigma 0.97 and
+1.05 C). So the mean is the correction's residual at the ends of the range (+-0.28 C), and the
+row was missed by its spread. The spread comes from the pmos of both rings: in each ring the
+pmos is the narrow, slow side (its sensitivity is three to four times the nmos'), its
+sensitivity changes most with temperature, and its 0.6 or 0.5 um width gives it the largest
+sigma. Its length draw (fixed 2 nm) falls only with the number of pmos. The long nmos of the
+reference ring adds almost nothing, since its sensitivity is flat in temperature.
+
+### 4.3 Candidates
+
+Area at a given frequency costs power in proportion (P = V^2 f C), and stages cost run time, so
+the candidates lower the frequency with the stack and buy the area with width. Ring power is
+each ring alone in ms_osc with its buffer and first two flip-flops at tt, 0.8 V, 27 C; sigma is
+predicted from each candidate's own shifts (delvto and L), except where marked.
+
+| candidate | k | widths, sensing / reference (Wn, Wp um) | stages | ring power | f2 at ss_cold | sigma at -40 / 125 C |
+|---|---|---|---|---|---|---|
+| first cut | 2 | 2.0, 0.6 / 1.0, 0.5 | 6 / 20 | 22.4 uW | 14.6 MHz | 1.05 / 1.06 C |
+| wider pmos | 2 | 2.0, 1.2 / 1.0, 1.0 | 6 / 20 | 35.5 uW | | 0.77 / 0.70 C |
+| deeper stack | 3 | 2.0, 0.6 / 1.0, 0.5 | 6 / 20 | 14.4 uW | | 0.87 / 0.89 C |
+| k = 3, widths x2 | 3 | 4.0, 1.2 / 2.0, 1.0 | 8 / 26 | 28.0 uW | 6.1 MHz | 0.60 / 0.59 C (scaled) |
+| k = 4, widths x2 | 4 | 4.0, 1.2 / 2.0, 1.0 | 6 / 20 | 20.9 uW | 4.6 MHz | 0.59 / 0.58 C (scaled) |
+| **k = 4, widths x2.5** | 4 | 5.0, 1.5 / 2.5, 1.25 | 6 / 20 | 26.3 uW | 4.7 MHz | 0.59 / 0.56 C |
+
+The wider pmos lowers the pmos' share of the delay, but it raises the frequency as well as the
+capacitance, and the sizing sweep found the pmos-heavier sensing ring 4 to 5 C worse in trimmed
+error (section 2). The deeper stack halves the frequency at equal stages and keeps the
+sensitivities of k = 2 per ring, so the width can grow at the same power; k = 4 with 2.5 times
+the widths gives four times the gate area and twice the devices of the first cut for about
+1.2 times its power, at the same stage counts. It is chosen.
+
+### 4.4 The chosen rings
+
+Predicted for k = 4 at 2.5 times the widths (its own shifts): mean +0.28 C at -40 C and -0.28 C
+at 125 C (the residual of the refitted correction, +-0.29 C, with -0.01 C from the draws),
+sigma 0.59 and 0.56 C, so |mean| + 3 sigma of 2.05 and 1.97 C against the 2.2 C target. The
+sensing pmos still carries most of it (delvto 0.34 and 0.38 C, L 0.36 and 0.27 C), then the
+reference pmos (delvto 0.27 and 0.28 C).
+
+The product's mismatch bench on these rings (signoff sim mismatch, 30 fixed-seed samples, tt,
+schematic, after `make correction`) gives:
+
+| | -40 C | 125 C |
+|---|---|---|
+| mean | +0.39 C | -0.43 C |
+| sigma | 0.37 C | 0.34 C |
+| mean +- 3 sigma | -0.71 .. +1.49 C | -1.45 .. +0.58 C |
+| worst against +-2.5 C | 1.49 C | 1.45 C |
+
+Sigma is lower than predicted because in these 30 samples the two rings' changes of ln f
+between 27 C and either end are correlated (0.46 at -40 C, 0.50 at 125 C), which cancels in R;
+taken as independent, the measured spreads of each ring give 0.47 C at both ends, and
+|mean| + 3 sigma of 1.8 C. Each ring's own spread is within 25 % of the prediction. The first
+cut's samples show no such correlation (0.00), so a rerun with other seeds may read nearer the
+prediction, which still meets the target.
+
+Reproduce: `python3 sizing/mismatch_sens.py NAME --cells DIR --draws dvt,dl` (or without
+--cells for the product's cells, all four draws), then `python3 sizing/mismatch_predict.py NAME`;
+runs land in build/sens/NAME/.
