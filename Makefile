@@ -1,15 +1,16 @@
 # marten-sense: build, sizing, tests and sign-off.
 #
 #   make setup       install what the project uses (apt and pip packages)
-#   make run         the main job: build, then the whole sign-off (signoff run, whole)
+#   make run         the main job: build, then both sign-off configurations (signoff run)
 #   make test        pytest of the measurement code, then the whole sign-off
 #   make tables      sizing tables in ngspice (threshold against length, gm/ID, inverter delay)
 #   make sizing      the design sweep (twelve process-supply points) and the chosen ring pair
 #   make rings       type out the ring netlists from spice/gen_rings.py
-#   make layout      draw the core ms_osc (build/layout/ms_osc.gds) and its LVS schematics
+#   make layout      draw the core ms_osc (build/layout/ms_osc.gds)
 #   make layout-plot the layout picture doc/ms_osc_layout.png
 #   make correction  fit model/correction.toml from a typical tsweep (tt, 0.8 V)
 #   make crossings   each block's shortest bench at the corner crossings (not in CI)
+#   make coupling    both rings together against each alone, near whole-number R (not in CI)
 #   make seq-smoke   the sequencer's smoke bench and its latency bench in Icarus
 #   make conv1024    one 1024-cycle conversion of ms_core at tt, and ms_cnt_s past overflow
 #                    (hours on one core; recorded in doc/bench-whole.md, not run in CI)
@@ -18,6 +19,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/marten.toml
+OSC_CONFIG := signoff/marten_osc.toml
 BUILD := build
 VVP := $(BUILD)/cosim/marten_seq_cosim.vvp
 
@@ -38,8 +40,15 @@ $(VVP): rtl/marten_seq.sv tb/marten_seq_cosim.sv
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core's configuration (DRC, LVS, extraction, ring_start, its two faults) runs on two
+# cores at low priority beside the main one, whose last points leave cores idle; both verdicts
+# are printed.
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	mkdir -p $(BUILD)
+	nice -n 10 $(SIGNOFF) run -j 2 $(OSC_CONFIG) > $(BUILD)/marten_osc.log 2>&1 & osc=$$!; \
+	status=0; $(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$osc || status=1; \
+	echo; cat $(BUILD)/marten_osc.log; exit $$status
 
 test: pytest signoff
 
@@ -81,30 +90,41 @@ conv1024: build
 .PHONY: layout layout-plot
 LAYOUT_CELLS := ms_osc ms_ring_s ms_ring_r ms_stage_s ms_nand_s ms_stage_r ms_nand_r ms_tff
 
-layout: $(BUILD)/layout/ms_osc.gds $(LAYOUT_CELLS:%=$(BUILD)/layout/schematic/%.spice)
+layout: $(BUILD)/layout/ms_osc.gds
 
 $(BUILD)/layout/ms_osc.gds: layout/ms_osc.py $(LAYOUT_CELLS:%=spice/%.spice)
 	$(PYTHON) layout/ms_osc.py
-
-# LVS schematics of the drawn core: spice/ less the estimated wire loads (XCW lines), which the
-# extracted layout replaces
-$(BUILD)/layout/schematic/%.spice: spice/%.spice
-	mkdir -p $(dir $@)
-	grep -iv '^XCW' $< > $@
 
 layout-plot: $(BUILD)/layout/ms_osc.gds
 	$(PYTHON) layout/plot_layout.py $< doc/ms_osc_layout.png
 
 # Each block's shortest bench at the corner crossings, outside CI; results in doc/crossings.md.
-CROSSING_BENCHES := blk_tff blk_cnt blk_tcd blk_lsh blk_lsd blk_leak ringstart
+# Benches that hold a shifter run at both ends of VHOST, the others at 1.32 V only.
+CROSS_HIGH := ss_cold_h,ff_hot_low_h,fs_cold_high_h,fs_hot_low_h,sf_hot_high_h
+CROSS_BOTH := $(CROSS_HIGH),ss_cold_l,ff_hot_low_l,fs_cold_high_l,fs_hot_low_l,sf_hot_high_l
+CROSS_JOBS ?= 8
 
 crossings: build
 	mkdir -p $(BUILD)/crossings
-	for bench in $(CROSSING_BENCHES); do \
-	  $(SIGNOFF) sim benches/crossings.toml $$bench | tee $(BUILD)/crossings/$$bench.txt || exit 1; \
-	done
+	status=0; \
+	for bench in blk_tff blk_cnt; do \
+	  $(SIGNOFF) sim -j $(CROSS_JOBS) benches/records.toml $$bench --corner $(CROSS_HIGH) \
+	    --out $(BUILD)/signoff/crossings.$$bench > $(BUILD)/crossings/$$bench.txt 2>&1 || status=1; \
+	  cat $(BUILD)/crossings/$$bench.txt; \
+	done; \
+	for bench in blk_tcd blk_lsh blk_lsd blk_leak ringstart; do \
+	  $(SIGNOFF) sim -j $(CROSS_JOBS) benches/records.toml $$bench --corner $(CROSS_BOTH) \
+	    --out $(BUILD)/signoff/crossings.$$bench > $(BUILD)/crossings/$$bench.txt 2>&1 || status=1; \
+	  cat $(BUILD)/crossings/$$bench.txt; \
+	done; \
+	exit $$status
 
-.PHONY: crossings
+# Both rings together in the extracted core, against each alone; results in doc/records.md.
+coupling: build
+	mkdir -p $(BUILD)/records
+	$(SIGNOFF) sim benches/records.toml coupling --corner tt | tee $(BUILD)/records/coupling.txt
+
+.PHONY: crossings coupling
 
 clean:
 	rm -rf $(BUILD)

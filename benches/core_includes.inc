@@ -3,9 +3,6 @@
 *-------------------------------------------------------------------------------------------
 * The leaf cells (signoff/marten.toml, library.cells) come from signoff, as their schematic or
 * their extracted layout; including them here would hide a drawn cell (review S7).
-.include $ROOT/spice/ms_ring_s.spice
-.include $ROOT/spice/ms_ring_r.spice
-.include $ROOT/spice/ms_osc.spice
 .include $ROOT/spice/ms_cnt_s.spice
 .include $ROOT/spice/ms_cnt_r.spice
 .include $ROOT/spice/ms_core.spice

@@ -1,12 +1,12 @@
 * idle: sensor-rail current of ms_core when disabled (row idle_current, ff_hot)
-*
-* A conversion runs for 300 ns (about 20 reference periods at ff_hot, the counters holding a
-* count of some hundreds), then GO_H falls: the core holds its count with the rings stopped, as
-* the sequencer leaves it after a conversion (CLR low). Later CLR_H rises (the sequencer's IDLE,
-* every flip-flop cleared). The VDD current is averaged over a window in each state after it has
-* settled, and i_off_ua is the larger. Host side as in power.sp (kit inverter inputs as loads).
-* The run is cut short of the 64 cycles to keep the transistor transient short; a stopped core
-* leaks the same whether EOC ended the count or GO did, but for the EOC latch's state.
+*-------------------------------------------------------------------------------------------
+* idle.sp  sensor-rail current of ms_core with the rings stopped
+*-------------------------------------------------------------------------------------------
+* A conversion runs for 300 ns, then GO_H falls and the core holds its count with the rings
+* stopped (CLR low, as the sequencer leaves it); later CLR_H rises and clears every flip-flop.
+* The VDD current is averaged in each state once settled, and i_off_ua is the larger. The run
+* stops short of 64 cycles to keep the transient short: a stopped core leaks alike whether
+* EOC or GO ended the count, but for the EOC latch's state.
 .include $ROOT/benches/core_includes.inc
 .param vdd=0.9 vhost=1.32
 Vdd vdd 0 {vdd}
@@ -18,7 +18,7 @@ XBG go_h go_s vhost 0 sg13g2_buf_1
 XBC clr_h clr_s vhost 0 sg13g2_buf_1
 XBM mode_h mode_s vhost 0 sg13g2_buf_1
 Xcore go_h clr_h mode_h c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 eoc_h vdd vhost 0 ms_core
-* next stages: inputs of the sequencer on VHOST
+* next stages, inputs of the sequencer on VHOST
 XL0 l0 c0 vhost 0 sg13g2_inv_1
 XL1 l1 c1 vhost 0 sg13g2_inv_1
 XL2 l2 c2 vhost 0 sg13g2_inv_1
@@ -38,7 +38,6 @@ XLE lE eoc_h vhost 0 sg13g2_inv_1
 .options method=gear reltol=1e-4
 .save i(Vdd) v(xcore.run)
 .tran 2n 2u
-* the count held: the sensing ring ran (bit 6 of the count is in some state) and stopped
 .meas tran run_at_stop find v(xcore.run) at=0.6u
 .meas tran i_done avg i(Vdd) from=0.8u to=1.2u
 .meas tran i_clear avg i(Vdd) from=1.6u to=2.0u

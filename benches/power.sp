@@ -1,12 +1,10 @@
 * power: sensor-rail power of ms_core while converting (row power_conv, tt)
-*
-* The host side is real: GO_H, CLR_H and MODE_H come from kit buffers (sg13g2_buf_1) on VHOST
-* driven with 100 ps edges. Every COUNT and EOC output drives the input of a kit inverter
-* (sg13g2_inv_1) on VHOST, a load like the sequencer's flip-flop D pin at a fifteenth of the
-* devices (the whole bench has the real flip-flops); the host-side load does not reach VDD.
-* CLR_H clears the counters, then GO_H starts a 1024-cycle conversion (MODE_H high), which is
-* still running throughout the window. p_conv_uw is the mean VDD current over the window times
-* VDD: both rings, both counters, the AND tree and the sensor side of the shifters.
+*-------------------------------------------------------------------------------------------
+* power.sp  sensor-rail power of ms_core while converting
+*-------------------------------------------------------------------------------------------
+* GO_H, CLR_H and MODE_H come from kit buffers on VHOST; each COUNT and EOC output drives a kit
+* inverter input on VHOST (the host side draws nothing from VDD). A 1024-cycle conversion is
+* still running through the whole window (0.2 to 0.6 us, about five reference periods at tt).
 .include $ROOT/benches/core_includes.inc
 .param vdd=0.8 vhost=1.2
 Vdd vdd 0 {vdd}
@@ -18,7 +16,7 @@ XBG go_h go_s vhost 0 sg13g2_buf_1
 XBC clr_h clr_s vhost 0 sg13g2_buf_1
 XBM mode_h mode_s vhost 0 sg13g2_buf_1
 Xcore go_h clr_h mode_h c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 eoc_h vdd vhost 0 ms_core
-* next stages: inputs of the sequencer on VHOST
+* next stages, inputs of the sequencer on VHOST
 XL0 l0 c0 vhost 0 sg13g2_inv_1
 XL1 l1 c1 vhost 0 sg13g2_inv_1
 XL2 l2 c2 vhost 0 sg13g2_inv_1
@@ -38,7 +36,6 @@ XLE lE eoc_h vhost 0 sg13g2_inv_1
 .options method=gear reltol=1e-4
 .save i(Vdd) v(xcore.run)
 .tran 1n 0.6u
-* the window: from 0.2 us (rings settled) to 0.6 us, 16 reference periods at tt
 .meas tran i_conv avg i(Vdd) from=0.2u to=0.6u
 .meas tran run_high min v(xcore.run) from=0.2u to=0.6u
 .meas tran p_conv_uw param='-i_conv*vdd*1e6'

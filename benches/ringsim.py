@@ -74,7 +74,7 @@ def _own_levels():
     signoff as its extracted netlist and must not be shadowed by a schematic here."""
     netlist = Path(env("SIGNOFF_NETLIST")).read_text()
     defined = {m.lower() for m in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist)}
-    return [name for name in LEVELS if name not in defined]
+    return [] if "ms_osc" in defined else LEVELS
 
 
 def deck(ring, temp, supply, start, tstop, tmax, data):

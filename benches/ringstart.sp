@@ -1,48 +1,71 @@
 * ringstart: both rings of ms_osc start from RUN (row ring_start)
-*
-* The transient starts from zero (uic; the kit's models can stop the operating point at ss): the
-* supply is on from t = 0, CLR is high until 140 ns while both rings settle to idle, and RUN
-* rises at 150 ns through 1 kOhm with a 100 ps edge. Each ring's buffered output
-* (the clock of its first counter stage) is timed for 12 rising edges; period k is the time from
-* edge k-1 (k = 1: from RUN) to edge k. The steady period is the mean of periods 7 to 12:
-* in the extracted core each ring's period beats with the other ring through their coupling
-* (up to 0.7 %), so one period alone is no steady value. settle_cycles is the last period
-* of either ring that lies more than 1 % from its steady period (0: none does); ripple_pct is the
-* largest departure of periods 7 to 12 from it.
-* The next stages (a counter flip-flop on each QB, ms_tcd on ROUT, up-shifters on QS0, QS1)
-* load the core as in ms_core. Under a configuration that lists ms_osc with its layout
-* (signoff/marten_osc.toml) signoff drops the ms_osc included below and runs its extracted
-* netlist; the run's cells.spice shows which one ran.
-* the levels of ms_osc above signoff/marten.toml's leaf cells, which signoff supplies
-.include $ROOT/spice/ms_ring_s.spice
-.include $ROOT/spice/ms_ring_r.spice
-.include $ROOT/spice/ms_osc.spice
-* the next stages: where a configuration lists them, signoff simulates its own copies instead
+*-------------------------------------------------------------------------------------------
+* ringstart.sp  both rings of ms_osc start together from RUN
+*-------------------------------------------------------------------------------------------
+* Period k of a ring is the time from its buffered output's rising edge k-1 (k = 1: from RUN)
+* to edge k. The steady period is the mean of periods 7 to 12, since the two rings' periods
+* beat through their coupling; settle_cycles is the last period of either ring more than 1 %
+* from it, and ripple_pct the largest departure of periods 7 to 12.
+
+* next stages and the enable path
+* Both configurations that hold this bench give ms_osc as its extracted netlist (the run's
+* cells.spice shows it); signoff replaces these includes with its own copy of any cell that a
+* configuration lists.
 .include $ROOT/spice/ms_tff.spice
 .include $ROOT/spice/ms_tcd.spice
 .include $ROOT/spice/ms_lsh.spice
+.include $ROOT/spice/ms_stage_s.spice
+
 .param vdd=0.8 vhost=1.2
 Vdd vdd 0 {vdd}
 Vhost vhost 0 {vhost}
-Vrun run_s 0 pwl(0 0 150n 0 150.1n {vdd})
-Rrun run_s run 1k
+
+* GO and CLR as ms_lsd drives them
+Vgo go_s 0 pwl(0 0 150n 0 150.1n {vdd})
+Rgo go_s go 1k
 Vclr clr_s 0 pwl(0 {vdd} 140n {vdd} 140.1n 0)
 Rclr clr_s clr 1k
+
+* RUN from ms_tcd's gate and stop delay, as in ms_core; the AND tree never arms here
+Xtcd rout qr0 qr1 0 0 0 0 0 0 0 0 0 go clr neoc run vdd 0 ms_tcd
 Xosc run run clr rout qs0 qs1 qs1b qr0 qr1 qr1b vdd 0 ms_osc
 Xls2 qs1b clr ns2 ns2b vdd 0 ms_tff
 Xlr2 qr1b clr nr2 nr2b vdd 0 ms_tff
 Xlh0 qs0 nh0 vdd vhost 0 ms_lsh
 Xlh1 qs1 nh1 vdd vhost 0 ms_lsh
-Xtcd rout qr0 qr1 0 0 0 0 0 0 0 0 0 0 clr neoc nrun vdd 0 ms_tcd
+XCW1 run 0 cparasitic c=4f
 .options method=gear reltol=1e-4
 .save v(run) v(xosc.cks) v(rout) v(vdd)
 .control
-* the window: 12 reference periods at the slowest corner (ss, 0.7 V, -40 C: 65 ns each) and the
-* start; the 50 ps step bound keeps the time-step noise of a sensing period near 0.02 %
-tran 0.5n 1.15u 0 50p uic
+* probe run at a coarse step for both periods, then the window and step follow the rings
+tran 0.5n 1.2u 0 0.5n uic
+let half = v(vdd)[0]/2
+let ps1 = 0
+let ps2 = 0
+let pr1 = 0
+let pr2 = 0
+meas tran ps1 when v(xosc.cks)=$&half rise=2 td=150n
+meas tran ps2 when v(xosc.cks)=$&half rise=4 td=150n
+meas tran pr1 when v(rout)=$&half rise=1 td=150n
+meas tran pr2 when v(rout)=$&half rise=3 td=150n
+let tsens = (ps2 - ps1)/2
+let tref = (pr2 - pr1)/2
+* a ring that gives no edges in the probe keeps the probe's window; its edges then count missing
+if tsens <= 0
+  let tsens = 15n
+end
+if tref <= 0
+  let tref = 1.05u/13.5
+end
+let tstop = 150n + 13.5*tref
+let tmax = tsens/150
+echo "# probe: sensing period $&tsens s, reference period $&tref s"
+tran $&tmax $&tstop 0 $&tmax uic
+* vectors belong to their plot: the threshold again in the second run's
 let half = v(vdd)[0]/2
 let worst = 0
 let ripple = 0
+let missing = 0
 foreach node xosc.cks rout
   let k = 1
   let tprev = 0
@@ -50,8 +73,12 @@ foreach node xosc.cks rout
   let trun = tprev
   let periods = vector(12)
   while k <= 12
+    let tk = tprev
     meas tran tk when v($node)=$&half rise=$&k td=$&trun
     let periods[k-1] = tk - tprev
+    if periods[k-1] <= 0
+      let missing = missing + 1
+    end
     let tprev = tk
     let k = k + 1
   end
@@ -59,6 +86,10 @@ foreach node xosc.cks rout
   let first = periods[0]
   let settle = 0
   let k = 0
+  if steady <= 0
+    let settle = 99
+    let k = 12
+  end
   while k < 12
     let away = abs(periods[k]/steady - 1)
     if away > 0.01
@@ -75,6 +106,11 @@ foreach node xosc.cks rout
   if settle > worst
     let worst = settle
   end
+end
+* an edge missing from the window fails the row rather than leave a stale measure
+if missing > 0
+  echo "# $&missing edges missing from the window"
+  let worst = 99
 end
 let settle_cycles = worst
 let ripple_pct = 100*ripple

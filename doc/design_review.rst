@@ -1,49 +1,265 @@
-Second review of the plan: cases that held
-==========================================
+Design review: findings and their tests
+=======================================
 
-Four cases from a second reading of the plan and the specification (nothing was simulated in
-that reading). Each entry says what the case is, whether it held for the plan, and what the
-project does about it now. The first review's findings R1-R13 and their tests are in
-``doc/design_review.rst``.
+Every finding of the plan's design review (R1 to R13), of the review of the first landing (S1 to
+S16) and of the second reading of the plan (cases C1 to C4) is listed below with its severity,
+the fix or the reason for none, the test or run that covers it, and its state. Severity is the
+review's own: A stops the design from meeting a row, B makes a figure wrong or unproven, C is
+form. Figures are in the README's results table with the run that made them.
 
-1. The stopped sensing ring completes its last cycle
-----------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 4 26 22 16
 
-Held. When RUN falls, the NAND output is forced high, but the part of the last period already
-in the chain still reaches the ring output, so one more rising edge is counted whenever the NAND
-output was low at the stop: D = round(64 R + (delta + d_chain) f1), which with delta f1 near 0.5
-sits one code above the plan's floor(64 R + delta f1). Fixed in the sequencer: it subtracts 1 from
-the settled count in both modes before scaling (``rtl/marten_seq.sv``; the smoke bench
-``tb/seq_smoke_tb.sv`` checks it against a stand-in core that completes its last cycle). The
-model, when it comes, carries the same edge. The whole-circuit bench judges code_err on the
-sequencer's reading, so the transistor rings decide whether the rule is right at each corner:
-a run by hand at tt gave D = 272 in both conversions against 64 R = 272.26 (0.27 code,
-``doc/bench-whole.md``); the other corners are not run yet (the bench needs over an hour a
-corner).
-
-2. No bench runs the 1024-cycle path on transistors
----------------------------------------------------
-
-Held: the locked function rows run 64 cycles, so sensing bits 10-14 and the 1024 terminal count
-are exercised only at block level (``benches/blocks/tcd.sp`` runs both modes of ms_tcd;
-``benches/blocks/cnt.sp`` clocks the counters). Not built yet: a recorded make target that runs
-one 1024-cycle ms_core conversion at tt and checks the count against 1024 f1/f2. Listed in
-``signoff/pending`` as ``issue4-conv1024``.
-
-3. Accuracy is measured with one ring stopped
----------------------------------------------
-
-Held as a risk: tsweep and mismatch run each ring alone (as the plan asks, for run time), so
-pulling between the two running rings is not seen by any accuracy row. The rule, for the drawn
-core: run both rings together in extracted ms_osc with a real supply impedance at temperatures
-where R is near a whole number, and add the ratio change to the trimmed error. Not built yet
-(it needs the drawn, extracted core); listed as ``issue4-ring-coupling``.
-
-4. A reset mid-run can restart the reference ring before it has come to rest
-----------------------------------------------------------------------------
-
-Held. Fixed in the sequencer: after a reset or a time-out, CLEAR holds CLR high and GO low for at
-least 12 host cycles (240 ns at 50 MHz) instead of 4 (``CLEAR_MIN_LONG``); the smoke bench pulses
-rst_n for one cycle mid-run and checks that the next CLEAR lasts 12 cycles and the next reading
-is right. The whole-circuit bench has no mid-run reset yet; that transistor-level case is part of
-the full sequencer bench (pending).
+   * - Finding
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - a stale EOC ends the next conversion at once (back to back at 50 MHz, ss_cold)
+     - A
+     - CLEAR holds CLR until the synchronised eoc reads 0 (at least 4 cycles, 12 after a reset
+       or time-out); RUN waits for a 0 to 1 of eoc
+     - tb/seq_smoke_tb.sv (``make seq-smoke``); benches/whole.sp (two conversions back to back,
+       the first from an unreset counter)
+     - done: both conversions counted 64 reference edges with EOC held (run C, whole bench)
+   * - R2
+     - COUNT captured before the sensing ripple settles
+     - A
+     - SETTLE of 32 host cycles, then two reads one cycle apart that must agree
+     - tb/seq_smoke_tb.sv (a 0x0FFF to 0x1000 carry with a late last edge); whole bench at 50 MHz
+     - done in the smoke bench and the whole bench (run C)
+   * - R3
+     - EOC not held, so the rings could restart
+     - A
+     - all-ones AND tree arms a set-only EOC latch set by the next ROUT edge, cleared only by CLR
+     - benches/blocks/tcd.sp (both modes); whole bench prints EOC's width and 64 reference edges
+     - done: blk_tcd at the locked corners and the crossings; eoc_held = 1 in the whole bench (run C)
+   * - R4
+     - counted edge, start error and complements undefined
+     - A
+     - every flip-flop toggles on its clock's rising edge, rings idle high, next stages from QB;
+       the sequencer subtracts the cycle in flight (C1)
+     - benches/ringstart.sp; whole bench (first counted edges, delta f1 per corner)
+     - done: first counted edges 0.99 to 1.10 own periods after RUN (whole bench); the stop delay is set for delta f1 near 0.55 (note 28)
+   * - R5
+     - a 64-cycle reading on the wrong scale
+     - A
+     - the sequencer shifts a 64-cycle count left by 4
+     - tb/seq_smoke_tb.sv (both modes within 16 codes)
+     - done in the smoke bench; the full sequencer bench comes with the model
+   * - R6
+     - the slope figure had a sign where the row asks a magnitude
+     - B
+     - each step is signed by the overall change
+     - tests/test_transfer.py (rising, falling, reversing ratios)
+     - done
+   * - R7
+     - no skewed corner
+     - B
+     - sf_cold is a locked corner; fs runs with the crossings
+     - signoff run (sf_cold); ``make crossings`` (fs_cold)
+     - done: sf_cold in CI (run C); fs in the crossings (doc/crossings.md)
+   * - R8
+     - model agreement of 1 % unreachable at low R
+     - B
+     - R kept at 2.5 or more at every corner and temperature
+     - tsweep prints r_min and r_max
+     - R measured; the model and agree bench come with the model
+   * - R9
+     - power, mismatch area and conversion time collide
+     - B
+     - sensitivities per ring measured first, areas sized from them, power from V^2 f C
+     - doc/sizing.md; mismatch and power benches
+     - done: areas from the sensitivities (doc/sizing.md, section 4); mismatch and power rows in run C
+   * - R10
+     - process is no common threshold shift in this kit
+     - B
+     - lengths, stack and widths chosen by the worst trimmed error over twelve process-supply
+       points
+     - ``make sizing`` (doc/sizing-sweep.md); tsweep at the locked corners
+     - done; trim_error stays pending (doc/attempts/trim_error.md)
+   * - R11
+     - CI time not budgeted
+     - B
+     - each ring alone in its own bench, stacked stages, each bench prints its run time,
+       whole bench cut by the means of the architecture
+     - the README's run times; CI wall time
+     - open: CI takes about CI_MIN minutes on 8 cores (run C), over the 75 aimed at; the whole bench sets it (note 30)
+   * - R12
+     - deep stacks undo the short-channel behaviour
+     - B
+     - stack depth swept with the reference length, slope and S measured on the stacked stage
+     - doc/sizing-sweep.md
+     - done
+   * - R13
+     - quantisation budget inconsistent
+     - B
+     - R s of 0.2 %/C or more
+     - tsweep (r_min, slope_min_pct)
+     - done: least slope and R over twelve points in run C
+   * - S1
+     - ring frequency from edges counted from t = 0 (a power-up glitch read as an edge)
+     - A
+     - edges after RUN plus a settling time; the periods must agree within 0.2 %
+     - tests/test_waveform.py (glitch before the window and inside it, slow start)
+     - done
+   * - S2
+     - the whole-circuit bench cannot run in CI
+     - A
+     - kit-buffer loads, KLU, looser tolerances in that deck alone
+     - benches/whole.sp at the five corners in CI
+     - open: four corners run inside the bench's 65 minutes; ss_cold needs about two hours at the step the deck needs (note 30, signoff/pending)
+   * - S3
+     - mismatch mean and spread over the row
+     - A
+     - sensitivities per ring, device type and draw; per-device area
+     - mismatch bench, 30 samples in CI
+     - done: 30 samples on the extracted ms_osc (run C)
+   * - S4
+     - the typical correction is stale
+     - B
+     - refitted from the present bench; variable (x, ln x, 1/x) and fit chosen for the least
+       worst residual
+     - ``make correction``; tests/test_transfer.py, tests/test_correction.py
+     - done (1/x, least worst error)
+   * - S5
+     - trim_error called out of reach on sizing-ring figures
+     - B
+     - the row stays pending with the product's figure; attempts recorded with product rings
+     - tsweep in CI; doc/attempts/trim_error.md
+     - open by design: the row stays pending with the product's figure (doc/attempts/trim_error.md)
+   * - S6
+     - the results table mixes runs
+     - B
+     - every figure from one named clean-clone CI run
+     - README
+     - done: README's table from run C
+   * - S7
+     - a drawn ms_osc would silently stay schematic
+     - B
+     - no bench includes a listed leaf; the ring benches include only the levels the netlist
+       from signoff does not define
+     - the run decks under build/signoff show the extracted netlist
+     - done: cells.spice of each run shows ms_osc 'extracted by Magic' (tsweep, mismatch, whole, ringstart in run C)
+   * - S8
+     - documents in two folders, keys that name work items
+     - C
+     - doc/ only, one table, keys named for what they are
+     - this table; signoff/pending
+     - done
+   * - S9
+     - files open with long summaries
+     - C
+     - one banner, label comments, sizing reasons beside devices; block descriptions in
+       doc/blocks.md
+     - reading
+     - done for the sources; documents written as a datasheet come with the datasheet
+   * - S10
+     - fingers as separate instances do not lower the mismatch mean
+     - A
+     - area by W L (or m, ng) per instance for the mean, by stages for sigma
+     - mismatch bench
+     - done: mean from the draws per instance area, sigma per ring area (doc/sizing.md, section 4)
+   * - S11
+     - mismatch, power and conversion time do not close at the old residual
+     - B
+     - correction refitted first (S4), then sized for 2.2 C at 36 uW
+     - mismatch, power and convtime benches
+     - done: mismatch at 26.7 uW on the schematic; run C on the extracted ms_osc
+   * - S12
+     - ff_hot, not tt, sets the whole bench's run time
+     - B
+     - tt, ss_cold and ff_hot timed; minutes is 1.5 times the worst
+     - doc/bench-whole.md
+     - done: tt 51, ff_hot 47 minutes on one thread (note 30); minutes = 65
+   * - S13
+     - READ multiplies a sample that was never compared
+     - B
+     - capture only while the next state is READ
+     - tb/seq_smoke_tb.sv (a carry rippling through READ)
+     - done: the smoke bench's READ case passes (make seq-smoke)
+   * - S14
+     - the kit-buffer load is lighter than the D pin on falling edges
+     - C
+     - one sg13g2_buf_4 a shifter output
+     - benches/whole.sp
+     - done
+   * - S15
+     - ring frequencies carry about 0.2 % of time-step noise
+     - A
+     - trapezoidal integration, the largest step a twentieth of a stage delay (the frequency
+       itself moved with the step, doc/design-notes.md note 12)
+     - runs by hand at tt and ss_cold, both rings, step halved and window doubled
+     - done
+   * - S16
+     - the first window is sized from a table keyed by process
+     - B
+     - the window follows the ring: the run is repeated with the period found
+     - benches/ringsim.py; ``make crossings`` at fs_cold
+     - done: the window and step follow the ring (benches/ringsim.py)
+   * - C1
+     - the stopped sensing ring completes its last cycle
+     - B
+     - the sequencer subtracts 1 from the settled count
+     - tb/seq_smoke_tb.sv; whole bench at every corner
+     - done: every conversion of the whole bench within 1 code at the corners that ran (run C)
+   * - C2
+     - no bench runs the 1024-cycle path on transistors
+     - B
+     - ``make conv1024``: one 1024-cycle ms_core conversion at tt, ms_cnt_s past overflow
+     - recorded run
+     - recorded on the rings stacked two high (doc/records.md); not repeated on the present rings
+   * - C3
+     - accuracy is measured with one ring stopped
+     - B
+     - both rings together in the extracted ms_osc with a real supply impedance near
+       whole-number R; the ratio change added to the trimmed error
+     - recorded run
+     - recorded on the first drawn core (doc/records.md): under 0.06 C after the trim; not repeated on the present core
+   * - C4
+     - a reset mid-run can restart the reference ring before it rests
+     - B
+     - CLEAR lasts 12 cycles after a reset or time-out
+     - tb/seq_smoke_tb.sv (rst_n pulsed mid-run)
+     - done in the smoke bench; the transistor-level case comes with the full sequencer bench
+   * - C5
+     - the whole bench was not rerun on the stacked rings; at ss_cold two conversions last about
+       27 us, past the bench's 75 minutes at a 0.2 ns step bound
+     - A
+     - kept the 0.2 ns step at every corner, which every larger step failed; minutes set to 65; tt, sf_cold, ff_cold and ff_hot run in CI, ss_cold by hand
+     - the whole bench at the five corners on the extracted ms_osc
+     - open: ss_cold not measured inside the bench's time (signoff/pending)
+   * - C6
+     - the correction, sizing, mismatch and trim figures came from the schematic ms_osc while the
+       benches now simulate the extracted one (R at tt 5.28 against 4.97)
+     - B
+     - correction refitted from a tsweep of the extracted ms_osc (``make correction``); every
+       figure in the README names schematic or extracted
+     - tsweep and mismatch in CI on the extracted ms_osc
+     - done: correction refitted on the extracted core (d27 5415, residual 0.36 C); run C
+   * - C7
+     - the stop delay's figure came from a bench whose RUN load (20 fF) and chain differ from the
+       core's, and delta f1 of 0.67 is not the 0.5 aimed at
+     - B
+     - four stages in place of six (delta f1 of 0.69 at tt and 0.67 at ff_hot with six); the block bench loads RUN with 44 fF
+     - whole bench dfs1 and dfs2 at the five corners (extracted ms_osc)
+     - done at the corners that ran (run C)
+   * - C8
+     - signoff/pending and the trim_error analysis did not follow the present runs
+     - B
+     - pending rewritten from one named CI run; doc/attempts/trim_error.md carries the product
+       figures and names the process spread of the slope, not the supply alone, as the cause
+     - README results table, signoff/pending
+     - done
+   * - C9
+     - ringstart started the rings from an ideal RUN edge, not through ms_tcd's gate and stop
+       delay; the planted ring fault tests only the missing-edge path
+     - B
+     - ringstart drives GO through 1 kOhm into ms_tcd, whose RUN starts ms_osc as in ms_core; a
+       fault between 3 and 99 cycles was not added, since the row's threshold is signoff's and the
+       planted fault is a plausible slip that the row catches
+     - ringstart at the five corners in both configurations; the fault ref_ring_even
+     - done; no second ring fault

@@ -1,9 +1,7 @@
-"""marten: measurement of the marten-sense ring oscillators.
-
-waveform   -- ngspice wrdata files, rising edges, frequency
-transfer   -- ratio, slope, the count rule D, trim, reading, correction fit, trimmed error
-correction -- the typical-sweep fit written to and read from a generated TOML file
-"""
+# ------------------------------------------------------------------------------------------
+# __init__.py  measurement package of marten-sense
+# ------------------------------------------------------------------------------------------
+"""Measurement of the marten-sense ring oscillators."""
 
 from marten.errors import MeasurementError
 

@@ -1,12 +1,7 @@
-"""The typical-sweep correction: fit it from a CSV, write it to a generated TOML file, read it.
-
-    python -m marten.correction IN.csv OUT.toml
-
-IN.csv has the header `temp_c,f1_hz,f2_hz` (the typical tsweep: tt, 0.8 V, 27 C among its
-temperatures). OUT.toml gets d27, the variable u (x, ln x or 1/x of x = READING / d27), the fit
-and c0, c1, c2 of T = c0 + c1 u + c2 u^2 (see marten.transfer), chosen for the least worst
-residual over the sweep, and that residual max |T_est - T| in C.
-"""
+# ------------------------------------------------------------------------------------------
+# correction.py  typical-sweep correction, fitted, written and read
+# ------------------------------------------------------------------------------------------
+"""The typical-sweep correction: fitted from a tsweep CSV, kept in a generated TOML file."""
 
 import csv
 import hashlib
@@ -17,6 +12,7 @@ import tomllib
 from marten.errors import MeasurementError
 from marten.transfer import FITS, VARIABLES, Correction, choose_correction, ratio
 
+# the typical tsweep (tt, 0.8 V), with 27 C among its temperatures
 HEADER = ["temp_c", "f1_hz", "f2_hz"]
 KEYS = ("c0", "c1", "c2", "d27", "variable", "fit", "residual_max_abs_c")
 

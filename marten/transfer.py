@@ -1,16 +1,7 @@
-"""From ring frequencies to temperature: ratio, slope, the count rule, trim, reading,
-the second-order correction and the trimmed error.
-
-    R = f1 / f2                          f1 sensing ring, f2 reference ring
-    D = code(R, N)                       sensing periods in N = 64 or 1024 reference periods
-    D' = D << log2(1024 / N)             the sequencer's scale (a 64-cycle count times 16)
-    TRIM = round(2^14 * D27 / D'(27 C))  this part's one-point gain trim, 1.0 = 16384
-    READING = round(D' * TRIM / 2^14)    16 bits, saturating
-    T = c0 + c1 u + c2 u^2,  u = x, ln x or 1/x,  x = READING / D27
-
-D27, the variable u and c0..c2 are fitted once at typical (tt, 0.8 V); D27 is its
-1024-cycle code at 27 C.
-"""
+# ------------------------------------------------------------------------------------------
+# transfer.py  ring frequencies to temperature
+# ------------------------------------------------------------------------------------------
+"""Ratio, slope, count rule, trim, reading, correction and trimmed error of the converter."""
 
 import math
 from typing import NamedTuple
@@ -21,11 +12,11 @@ import scipy.optimize
 
 from marten.errors import MeasurementError
 
-TRIM_ONE = 2**14     # TRIM word for a gain of 1.0
+TRIM_ONE = 2**14       # TRIM word for a gain of 1.0
 COUNT_MAX = 2**15 - 1  # COUNT[14:0]
 WORD_MAX = 2**16 - 1   # TRIM and READING are unsigned 16-bit words
 MODES = (64, 1024)
-T_TRIM = 27.0        # trim temperature, C
+T_TRIM = 27.0          # trim temperature, C
 
 
 # the correction's variable u of x = READING / D27
@@ -46,6 +37,7 @@ class Correction(NamedTuple):
     variable: str = "x"
 
 
+# --- ratio and slope ----------------------------------------------------------------------
 def ratio(f1, f2):
     """R = f1 / f2 (sensing over reference); both frequencies finite and > 0."""
     f1 = np.asarray(f1, dtype=float)
@@ -77,7 +69,7 @@ def slope_min_pct(temps, ratios):
         sign = sign(ln R(Tmax) - ln R(Tmin))  (+1 if that change is zero),
 
     returning min_i s_i: the least slope magnitude if R is monotonic, negative if any step
-    runs against the overall direction (design review R6)."""
+    runs against the overall direction."""
     temps, ratios = _sweep(temps, ratios)
     order = np.argsort(temps)
     temps, ln_r = temps[order], np.log(ratios[order])
@@ -86,6 +78,7 @@ def slope_min_pct(temps, ratios):
     return float(np.min(steps))
 
 
+# --- count rule, trim and reading ---------------------------------------------------------
 def code(R, n):
     """The count rule, in this one place: D = floor(N * R + 0.5), the count of sensing
     periods in N reference periods with the stop edge centred (N = 64 or 1024)."""
@@ -98,7 +91,7 @@ def code(R, n):
 
 def scaled_code(R, n):
     """D' = code(R, N) << log2(1024 / N): the sequencer shifts a 64-cycle count left by 4
-    so that both modes share the 1024-cycle scale (design review R5)."""
+    so that both modes share the 1024-cycle scale."""
     return code(R, n) << {64: 4, 1024: 0}[n]
 
 
@@ -132,6 +125,7 @@ def reading(d, trim):
     return min((d * trim + TRIM_ONE // 2) >> 14, WORD_MAX)
 
 
+# --- correction ---------------------------------------------------------------------------
 def _variable(name):
     if name not in VARIABLES:
         raise MeasurementError(f"correction variable {name!r} is none of {sorted(VARIABLES)}")
@@ -211,6 +205,7 @@ def choose_correction(temps, ratios):
     return (*best, table)
 
 
+# --- trimmed error ------------------------------------------------------------------------
 def trimmed_errors(temps, ratios, correction, n=1024):
     """T_est - T at each temperature of this set (a part at one corner and supply): trimmed
     at 27 C from its own R(27 C), codes quantised at N, T_est from the correction.

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# waveform.py  ngspice waveforms, rising edges and frequency
+# ------------------------------------------------------------------------------------------
 """Waveforms from ngspice `wrdata`, their rising edges and their frequency."""
 
 import re

@@ -1,21 +1,6 @@
-// marten_seq: host-clocked sequencer of marten-sense (sg13g2_stdcell, host rail VHOST).
-//
-// IDLE -> CLEAR -> RUN -> SETTLE -> READ -> MULTIPLY -> DONE, with ERR on any time-out or on
-// reads that never agree. go, clr and mode_o drive the level down-shifters: each is a flop
-// output. eoc and cnt come up through the level up-shifters, asynchronous to clk: eoc passes a
-// two-flop synchroniser; cnt is read only after SETTLE, twice, and used only when two reads
-// one cycle apart agree. SETTLE alone must cover the ripple: with a counter stage slower than
-// a host period, two reads one cycle apart can agree in the middle of a ripple.
-//
-//   d       = max(cnt[13:0] - 1, 0)          the stopped sensing ring completes the cycle in
-//                                            flight, so the raw count carries one extra edge
-//   d       = d << 4       in 64-cycle mode  one scale for both modes
-//   reading = min(65535, floor((d*trim + 2^13) / 2^14))   trim 1.0 = 16384; 65535 on overflow
-//   ovf     = cnt[14]                        sticky overflow bit of the sensing counter
-//
-// req is synchronous to clk; a conversion starts on its rising edge in IDLE, DONE or ERR and
-// a rising edge while busy is ignored. trim is a static pin word, read in MULTIPLY.
-// rst_n asserts asynchronously and is released through a two-flop synchroniser.
+// -----------------------------------------------------------------------------------------
+// marten_seq.sv  host-clocked sequencer, standard cells on VHOST
+// -----------------------------------------------------------------------------------------
 
 `timescale 1ns/1ps
 
@@ -26,15 +11,15 @@ module marten_seq #(
   parameter int CLEAR_TIMEOUT  = 256,   // eoc still high after this many CLR cycles -> ERR
   parameter int RUN_TIMEOUT    = 65536, // 1024 x 400 ns at 50 MHz is ~20,500 cycles
   parameter int SETTLE_CYCLES  = 32,    // 640 ns at 50 MHz: half a sensing period plus the
-                                        // 13-stage ripple at ss_cold (review R2)
+                                        // 13-stage ripple at ss_cold
   parameter int READ_TRIES     = 4      // compares of two successive reads before ERR
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        req,
+  input  logic        req,       // synchronous to clk
   input  logic        mode,      // 1: 1024 reference cycles, 0: 64
-  input  logic [15:0] trim,      // unsigned, 1.0 = 16384
-  input  logic [14:0] cnt,       // sensing count, asynchronous; cnt[14] sticky overflow
+  input  logic [15:0] trim,      // static, unsigned, 1.0 = 16384
+  input  logic [14:0] cnt,       // sensing count, asynchronous, cnt[14] sticky overflow
   input  logic        eoc,       // end of conversion, asynchronous
   output logic        go,
   output logic        clr,
@@ -50,13 +35,15 @@ module marten_seq #(
 
   typedef enum logic [2:0] {IDLE, CLEAR, RUN, SETTLE, READ, MULTIPLY, DONE, ERR} state_t;
 
-  // Reset: asynchronous assertion, release synchronised to clk.
+  // --- reset -----------------------------------------------------------------------------
+  // Asynchronous assertion, release synchronised to clk.
   logic [1:0] rst_sync;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) rst_sync <= 2'b00;
     else        rst_sync <= {rst_sync[0], 1'b1};
   wire rst_i_n = rst_sync[1];
 
+  // --- state and next state --------------------------------------------------------------
   state_t        st, st_n;
   logic [TW-1:0] tmr;             // cycles spent in the present state
   logic          eoc_m, eoc_s, eoc_d;   // synchroniser, and the previous synchronised value
@@ -64,6 +51,7 @@ module marten_seq #(
   logic          long_clr;        // next CLEAR lasts CLEAR_MIN_LONG cycles
   logic [14:0]   rd_new, rd_old;  // two successive reads of cnt
 
+  // rising edge of req, acted on only in IDLE, DONE or ERR
   wire start    = req & ~req_q;
   wire eoc_rise = eoc_s & ~eoc_d;
   wire idle_st  = (st == IDLE) | (st == DONE) | (st == ERR);
@@ -73,15 +61,17 @@ module marten_seq #(
     case (st)
       IDLE, DONE, ERR:
         if (start) st_n = CLEAR;
-      CLEAR:        // at least CLEAR_MIN(_LONG) cycles, and until the old eoc has dropped (R1)
+      CLEAR:        // at least CLEAR_MIN(_LONG) cycles, and until the old eoc has dropped
         if (!eoc_s && tmr >= TW'((long_clr ? CLEAR_MIN_LONG : CLEAR_MIN) - 1)) st_n = RUN;
         else if (tmr == TW'(CLEAR_TIMEOUT - 1))                                st_n = ERR;
-      RUN:          // a 0 -> 1 of the synchronised eoc, never a stale level (R1)
+      RUN:          // a 0 -> 1 of the synchronised eoc, never a stale level
         if (eoc_rise)                         st_n = SETTLE;
         else if (tmr == TW'(RUN_TIMEOUT - 1)) st_n = ERR;
-      SETTLE:       // the last sensing edge and its ripple settle (R2)
+      // SETTLE alone must cover the last sensing edge and its ripple. With a counter stage
+      // slower than a host period, two reads one cycle apart can agree in mid-ripple.
+      SETTLE:
         if (tmr == TW'(SETTLE_CYCLES - 1)) st_n = READ;
-      READ:         // reads at tmr 0, 1, 2 ...; compare from tmr 2 on
+      READ:         // reads at tmr 0, 1, 2 ..., compares from tmr 2 on
         if (tmr >= TW'(2)) begin
           if (rd_new == rd_old)                st_n = MULTIPLY;
           else if (tmr == TW'(READ_TRIES + 1)) st_n = ERR;
@@ -93,14 +83,18 @@ module marten_seq #(
     endcase
   end
 
-  // Scale and trim (MULTIPLY); rd_new is the agreed count.
+  // --- scale and trim --------------------------------------------------------------------
+  // MULTIPLY works on rd_new, the agreed count.
   // The shift by 4 follows the 14 x 16 multiply: the same product, four rows fewer.
+  // One is taken off the count because the stopped sensing ring completes the cycle in flight,
+  // so the raw count carries one extra edge.
   wire [13:0] d1   = (rd_new[13:0] == 14'd0) ? 14'd0 : rd_new[13:0] - 14'd1;
   wire [29:0] p    = d1 * trim;
   wire [33:0] ps   = mode_o ? {4'd0, p} : {p, 4'd0};
   wire [20:0] q    = 21'(({1'b0, ps} + 35'd8192) >> 14);       // + 2^13: round half up
   wire [15:0] rdg  = (rd_new[14] || q[20:16] != 5'd0) ? 16'hFFFF : q[15:0];
 
+  // --- registers -------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_i_n)
     if (!rst_i_n) begin
       st       <= IDLE;
@@ -124,7 +118,7 @@ module marten_seq #(
       {eoc_m, eoc_s, eoc_d} <= {eoc, eoc_m, eoc_s};
       req_q <= req;
       // Sample only while READ continues. The edge that leaves READ must not replace the
-      // agreed count with a third sample that no compare has seen (S13).
+      // agreed count with a third sample that no compare has seen.
       if (st == READ && st_n == READ) begin
         rd_new <= cnt;
         rd_old <= rd_new;

@@ -1,14 +1,7 @@
-"""Step 2 of `make sizing`: choose the ring pair from build/sizing/periods.csv.
-
-For every sensing flavor against every reference flavor, R(T) = f1/f2 is scaled so that
-R(tt, 0.8 V, 27 C) = R_TARGET (the stage counts set that factor), and then, with the product's
-own measurement code (marten.transfer): the typical correction is fitted at tt, 0.8 V; at each of
-the twelve process-supply points the part is trimmed at 27 C at its own supply, its codes are
-quantised at 1024 cycles, and its largest trimmed error and least slope are found. S_i is the
-change of the trimmed error at 125 C for +1 mV on every device of ring i, at tt, 0.8 V.
-The pair with the least worst trimmed error is chosen; among pairs within 0.5 C of it, the
-steepest least slope (R10, then the slope).
-"""
+# ------------------------------------------------------------------------------------------
+# choose.py  ring pair from the sizing sweep
+# ------------------------------------------------------------------------------------------
+"""Second step of `make sizing`: every ring pair judged with the product's own measurement."""
 
 import csv
 import sys
@@ -23,7 +16,7 @@ import numpy as np  # noqa: E402
 import rings  # noqa: E402
 from marten import transfer  # noqa: E402
 
-R_TARGET = 3.0
+R_TARGET = 3.0       # R at tt, 0.8 V, 27 C, which the stage counts set
 TEMPS = np.array(rings.TEMPS, dtype=float)
 
 
@@ -38,7 +31,11 @@ def load(path):
 
 
 def evaluate(fs, fr):
-    """Figures of one pair; fs, fr: {(process, vdd, shift): frequencies over TEMPS}."""
+    """Figures of one pair; fs, fr: {(process, vdd, shift): frequencies over TEMPS}.
+
+    The typical correction is fitted at tt, 0.8 V. At each process-supply point the part is
+    trimmed at 27 C at its own supply and its codes quantised at 1024 cycles. S_i is the change
+    of the trimmed error at 125 C for +1 mV on every device of ring i, at tt, 0.8 V."""
     base = ("tt", 0.8, 0.0)
     scale = R_TARGET / (fs[base][5] / fr[base][5])
     ratio = {key: scale * fs[key] / fr[key] for key in fs if key[2] == 0 and key in fr}
@@ -78,6 +75,7 @@ if __name__ == "__main__" and "--report" not in sys.argv:
     main(*sys.argv[1:])
 
 
+# the least worst trimmed error, and among pairs within 0.5 C of it the steepest least slope
 CHOSEN = ("n130_p130_k2_w100_30_s4", "n500_p130_k2_w100_50_s4")
 STAGES = (7, 21)  # sizing rings have 5; the product's rings have NAND + 6 and NAND + 20
 

@@ -1,26 +1,7 @@
 # ------------------------------------------------------------------------------------------
 # mismatch_predict.py  trimmed-error mean and sigma from the sensitivities
 # ------------------------------------------------------------------------------------------
-"""Mean and sigma of the trimmed error at -40 and 125 C under the kit's mismatch, predicted
-from the shifts of sizing/mismatch_sens.py.
-
-    python3 sizing/mismatch_predict.py NAME [--scale-s F] [--scale-r F] [--stages NS,NR]
-
-Per ring, device type and draw, with x the draw of one device and ln f the ring's frequency:
-
-    a = d ln f / dx                      (every device of the group shifted together)
-    b = d2 ln f / dx2                    (the same, second order)
-    D = b - a^2 (1 - 1/N)                sum over the group's N devices of each one's own
-                                         second derivative, with equal shares
-    mean shift of ln f  = D sigma^2 / 2  sigma is one device's own, so this does not fall
-                                         with N
-    variance of ln f    = a^2 sigma^2 / N
-
-The trimmed error moves by G (d ln R(T) - d ln R(27)), G = dT/d ln R through the trim and
-the correction at T. --scale-s and --scale-r multiply every width of a ring (sigma^2 of
-delvto and factuo fall as 1/W, the sensitivities are taken as unchanged), --stages changes
-N; both are estimates to rank candidates before they are measured.
-"""
+"""Mean and sigma of the trimmed error at -40 and 125 C, from the shifts of mismatch_sens.py."""
 
 import argparse
 import csv
@@ -110,6 +91,9 @@ def main():
     measured = dict(stages)
     if args.stages:
         stages = dict(zip(stages, (int(n) for n in args.stages.split(","))))
+    # Width scales and stage counts other than the measured ones are estimates, to rank
+    # candidates before they are measured: sigma^2 of delvto and factuo falls as 1/W, and the
+    # sensitivities are taken as unchanged.
     scale = {"sensing": args.scale_s, "reference": args.scale_r}
     table = groups(Path(meta["cells"]), stages, scale)
     measured_n = groups(Path(meta["cells"]), measured, {"sensing": 1.0, "reference": 1.0})
@@ -125,6 +109,17 @@ def main():
           + "; error " + ", ".join(f"{e:+.3f}" for e in typical)
           + " C; G = " + ", ".join(f"{x:.1f}" for x in g) + " C per unit ln R")
 
+    # Per ring, device type and draw, with x the draw of one device and N devices in the group:
+    #
+    #   a = d ln f / dx                      every device of the group shifted together
+    #   b = d2 ln f / dx2                    the same, second order
+    #   D = b - a^2 (1 - 1/N)                the sum of each device's own second derivative,
+    #                                        with equal shares
+    #   mean shift of ln f  = D sigma^2 / 2  sigma is one device's own, so this does not fall
+    #                                        with N
+    #   variance of ln f    = a^2 sigma^2 / N
+    #
+    # The trimmed error moves by G (d ln R(T) - d ln R(27)), with G = dT/d ln R from gain().
     mean = {t: 0.0 for t in ENDS}
     var = {t: 0.0 for t in ENDS}
     print(f"# {'ring':9} {'dev':3} {'draw':4} {'N':>3} {'sigma':>9}  "
@@ -144,7 +139,7 @@ def main():
                 shrink = 1.0 / scale[which] if d == "dw" else 1.0
                 a = {T: shrink * (up[T] - down[T]) / (2 * h) for T in temps}
                 b = {T: shrink ** 2 * (up[T] + down[T] - 2 * zero[T]) / h ** 2 for T in temps}
-                # D from the measured ring; equal shares spread it over the predicted count
+                # D from the measured ring, spread over the predicted count in equal shares
                 dsum = {T: b[T] - a[T] ** 2 * (1 - 1 / n_measured) for T in temps}
                 row_mean, row_sd = [], []
                 for k, T in enumerate(ENDS):

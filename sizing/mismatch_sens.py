@@ -1,20 +1,7 @@
 # ------------------------------------------------------------------------------------------
 # mismatch_sens.py  ring sensitivities to the kit's mismatch draws
 # ------------------------------------------------------------------------------------------
-"""Each mismatch draw of the kit (delvto, factuo, W, L) is shifted by +h and -h on every nmos
-or every pmos of one ring at once, and the ring is timed alone in ms_osc at -40, 27 and 125 C
-by the product's own ring bench (benches/ringsim.py). From ln f at the three points come the
-first and second derivatives per ring, device type and draw, and from them the mean and sigma
-of the trimmed error under the kit's sigmas (sizing/mismatch_predict.py).
-
-    python3 sizing/mismatch_sens.py NAME [--cells DIR | [--stack K] --widths WNS,WPS,WNR,WPR]
-                                         [--stages NS,NR] [--draws dvt,fu,dw,dl] [--jobs 3]
-
-The cells are the product's ms_stage_s, ms_nand_s, ms_stage_r and ms_nand_r, or a candidate's
-from DIR; --widths scales the product's stage widths to these (um), the NAND following its
-stage and each junction its width, and with --stack draws cells of K stacked devices a side. Results go to build/sens/NAME/sens.csv; every run uses the
-typical models, 0.8 V, and its own folder under build/sens/NAME/.
-"""
+"""Ring frequency at -40, 27 and 125 C with each mismatch draw of the kit shifted by +-h."""
 
 import argparse
 import csv
@@ -35,7 +22,7 @@ OSDI = MODELS.parent / "osdi"
 SUPPLY = 0.8
 TEMPS = [-40, 27, 125]
 
-# --- shifts ----------------------------------------------------------------------------------
+# --- shifts -------------------------------------------------------------------------------
 # Each step is about one to two of the kit's sigmas for the product's devices, so the second
 # difference stands well above the bench's repeatability (0.005 %).
 DRAWS = {
@@ -53,7 +40,7 @@ SPICEINIT = "\n".join(["set num_threads=1", "set ng_nomodcheck"]
                          ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]) + "\n"
 
 
-# --- models: the typical section with the draws as instance parameters ------------------------
+# --- models with the draws exposed --------------------------------------------------------
 def _typical_params():
     text = (MODELS / "cornerMOSlv.lib").read_text()
     section = re.search(r"(?ims)^\.lib\s+mos_tt\s*$(.*?)^\.endl\s+mos_tt", text).group(1)
@@ -77,7 +64,7 @@ def header():
                       f".lib {MODELS / 'cornerCAP.lib'} cap_typ", ""])
 
 
-# --- cells: every ring device takes its type's shift -------------------------------------------
+# --- shifted cells ------------------------------------------------------------------------
 def shifted_cell(text):
     """A stage or NAND whose devices take dvt, fu, dw, dl from subcircuit parameters
     (dvt_n, fu_n, ... and dvt_p, ...), defaulting to no shift."""
@@ -111,7 +98,7 @@ def netlist(cells, stages, shifted=None, draw=None, type_=None, sign=0):
     return "\n".join(parts) + "\n"
 
 
-# --- candidate widths -------------------------------------------------------------------------
+# --- candidate widths ---------------------------------------------------------------------
 END, SHARED = 0.34, 0.19     # diffusion lengths of an outer and a shared junction, um
 
 
@@ -185,7 +172,7 @@ def candidate_cells(folder, widths, k=None):
     return folder
 
 
-# --- runs ------------------------------------------------------------------------------------
+# --- runs ---------------------------------------------------------------------------------
 def _case(job):
     folder, ring_name, guesses = job
     os.environ["SIGNOFF_DIR"] = str(folder)
@@ -200,6 +187,8 @@ def _case(job):
 
 
 def cases(base, cells, stages, draws):
+    # each draw moves every nmos or every pmos of one ring at once, and the ring runs alone in
+    # ms_osc on the product's own ring bench
     nominal, shifted = [], []
     for which in LEVEL:
         folder = base / f"{which}_nominal"

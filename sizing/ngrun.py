@@ -1,9 +1,7 @@
-"""Run ngspice decks for the sizing scripts: one thread a run, one run folder a worker.
-
-Each deck is written into its own folder under build/sizing/, run with `ngspice -b`, and its
-`name = number` lines are returned. Any ngspice error, a non-zero exit or a failed measure
-raises: a sizing figure never comes from a run that did not finish.
-"""
+# ------------------------------------------------------------------------------------------
+# ngrun.py  ngspice runs for the sizing scripts
+# ------------------------------------------------------------------------------------------
+"""ngspice runs for the sizing scripts, one thread and one folder a run."""
 
 import math
 import os
@@ -45,6 +43,7 @@ def run(name, deck, minutes=10):
         raise RunError(f"{name}: ngspice timed out") from error
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
+    # any error, a non-zero exit or a failed measure raises, so no figure comes from a broken run
     bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|ERROR|error:)|Timestep too small|aborted|failed!", line)]
     if done.returncode != 0 or bad:
         raise RunError(f"{name}: ngspice failed ({done.returncode}): {bad[:2]}; see {folder}/run.log")

@@ -1,10 +1,7 @@
-"""Ring-oscillator frequency against temperature, for the sizing sweep and the delay table.
-
-A sizing ring is the product's ring topology at small scale: an enable NAND and four inverting
-stages, each of k stacked devices per side, all at one length pair (Ln, Lp), Wn = 0.5 um,
-Wp = 1.0 um, with junction areas. One ngspice run sweeps the temperatures at one process and
-supply, each transient sized from the period found at the temperature before.
-"""
+# ------------------------------------------------------------------------------------------
+# rings.py  sizing rings timed over temperature
+# ------------------------------------------------------------------------------------------
+"""Sizing rings: the product's ring topology at small scale, one length pair a flavor."""
 
 import dataclasses
 
@@ -73,6 +70,7 @@ def deck(f: Flavor, process, vdd, temps=TEMPS, shift_mv=0.0, first_period=None, 
              f"Vdd vdd 0 {vdd}", f"Ven en 0 pwl(0 0 0.1n 0 0.2n {vdd})", *ring,
              f".option method=gear reltol=1e-4 {options}", f".save v({nodes[-1]})", ".control",
              f"let per = {guess}"]
+    # each transient is sized from the period found at the temperature before
     for temp in temps:
         lines += [f"option temp={temp}", "let tstop = 12*per", "let tstep = per/400",
                   "tran $&tstep $&tstop",
@@ -90,8 +88,8 @@ def periods(f: Flavor, process, vdd, temps=TEMPS, shift_mv=0.0, name=None):
     try:
         return _periods(f, process, vdd, temps, shift_mv, name, "")
     except ngrun.RunError:
-        # the kit's MOS models sometimes stop an operating point with 'timestep too small';
-        # a 1e13 Ohm shunt on every node (sizing runs only) lets it converge
+        # Retry with a 1e13 Ohm shunt on every node (sizing runs only), because the kit's MOS
+        # models sometimes stop the operating point with 'timestep too small'.
         return _periods(f, process, vdd, temps, shift_mv, name + "_shunt", "rshunt=1e13")
 
 

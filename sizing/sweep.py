@@ -1,11 +1,7 @@
-"""`make sizing`: the design sweep that chooses L_ref, the N/P lengths, the stack k and the
-stage counts (architecture: "Slope against process and supply"; design review R9, R10, R12).
-
-Step 1 (this file, `collect`): the sizing-ring period of every flavor at the twelve process-supply
-points (tt, ss, sf, ff x 0.7, 0.8, 0.9 V) and 13 temperatures, and with every device of a flavor
-shifted by +1 mV of |Vth| at tt, 0.8 V (for S). Results: build/sizing/periods.csv.
-Step 2 (choose.py): ratios, slope, trimmed error with the product's trim and correction.
-"""
+# ------------------------------------------------------------------------------------------
+# sweep.py  sizing-ring periods of every flavor
+# ------------------------------------------------------------------------------------------
+"""First step of `make sizing`: ring periods over process, supply and temperature."""
 
 import csv
 import sys
@@ -30,6 +26,7 @@ def _job(job):
 
 def jobs(flavors):
     todo = [(f, p, v, 0.0) for f in flavors for p, v in rings.POINTS]
+    # +1 mV of |Vth| on every device at tt, 0.8 V, for the mismatch sensitivity S
     todo += [(f, "tt", 0.8, 1.0) for f in flavors]
     return todo
 
@@ -52,8 +49,6 @@ def collect(flavors, workers=3, out=OUT):
                              **{f"per_{t}": f"{p:.6e}" for t, p in zip(rings.TEMPS, pers)}})
             handle.flush()
             print(flavor.tag, process, vdd, shift, f"{1e-6 / pers[5]:.2f} MHz at 27 C", flush=True)
-
-
 
 
 # Second round (after the first showed the supply spread of the slope): stacked long

@@ -1,17 +1,7 @@
-"""`make tables`: the sizing tables of sg13_lv devices, made in ngspice.
-
-1. Threshold against channel length (the technique: channel-length threshold engineering):
-   constant-current threshold, |Id| = 100 nA * W/L at |Vds| = 50 mV, W = 1 um, at -40, 27 and
-   125 C, for tt, ss, sf and ff; and its temperature coefficient (125 C - (-40 C)) / 165 K.
-2. gm/ID against ID/W for L = 0.13, 0.3 and 1 um at tt, 27 C, |Vds| = 0.4 V.
-3. Inverter delay: the stage delay T/(2 N) of the five-stage sizing rings (enable NAND + 4
-   inverters of k stacked devices each side, fan-out one) for every flavour of the sizing sweep,
-   at the twelve process-supply points and -40, 27, 125 C (from build/sizing/periods.csv, which
-   `make sizing` makes; run it first).
-
-Tables go to build/tables/*.csv (vth_vs_length, gmid, inverter_delay); the threshold plot to
-doc/vth_vs_length.png.
-"""
+# ------------------------------------------------------------------------------------------
+# tables.py  sizing tables of the sg13_lv devices
+# ------------------------------------------------------------------------------------------
+"""`make tables`: threshold, gm/ID and stage delay tables of sg13_lv, made in ngspice."""
 
 import csv
 import itertools
@@ -29,8 +19,10 @@ TEMPS = [-40, 27, 125]
 PROCESSES = ["tt", "ss", "sf", "ff"]
 
 
+# --- threshold against length -------------------------------------------------------------
 def vth_deck(kind, process):
-    """One run: a dc sweep of Vgs for each length and temperature, threshold by constant current."""
+    """One run: a dc sweep of Vgs for each length and temperature, threshold by constant current
+    at |Vds| = 50 mV."""
     sign = 1 if kind == "nmos" else -1
     lines = [f"* threshold against length, sg13_lv_{kind}, {process}", ngrun.header(process),
              ".param lval=0.13", f"Vd d 0 {sign * 0.05}", "Vg g 0 0",
@@ -65,6 +57,7 @@ def _vth_job(job):
     return ngrun.run(f"vth_{kind}_{process}", vth_deck(kind, process))
 
 
+# --- gm/ID --------------------------------------------------------------------------------
 def gmid_deck(kind, length):
     """gm/ID and ID/W against Vgs at tt, 27 C, |Vds| = 0.4 V, W = 1 um."""
     sign = 1 if kind == "nmos" else -1
@@ -91,6 +84,7 @@ def gmid_table():
     return rows
 
 
+# --- stage delay of the sizing rings ------------------------------------------------------
 def delay_table():
     """Stage delay t = T / (2 N) of the sizing rings (N = 5: NAND + 4 stages) from the sizing
     sweep's build/sizing/periods.csv, at -40, 27 and 125 C for every flavour and point swept."""
@@ -106,6 +100,7 @@ def delay_table():
     return rows
 
 
+# --- output -------------------------------------------------------------------------------
 def write_csv(path, rows):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
@@ -144,7 +139,7 @@ def main():
     write_csv(OUT / "vth_vs_length.csv", rows)
     write_csv(OUT / "gmid.csv", gmid_table())
     write_csv(OUT / "inverter_delay.csv", delay_table())
-    plot_vth(rows, ROOT / "docs" / "vth_vs_length.png")
+    plot_vth(rows, ROOT / "doc" / "vth_vs_length.png")
     for row in rows:
         if row["process"] == "tt":
             print(row)

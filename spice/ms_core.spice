@@ -37,9 +37,11 @@ XU13 qs13 CNT_H13 VDD VHOST VSS ms_lsh
 XU14 qs14 CNT_H14 VDD VHOST VSS ms_lsh
 XUE eoc EOC_H VDD VHOST VSS ms_lsh
 
-* estimated wire loads: RUN to both ring enables (~40 um), CLR to 27 flip-flops (~150 um)
+* estimated wire loads outside the drawn core: RUN to both ring enables (~40 um), CLR to 27
+* flip-flops (~150 um)
 XCW1 run VSS cparasitic c=4f
 XCW2 clr VSS cparasitic c=15f
 XCW3 go VSS cparasitic c=2f
 XCW4 mode VSS cparasitic c=2f
+XCW5 rout VSS cparasitic c=2f ; ROUT from ms_osc to the EOC latch, ~20 um
 .ends ms_core

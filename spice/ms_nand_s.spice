@@ -18,7 +18,4 @@ XMP2 p1 A p2 VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.285p as=0.285p pd=1.88u ps=1.8
 XMP3 p2 A p3 VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.285p as=0.285p pd=1.88u ps=1.88u
 XMP4 p3 A VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.285p as=0.51p pd=1.88u ps=3.68u
 XMP5 Y B VDD VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-
-* estimated wire load: about 5 um to the first stage
-XCW1 Y VSS cparasitic c=0.5f
 .ends ms_nand_s

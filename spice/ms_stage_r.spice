@@ -20,7 +20,4 @@ XMP1 Y A p1 VDD sg13_lv_pmos w=1.25u l=0.13u ad=0.425p as=0.2375p pd=3.18u ps=1.
 XMP2 p1 A p2 VDD sg13_lv_pmos w=1.25u l=0.13u ad=0.2375p as=0.2375p pd=1.63u ps=1.63u
 XMP3 p2 A p3 VDD sg13_lv_pmos w=1.25u l=0.13u ad=0.2375p as=0.2375p pd=1.63u ps=1.63u
 XMP4 p3 A VDD VDD sg13_lv_pmos w=1.25u l=0.13u ad=0.2375p as=0.425p pd=1.63u ps=3.18u
-
-* estimated wire load: about 5 um to the next stage
-XCW1 Y VSS cparasitic c=0.5f
 .ends ms_stage_r

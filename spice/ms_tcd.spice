@@ -90,14 +90,23 @@ XMN11B n11 CLR VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.038p as=0.068p pd=0.58u 
 XMN13 EOC sb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMP13 EOC sb VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-*---- RUN gate, NOR2(sa, GOB) into both ring enables (~20 fF) --------------------------------
+*---- RUN gate, NOR2(sa, GOB) -------------------------------------------------------------
 XMN40 gob GO n40 VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.038p pd=1.08u ps=0.58u
 XMN40B n40 GO VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.038p as=0.068p pd=0.58u ps=1.08u
 XMP40 gob GO VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP41 p41 gob VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.114p as=0.204p pd=0.98u ps=1.88u ; stands off while GO is low
-XMP42 RUN sa p41 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.114p pd=1.88u ps=0.98u ; RUN rising is not timed
-XMN41 RUN sa VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; stop path: one gate after the latch
-XMN42 RUN gob VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMP42 runi sa p41 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.114p pd=1.88u ps=0.98u ; RUN rising is not timed
+XMN41 runi sa VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; stop path: one gate after the latch
+XMN42 runi gob VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+
+*---- stop delay into both ring enables (~40 fF) ------------------------------------------
+* Four sensing-ring stages hold RUN's fall back so that, with the latch and gate before them,
+* the count's rounding offset (delta f1) sits near 0.55; the stages track f1 because they are
+* the ring's own. RUN's rise is delayed alike, for both rings.
+XD1 runi rd1 VDD VSS ms_stage_s
+XD2 rd1 rd2 VDD VSS ms_stage_s
+XD3 rd2 rd3 VDD VSS ms_stage_s
+XD4 rd3 RUN VDD VSS ms_stage_s
 
 *---- estimated wire loads, ~0.1 fF/um over the reference counter ---------------------------
 XCW1 n1 VSS cparasitic c=0.5f
@@ -113,6 +122,11 @@ XCW10 mb VSS cparasitic c=0.3f
 XCW11 sa VSS cparasitic c=0.3f
 XCW12 sb VSS cparasitic c=0.2f
 XCW13 gob VSS cparasitic c=0.3f
+* chain nodes: the drawn sensing ring's nodes carry about 3.4 fF of wiring
+XCW16 runi VSS cparasitic c=1f
+XCW17 rd1 VSS cparasitic c=3.4f
+XCW18 rd2 VSS cparasitic c=3.4f
+XCW19 rd3 VSS cparasitic c=3.4f
 * CLR 2-stack middles float below VSS while CLR is low; ngspice stalled less with these
 XCW14 n5 VSS cparasitic c=0.1f
 XCW15 n11 VSS cparasitic c=0.1f

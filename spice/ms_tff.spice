@@ -53,15 +53,4 @@ XMP13 Q sb VDD VDD sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.
 * QB = INV(sa), next stage's clock
 XMN14 QB sa VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 XMP14 QB sa VDD VDD sg13_lv_pmos w=0.22u l=0.3u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
-
-* estimated wire loads, ~0.1 fF/um inside the cell
-XCW1 ckb VSS cparasitic c=0.4f
-XCW2 ckp VSS cparasitic c=0.4f
-XCW3 ma VSS cparasitic c=0.2f
-XCW4 mb VSS cparasitic c=0.3f
-XCW5 sa VSS cparasitic c=0.3f
-XCW6 sb VSS cparasitic c=0.2f
-* CLR 2-stack middles float below VSS while CLR is low; ngspice stalled less with these
-XCW7 n5 VSS cparasitic c=0.1f
-XCW8 n11 VSS cparasitic c=0.1f
 .ends ms_tff

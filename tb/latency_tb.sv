@@ -1,21 +1,10 @@
-// latency_tb: the host cycles that marten_seq adds to a conversion, for the row conv_time.
-//
-// conv_time = 1024 reference periods (measured on transistors) + the sequencer's latency at the
-// slowest host clock, 1 MHz. This bench runs marten_seq at 1 MHz in 1024-cycle mode around a
-// behavioural stand-in of ms_core whose eoc rises exactly K host cycles after go rises (1 ns
-// after that clock edge, so that it just misses it: the synchroniser's worst case), and whose
-// eoc falls 100 ns after clr rises. For each conversion it counts the clock edges from the one
-// before req rises to the one at which valid rises, and takes K away: every cycle left is the
-// sequencer's own (CLEAR, eoc synchroniser, SETTLE, two reads, multiply, valid).
-//
-// Two conversions: the first after reset (CLEAR lasts CLEAR_MIN_LONG) and a second from DONE,
-// with eoc still high. It prints latency_first, latency_next and latency_cycles (the worse),
-// as "name = number". It exits non-zero, and prints no figure, if valid never rises, if err
-// rises, or if the reading is not the one the count gives.
-//
-//   iverilog -g2012 -s latency_tb -o build/seq/latency.vvp rtl/marten_seq.sv tb/latency_tb.sv
-//   vvp -n build/seq/latency.vvp
+// -----------------------------------------------------------------------------------------
+// latency_tb.sv  host cycles that marten_seq adds to a conversion
+// -----------------------------------------------------------------------------------------
 `timescale 1ns/1ps
+
+// The row conv_time adds this latency, at the slowest host clock, to 1024 reference periods
+// measured on transistors.
 
 module latency_tb;
   localparam real T_NS     = 1000.0;   // 1 MHz host clock, the slowest specified
@@ -34,8 +23,9 @@ module latency_tb;
 
   always #(T_NS / 2) clk = ~clk;
 
-  // Stand-in of ms_core: eoc rises K cycles after go rises and is held until clr; the count is
-  // there with eoc and cleared by clr.
+  // Stand-in of ms_core: eoc rises K cycles after go and is held until clr, and the count comes
+  // with eoc and is cleared by clr. eoc comes 1 ns after a clock edge and just misses it, the
+  // synchroniser's worst case.
   always @(posedge go) begin : conversion
     repeat (K) @(posedge clk);
     #1 if (go) begin
@@ -74,7 +64,8 @@ module latency_tb;
       end
     join_any
     disable fork;
-    // valid is a flop output: it rises at a clock edge, a whole number of periods after start
+    // Edges from the one before req to the one at which valid rises, less K: every cycle left
+    // is the sequencer's own. valid is a flop output, a whole number of periods after start.
     latency = int'(($realtime - start) / T_NS) - K;
     if (reading !== 16'(expected_reading())) begin
       $display("FAIL: reading %0d, expected %0d", reading, expected_reading());
@@ -85,6 +76,7 @@ module latency_tb;
 
   int first, next;
 
+  // the first conversion after reset (long CLEAR), the second from DONE with eoc still high
   initial begin
     #(T_NS * 3.3) rst_n = 1'b1;
     repeat (4) @(posedge clk);

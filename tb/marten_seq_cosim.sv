@@ -1,19 +1,12 @@
+// -----------------------------------------------------------------------------------------
+// marten_seq_cosim.sv  marten_seq for ngspice d_cosim on Icarus
+// -----------------------------------------------------------------------------------------
 `timescale 1ns/1ps
-// marten_seq_cosim: marten_seq for ngspice's XSPICE d_cosim on Icarus (simulation="ivlng").
-//
-// The d_cosim A-instance takes one digital input vector and one output vector, in this order
-// (first element first):
-//   in  [36]: clk rst_n req mode trim[15] .. trim[0] cnt[14] .. cnt[0] eoc
-//   out [23]: go clr mode_o busy valid err ovf reading[15] .. reading[0]
-// The Icarus shim hands the first element of the A-instance's vector to the most significant
-// bit of the first Verilog input port, and fills the Verilog ports in declaration order. It
-// carries each Verilog port in one 32-bit VPI word, so the 36 inputs are split over two ports
-// of 20 and 16 bits; a single 36-bit port leaves clk, rst_n, req and mode unconnected, with no
-// error message. The outputs fit one 23-bit port.
-//
-// Build: iverilog -g2012 -s marten_seq_cosim -o marten_seq_cosim.vvp \
-//          rtl/marten_seq.sv tb/marten_seq_cosim.sv
-// Model: .model seq d_cosim simulation="ivlng" sim_args=["marten_seq_cosim.vvp"] delay=200p
+
+// The Icarus shim of d_cosim carries each Verilog port in one 32-bit VPI word, so the 36
+// inputs are split over two ports of 20 and 16 bits. A single 36-bit port leaves clk, rst_n,
+// req and mode unconnected with no error message. The first element of the A-instance's vector
+// goes to the most significant bit of the first port, and the ports fill in declaration order.
 
 module marten_seq_cosim (
   input  wire [19:0] host_i,   // {clk, rst_n, req, mode, trim[15:0]}

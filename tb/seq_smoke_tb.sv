@@ -1,13 +1,11 @@
+// -----------------------------------------------------------------------------------------
+// seq_smoke_tb.sv  self-checking bench of marten_seq, 50 MHz host
+// -----------------------------------------------------------------------------------------
 `timescale 1ns/1ps
-// seq_smoke_tb: development bench for rtl/marten_seq.sv in Icarus, 50 MHz host clock.
-// Self-checking; prints "N passed, N failed" and finishes. Exit status 1 on any failure.
-//   iverilog -g2012 -o seq_smoke.vvp rtl/marten_seq.sv tb/seq_smoke_tb.sv && vvp seq_smoke.vvp
-//
-// core_stub is a behavioural stand-in for the analog core (bench code only): the rings as
-// timed loops, the ripple counter bit by bit with a delay per stage, the EOC latch and the
-// level shifters as delays. Ring periods are whole even picoseconds so that the loops carry
-// no rounding: the expected count is then exactly D = floor((N*t2 + delta)/t1).
 
+// --- stand-in for the analog core --------------------------------------------------------
+// Rings as timed loops, the ripple counter bit by bit, the EOC latch and the level shifters
+// as delays.
 module core_stub #(
   parameter real T_LSD   = 3.0,   // ms_lsd, host to sensor rail
   parameter real T_LSH   = 4.0,   // ms_lsh, sensor rail to host
@@ -19,6 +17,8 @@ module core_stub #(
   output wire [14:0] cnt,
   output wire        eoc
 );
+  // Ring periods are whole even picoseconds, so the loops carry no rounding and the expected
+  // count is exactly D = floor((N*t2 + delta)/t1).
   real       t1 = 40.0;          // sensing period, ns (0: ring dead)
   real       t2 = 160.0;         // reference period, ns (0: ring dead)
   real       t_eoc_clr = 45.0;   // CLR to EOC low: buffer, ms_lsd, TFF clear, AND tree
@@ -80,6 +80,7 @@ module core_stub #(
 endmodule
 
 
+// --- bench -------------------------------------------------------------------------------
 module seq_smoke_tb;
   localparam int  SETTLE = 32;
   localparam real TCLK   = 20.0;           // 50 MHz
@@ -168,7 +169,7 @@ module seq_smoke_tb;
     check(last_lat > 0 && last_lat <= 2 + SETTLE + 12, {name, ": eoc to valid latency"});
   endtask
 
-  // The first two reads agreed: SETTLE covered the last edge and its ripple (R2).
+  // The first two reads agreed: SETTLE covered the last edge and its ripple.
   task automatic expect_no_retry(input string name);
     check(last_lat <= 3 + SETTLE + 5, {name, ": reads agreed at once"});
   endtask
@@ -190,9 +191,9 @@ module seq_smoke_tb;
     #(3 * TCLK) rst_n = 1'b1;
     repeat (3) @(posedge clk);
 
-    // R1: first conversion from an unreset counter with EOC still high; the clearing path
-    // takes 400 ns, longer than IDLE plus the 12-cycle CLEAR.
-    set_rings(40.000, 159.980);     // 1024 x R + delta*f1 = 4095.5: a carry through 12 bits (R2)
+    // First conversion from an unreset counter with EOC still high. The clearing path takes
+    // 400 ns, longer than IDLE plus the 12-cycle CLEAR.
+    set_rings(40.000, 159.980);     // 1024 x R + delta*f1 = 4095.5: a carry through 12 bits
     convert(1, 17000);
     expect_ok("first, stale eoc", 40.000, 159.980, 1, 17000);
     expect_no_retry("first, stale eoc");
@@ -205,7 +206,7 @@ module seq_smoke_tb;
     expect_no_retry("back to back 1024");
 
     // Slow corner: sensing period 82.5 ns, 25 ns a stage; raw count 0x0FFF -> 0x1000 on the
-    // last edge, 40 ns after the stop, then 5 + 12 x 25 ns of ripple (R2).
+    // last edge, 40 ns after the stop, then 5 + 12 x 25 ns of ripple.
     core.t_stg = 25.0;
     set_rings(82.500, 329.960);
     convert(1, 16384);
@@ -216,7 +217,7 @@ module seq_smoke_tb;
 
     // A late edge whose carry ripples through READ: the two reads agree on 0x0FFF, and the
     // 0x0FFF -> 0x1000 carry (8 ns a stage) has cleared two bits at the edge that leaves READ.
-    // The agreed count must be the one multiplied, never a sample taken at that edge (S13).
+    // The agreed count must be the one multiplied, never a sample taken at that edge.
     set_rings(40.000, 159.940);     // raw count 0x0FFF, D = 4094
     fork
       convert(1, 16384);
@@ -230,7 +231,7 @@ module seq_smoke_tb;
     repeat (10) @(negedge clk);
     check(core.sb === 15'h1000, "carry through READ: the late edge reached bit 12");
 
-    // Back to back, 64 cycles, then 1024 at the same ratio: one scale (R5).
+    // Back to back, 64 cycles, then 1024 at the same ratio: one scale.
     set_rings(37.000, 151.234);
     convert(0, 16384);
     expect_ok("64 cycles", 37.000, 151.234, 0, 16384);

@@ -1,16 +1,7 @@
 * cnt_ovf: ms_cnt_s through 4096 carries: the sticky overflow bit 14
-*
-* ms_cnt_s alone, its CKB (bit 1's QB in the design) driven from a source (1 ns edges, through
-* 1 kOhm) for 4100 rising edges at 40 MHz: bits 2..13 count CKB's rising edges and carry out
-* of bit 13 on the 4096th, which must set Q14 (ms_ovf) and leave it set while bits 2..13 wrap.
-* Q14 drives an ms_lsh (its output loaded with 3 fF for the kit flip-flop's D pin); Q2..Q13
-* carry 2 fF of wire each (their shifters are in cnt.sp; here they would only lengthen a run
-* that already takes about an hour at tt: ~4100 edges at ~1 s of ngspice each). CLR high
-* until 50 ns through 2 kOhm; the transient starts from zero node voltages (uic) under CLR.
-*
-* Pass (ovf_ok = 1): 5 ns before the 4096th edge bits 2..13 read 4095 and Q14 = 0; at the end
-* (after 4100 edges) Q14 = 1 and bits 2..13 read 4 (wrapped).
-*
+*-------------------------------------------------------------------------------------------
+* cnt_ovf.sp  sticky overflow of ms_cnt_s after 4096 carries
+*-------------------------------------------------------------------------------------------
 .include $ROOT/spice/ms_tffl.spice
 .include $ROOT/spice/ms_ovf.spice
 .include $ROOT/spice/ms_cnt_s.spice
@@ -20,13 +11,19 @@
 VDD VDD 0 {vdd}
 VHH VHOST 0 {vhost}
 VSS VSS 0 0
+* CLR high until 50 ns
 VCLR clrs 0 PWL(0 {vdd} 50n {vdd} 50.05n 0)
 RCLR clrs CLR 2k
+* CKB stands for bit 1's QB, 4100 rising edges at 40 MHz
 VCO cos 0 PULSE(0 {vdd} 100n 1n 1n 11.5n 25n 4100)
 RCO cos CKO 1k
 XO CKO CLR QO2 QO3 QO4 QO5 QO6 QO7 QO8 QO9 QO10 QO11 QO12 QO13 QO14 VDD VSS ms_cnt_s
+* Q14 alone drives an ms_lsh, into 3 fF for the kit flip-flop's D pin. The other bits carry
+* wire only, since their shifters would lengthen a run that already takes about an hour at tt
+* (about 1 s of ngspice an edge).
 XL QO14 H14 VDD VHOST VSS ms_lsh
 CH14 H14 0 3f
+* wire loads
 XCW2 QO2 VSS cparasitic c=2f
 XCW3 QO3 VSS cparasitic c=2f
 XCW4 QO4 VSS cparasitic c=2f
@@ -43,16 +40,19 @@ XCW14 QO14 VSS cparasitic c=2f
 XCI1 CLR VSS cparasitic c=5f
 XCI2 CKO VSS cparasitic c=1f
 
-* trtol=1 (a tighter truncation-error step control than the default 7): with the default,
-* runs of these static CMOS blocks stopped at random edges with 'timestep too small'; one such
-* run went through with PSP's gate current switched off in a scratch copy of the models.
+* Step control is tightened to trtol=1 (default 7) because with the default these static CMOS
+* runs stopped at random edges with 'timestep too small'. One such run went through with PSP's
+* gate current switched off in a copy of the models.
 .option method=gear reltol=1e-3 trtol=1
 .save v(QO2) v(QO3) v(QO4) v(QO5) v(QO6) v(QO7) v(QO8) v(QO9) v(QO10) v(QO11) v(QO12) v(QO13)
 + v(QO14)
 
 .control
+* from zero node voltages under CLR
 tran 5n 102.8u uic
-* the 4096th rising edge starts at 100 ns + 4095 x 25 ns = 102.475 us
+
+* The 4096th rising edge starts at 100 ns + 4095 x 25 ns = 102.475 us. Just before it bits 2 to
+* 13 must read 4095 with Q14 low, and at the end 4 (wrapped) with Q14 high.
 let cb = 0
 let ce = 0
 let k = 2

@@ -1,23 +1,8 @@
 * leak: sensor-rail (VDD) current of each digital block when disabled, after a defined clear
-*
-* Meant for ff_hot (ff, 0.9 V, 125 C); it runs at any corner. Each block has its own VDD
-* source: one ms_tff, one ms_tffl, ms_cnt_s (with ms_ovf), ms_cnt_r, ms_tcd, one ms_lsh (its
-* VDD pin; its VHOST current is in lsh.sp) and one ms_lsd. Inputs come from sources through
-* 2 kOhm (ms_lsd's through a kit sg13g2_buf_1 on VHOST); outputs carry their wire loads only
-* (a next stage's gate adds no current to this block's rail). The transient starts from zero
-* node voltages (uic) under CLR; currents are averaged over the last 0.5 us of each state,
-* 1.5 us or more after its last input edge, so they are held states, not an operating point.
-*
-* State A (0.1-2 us): everything cleared, CLR low, clocks low, ROUT high (a stopped ring idles
-*   high), GO = MODE = 0, QR = 0, EOC = 0, shifter inputs low.
-* State B (2-4 us): ms_tff and ms_tffl Q = 1 (one clock edge); both counters at 7 (bits 2..4
-*   set, seven CKB edges); ms_tcd set (QR0..QR5 high, one ROUT edge, EOC = 1) and then left
-*   with the 64-count pattern (QR6 = 1, the rest 0) and ROUT high; shifter inputs high.
-* State C (4-6 us): CLR held high (the sequencer's clear), other inputs as in A.
-* Figures (nA, positive = drawn from the rail): leak_<block>_<a|b|c>; total_max_na =
-*   4 ms_tff (the rings' bits 0, 1) + ms_cnt_s + ms_cnt_r + ms_tcd + 16 ms_lsh + 3 ms_lsd,
-*   each block at its own worst state (a bound on these blocks' share of the disabled current).
-*
+*-------------------------------------------------------------------------------------------
+* leak.sp  disabled sensor-rail current of each digital block
+*-------------------------------------------------------------------------------------------
+* Meant for ff_hot (ff, 0.9 V, 125 C), and runs at any corner.
 .include $ROOT/spice/ms_tff.spice
 .include $ROOT/spice/ms_tffl.spice
 .include $ROOT/spice/ms_ovf.spice
@@ -31,6 +16,7 @@
 .csparam vh={vdd/2}
 VHH VHOST 0 {vhost}
 VSS VSS 0 0
+* one VDD source a block (ms_lsh's VHOST current is in lsh.sp)
 V1 V1 0 {vdd}
 V2 V2 0 {vdd}
 V3 V3 0 {vdd}
@@ -39,13 +25,19 @@ V5 V5 0 {vdd}
 V6 V6 0 {vdd}
 V7 V7 0 {vdd}
 
-* --- inputs
+*---- inputs, through 2 kOhm ---------------------------------------------------------------
+* state A (0.1-2 us): cleared, every input low, ROUT high as a stopped ring idles
+* state B (2-4 us): every block set
+* state C (4-6 us): CLR held high as the sequencer clears, other inputs as in A
 VCLR clrs 0 PWL(0 {vdd} 0.1u {vdd} 0.10005u 0 4u 0 4.00005u {vdd})
 RCLR clrs CLR 2k
+* one edge sets ms_tff and ms_tffl, seven bring both counters to 7
 VCK1 ck1s 0 PWL(0 0 2.1u 0 2.10005u {vdd} 2.2u {vdd} 2.20005u 0)
 RCK1 ck1s CK1 2k
 VCK2 ck2s 0 PULSE(0 {vdd} 2.1u 50p 50p 40n 100n 7)
 RCK2 ck2s CK2 2k
+* ms_tcd: QR0 to QR5 high and one ROUT edge set EOC, then QR6 alone is left high (the
+* 64-count pattern) with ROUT high
 VQLO qlos 0 PWL(0 0 2.1u 0 2.10005u {vdd} 2.6u {vdd} 2.60005u 0)
 VQ6 q6s 0 PWL(0 0 2.6u 0 2.60005u {vdd} 4u {vdd} 4.00005u 0)
 VRO ros 0 PWL(0 {vdd} 2.2u {vdd} 2.20005u 0 2.4u 0 2.40005u {vdd})
@@ -62,13 +54,14 @@ RQ9 0 QR9 2k
 RRO ros ROUT 2k
 RGO 0 GO 2k
 RMD 0 MODE 2k
+* shifter inputs, high in state B, ms_lsd's through a kit buffer on VHOST
 VIN ins 0 PWL(0 0 2.1u 0 2.10005u {vdd} 4u {vdd} 4.00005u 0)
 RIN ins LIN 2k
 VHI his 0 PWL(0 0 2.1u 0 2.10005u {vhost} 4u {vhost} 4.00005u 0)
 RHI his HBI 2k
 XHB DIN HBI VHOST VSS sg13g2_buf_1
 
-* --- blocks, one rail each
+*---- blocks, one rail each ----------------------------------------------------------------
 XA CK1 CLR QA QBA V1 VSS ms_tff
 XB CK1 CLR QB QBB V2 VSS ms_tffl
 XS CK2 CLR S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 V3 VSS ms_cnt_s
@@ -76,12 +69,13 @@ XR CK2 CLR R2 R3 R4 R5 R6 R7 R8 R9 V4 VSS ms_cnt_r
 XT ROUT QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 QR8 QR9 MODE GO CLR EOC RUN V5 VSS ms_tcd
 XL LIN LOUT V6 VHOST VSS ms_lsh
 XD DIN DOUT V7 VSS ms_lsd
+* outputs carry wire only, since a next stage's gate adds no current to this rail
 XCW1 QA VSS cparasitic c=2f
 XCW2 QB VSS cparasitic c=2f
 XCW3 RUN VSS cparasitic c=20f
 XCW4 LOUT VSS cparasitic c=3f
 XCW5 DOUT VSS cparasitic c=100f
-* wire on the driven inputs
+* driven inputs
 XCI1 CLR VSS cparasitic c=5f
 XCI2 CK1 VSS cparasitic c=1f
 XCI3 CK2 VSS cparasitic c=1f
@@ -90,13 +84,17 @@ XCI5 LIN VSS cparasitic c=2f
 XCI6 QR0 VSS cparasitic c=1f
 XCI7 QR6 VSS cparasitic c=1f
 
-* trtol=1 (a tighter truncation-error step control than the default 7): with the default,
-* runs of these static CMOS blocks stopped at random edges with 'timestep too small'; one such
-* run went through with PSP's gate current switched off in a scratch copy of the models.
+* Step control is tightened to trtol=1 (default 7) because with the default these static CMOS
+* runs stopped at random edges with 'timestep too small'. One such run went through with PSP's
+* gate current switched off in a copy of the models.
 .option method=gear reltol=1e-4 trtol=1
 .save v(QA) v(QB) v(S2) v(S4) v(EOC) v(LOUT) v(DOUT) i(V1) i(V2) i(V3) i(V4) i(V5) i(V6) i(V7)
 .control
+* from zero node voltages under CLR
 tran 1n 6u uic
+
+* Each state is averaged over its last 0.5 us, 1.5 us or more after its last input edge, so the
+* figures are held states and not an operating point.
 meas tran a1 avg i(V1) from=1.5u to=2u
 meas tran b1 avg i(V1) from=3.5u to=4u
 meas tran c1 avg i(V1) from=5.5u to=6u
@@ -116,6 +114,8 @@ meas tran a6 avg i(V6) from=1.5u to=2u
 meas tran b6 avg i(V6) from=3.5u to=4u
 meas tran a7 avg i(V7) from=1.5u to=2u
 meas tran b7 avg i(V7) from=3.5u to=4u
+
+* states reached
 meas tran qa_b find v(QA) at=3.9u
 meas tran qb_b find v(QB) at=3.9u
 meas tran s2_b find v(S2) at=3.9u
@@ -125,9 +125,11 @@ meas tran eoc_c find v(EOC) at=5.9u
 meas tran qa_c find v(QA) at=5.9u
 meas tran lout_b find v(LOUT) at=3.9u
 meas tran dout_b find v(DOUT) at=3.9u
-* the states must be the intended ones, else the figures mean nothing
+* the figures mean nothing unless the states are the intended ones
 let states_ok = (qa_b gt vh) and (qb_b gt vh) and (s2_b gt vh) and (s4_b gt vh) and (eoc_b gt vh) and (eoc_c lt vh) and (qa_c lt vh) and (lout_b gt vh) and (dout_b gt vh)
 echo "states_ok = $&states_ok"
+
+* figures, nA drawn from the rail
 let l = -1e9*a1
 echo "leak_tff_a = $&l"
 let l = -1e9*b1
@@ -166,7 +168,10 @@ let l = -1e9*a7
 echo "leak_lsd_a = $&l"
 let l = -1e9*b7
 echo "leak_lsd_b = $&l"
-* each block at its worst state (currents are negative: the most negative is the largest)
+
+* Each block is taken at its worst state. The currents are negative, so the most negative is
+* the largest. total_max_na counts 4 ms_tff (the rings' bits 0 and 1), both counters, ms_tcd,
+* 16 ms_lsh and 3 ms_lsd, a bound on these blocks' share of the disabled current.
 let w1 = a1*(a1 le b1)*(a1 le c1) + b1*(b1 lt a1)*(b1 le c1) + c1*(c1 lt a1)*(c1 lt b1)
 let w3 = a3*(a3 le b3)*(a3 le c3) + b3*(b3 lt a3)*(b3 le c3) + c3*(c3 lt a3)*(c3 lt b3)
 let w4 = a4*(a4 le b4)*(a4 le c4) + b4*(b4 lt a4)*(b4 le c4) + c4*(c4 lt a4)*(c4 lt b4)

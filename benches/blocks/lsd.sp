@@ -1,16 +1,7 @@
 * lsd: ms_lsd host-to-sensor buffer driving the real CLR fan-out
-*
-* IN comes from a kit sg13g2_buf_1 on VHOST, itself driven by a source through 1 kOhm with
-* 50 ps edges. OUT drives the CLR pins of everything CLR reaches: ms_cnt_s, ms_cnt_r, four
-* ms_tff (the rings' bits 0 and 1) and ms_tcd (27 flip-flops), plus 50 fF of wire (~500 um);
-* their clocks idle low. ms_lsd has its own VDD source. Starts from zero node voltages (uic).
-*
-* Sequence: IN high 0.1-2 us (CLR asserted), low 2-4 us, high again from 4 us.
-* Figures: tpr_ps / tpf_ps = IN 50 % (of VHOST) to OUT 50 % (of VDD), rising / falling;
-* tr_ps / tf_ps = OUT 10-90 % rise / 90-10 % fall; id_lo_na / id_hi_na = ms_lsd's VDD
-* current with IN low / high (last 0.5 us of each hold); clr_ok = 1 when sensing bit 2 (set
-* by three clocks between the clears) reads 1 before the second clear and 0 after it.
-*
+*-------------------------------------------------------------------------------------------
+* lsd.sp  ms_lsd driving the whole CLR fan-out
+*-------------------------------------------------------------------------------------------
 .include $ROOT/spice/ms_tff.spice
 .include $ROOT/spice/ms_tffl.spice
 .include $ROOT/spice/ms_ovf.spice
@@ -25,17 +16,20 @@
 .csparam v10={0.1*vdd}
 .csparam v90={0.9*vdd}
 VDD VDD 0 {vdd}
-VDDL VDDL 0 {vdd}
+VDDL VDDL 0 {vdd} ; ms_lsd on its own source
 VHH VHOST 0 {vhost}
 VSS VSS 0 0
+* IN from a kit buffer on VHOST: high 0.1-2 us (CLR asserted), low 2-4 us, high from 4 us
 VIN ins 0 PWL(0 0 0.1u 0 0.10005u {vhost} 2u {vhost} 2.00005u 0 4u 0 4.00005u {vhost})
 RIN ins BIN 1k
 XB IN BIN VHOST VSS sg13g2_buf_1
 XD IN CLR VDDL VSS ms_lsd
-XCW CLR VSS cparasitic c=50f
+XCW CLR VSS cparasitic c=50f ; ~500 um of wire
 
-* the CLR fan-out; the clocks idle low except for a few edges on the sensing counter between
-* the two clears, which must be undone by the second
+*---- CLR fan-out --------------------------------------------------------------------------
+* Every CLR pin of the core (both counters, the rings' four ms_tff and the 27 flip-flops of
+* ms_tcd). The clocks idle low but for three edges on the sensing counter between the two
+* clears, which the second clear must undo.
 VCK cks 0 PULSE(0 {vdd} 2.2u 50p 50p 40n 80n 3)
 RCK cks CKS 1k
 XCI1 CKS VSS cparasitic c=1f
@@ -48,21 +42,28 @@ XF2 z CLR F2 FB2 VDD VSS ms_tff
 XF3 z CLR F3 FB3 VDD VSS ms_tff
 XT z z z z z z z z z z z z z CLR EOC RUN VDD VSS ms_tcd
 
-* trtol=1 (a tighter truncation-error step control than the default 7): with the default,
-* runs of these static CMOS blocks stopped at random edges with 'timestep too small'; one such
-* run went through with PSP's gate current switched off in a scratch copy of the models.
+* Step control is tightened to trtol=1 (default 7) because with the default these static CMOS
+* runs stopped at random edges with 'timestep too small'. One such run went through with PSP's
+* gate current switched off in a copy of the models.
 .option method=gear reltol=1e-3 trtol=1
 .save v(IN) v(CLR) v(QS2) v(QS3) i(VDDL)
 .control
+* from zero node voltages under CLR
 tran 0.5n 6u uic
+
+* delays IN 50 % (of VHOST) to CLR 50 % (of VDD), CLR 10-90 % edges
 meas tran tpr_s trig v(IN) val=$&vhh td=3.9u rise=1 targ v(CLR) val=$&vh td=3.9u rise=1
 meas tran tpf_s trig v(IN) val=$&vhh td=1.9u fall=1 targ v(CLR) val=$&vh td=1.9u fall=1
 meas tran tr_s trig v(CLR) val=$&v10 td=3.9u rise=1 targ v(CLR) val=$&v90 td=3.9u rise=1
 meas tran tf_s trig v(CLR) val=$&v90 td=1.9u fall=1 targ v(CLR) val=$&v10 td=1.9u fall=1
+* ms_lsd's VDD current over the last 0.5 us of each hold
 meas tran id_hi avg i(VDDL) from=1.5u to=1.99u
 meas tran id_lo avg i(VDDL) from=3.5u to=3.99u
+* sensing bit 2 set before the second clear and cleared after it
 meas tran q2a find v(QS2) at=3.9u
 meas tran q2b find v(QS2) at=5.9u
+
+* figures
 let tpr_ps = tpr_s*1e12
 let tpf_ps = tpf_s*1e12
 let tr_ps = tr_s*1e12

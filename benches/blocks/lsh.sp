@@ -1,16 +1,7 @@
 * lsh: ms_lsh up-shifter: both edges, delay, static current on both rails in both states
-*
-* IN is a real counter bit: the Q of an ms_tffl (clocked by a source through 1 kOhm, 50 ps
-* edges; CLR through 2 kOhm), so IN has that stage's drive and ms_lsh loads that stage. OUT
-* drives a kit sg13g2_dfrbp_1 D pin on VHOST plus 2 fF of wire; the flip-flop has its own
-* VHOST source so that its current is not counted. ms_lsh has its own VDD source.
-*
-* Sequence: clear to 100 ns (IN = 0); CK rises at 2 us (IN -> 1) and again at 6 us (IN -> 0).
-* Figures: tpr_ps / tpf_ps = IN 50 % (of VDD) to OUT 50 % (of VHOST), rising / falling;
-* ih_lo_na, ih_hi_na = VHOST current of ms_lsh with IN low / high, averaged over the last
-* 0.5 us of each 2 us hold; id_lo_na, id_hi_na = its VDD current; peak_ih_ua = the largest
-* VHOST current during the edges (the contention while MN2 overcomes the mirror).
-*
+*-------------------------------------------------------------------------------------------
+* lsh.sp  ms_lsh edges, delay and static current on both rails
+*-------------------------------------------------------------------------------------------
 .include $ROOT/spice/ms_tffl.spice
 .include $ROOT/spice/ms_lsh.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -19,41 +10,53 @@
 .csparam vh={vdd/2}
 .csparam vhh={vhost/2}
 VDD VDD 0 {vdd}
-VDDL VDDL 0 {vdd}
-VHH VHOST 0 {vhost}
-VHF VHF 0 {vhost}
+VDDL VDDL 0 {vdd} ; ms_lsh's VDD
+VHH VHOST 0 {vhost} ; ms_lsh's VHOST
+VHF VHF 0 {vhost} ; the flip-flop's own, not counted
 VSS VSS 0 0
+* clear to 100 ns (IN low), CK rising at 2 us (IN high) and at 6 us (IN low)
 VCLR clrs 0 PWL(0 {vdd} 100n {vdd} 100.05n 0)
 RCLR clrs CLR 2k
 VCK cks 0 PWL(0 0 2u 0 2.00005u {vdd} 4u {vdd} 4.00005u 0 6u 0 6.00005u {vdd})
 RCK cks CK 1k
+* IN is a real counter bit, so it has that stage's drive and ms_lsh loads that stage
 XD CK CLR IN INB VDD VSS ms_tffl
 XL IN OUT VDDL VHOST VSS ms_lsh
+* OUT into a kit flip-flop's D pin on VHOST
 XF FQ FQN VSS OUT VHF VHF VSS sg13g2_dfrbp_1
+* wire loads
 XCW1 IN VSS cparasitic c=2f
 XCW2 OUT VSS cparasitic c=2f
 XCW3 INB VSS cparasitic c=0.5f
 XCW4 CLR VSS cparasitic c=2f
 XCW5 CK VSS cparasitic c=0.5f
 
-* trtol=1 (a tighter truncation-error step control than the default 7): with the default,
-* runs of these static CMOS blocks stopped at random edges with 'timestep too small'; one such
-* run went through with PSP's gate current switched off in a scratch copy of the models.
+* Step control is tightened to trtol=1 (default 7) because with the default these static CMOS
+* runs stopped at random edges with 'timestep too small'. One such run went through with PSP's
+* gate current switched off in a copy of the models.
 .option method=gear reltol=1e-3 trtol=1
 .save v(IN) v(OUT) i(VHH) i(VDDL)
 .control
+* from zero node voltages under CLR
 tran 0.5n 8u uic
+
+* delays IN 50 % (of VDD) to OUT 50 % (of VHOST)
 meas tran tpr_s trig v(IN) val=$&vh td=1.9u rise=1 targ v(OUT) val=$&vhh td=1.9u rise=1
 meas tran tpf_s trig v(IN) val=$&vh td=5.9u fall=1 targ v(OUT) val=$&vhh td=5.9u fall=1
+* static currents over the last 0.5 us of each 2 us hold
 meas tran ih_lo avg i(VHH) from=1.5u to=1.99u
 meas tran ih_hi avg i(VHH) from=5.5u to=5.99u
 meas tran ih_lo2 avg i(VHH) from=7.5u to=7.99u
 meas tran id_lo avg i(VDDL) from=1.5u to=1.99u
 meas tran id_hi avg i(VDDL) from=5.5u to=5.99u
+* peak VHOST current at the edges, the contention while MN2 overcomes the mirror
 meas tran ih_pk min i(VHH) from=2u to=2.2u
 meas tran ih_pk2 min i(VHH) from=6u to=6.2u
+* output levels
 meas tran out_hi find v(OUT) at=5.9u
 meas tran out_lo find v(OUT) at=7.9u
+
+* figures
 let tpr_ps = tpr_s*1e12
 let tpf_ps = tpf_s*1e12
 let la = -1e9*ih_lo

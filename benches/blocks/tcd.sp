@@ -1,30 +1,7 @@
 * tcd: terminal-count detector: 64 and 1024 terminal counts, delta, EOC hold margin
-*
-* Counter stand-in: a ring stand-in RING (pulse source, 50 ps edges, 1 kOhm) clocks the real
-* reference chain ms_tff (QR0) -> ms_tff (QR1) -> ms_cnt_r, whose bits 2..5 drive QR2..QR5;
-* QR6..QR9 come from sources (2 kOhm), set to the pattern that the full count holds at its
-* 1024th edge (all ones), so a 1024-mode terminal count takes 64 simulated edges, not 1024
-* (the full 1024-edge count is slow in ngspice; it was run once at tt outside this bench, see
-* doc/blocks-digital.md). ROUT is RING through a kit
-* sg13g2_buf_1 on VDD (the buffered ring output of ms_osc), so ROUT reaches ms_tcd later than
-* RING reaches QR0's flip-flop (the pessimistic direction for hold). RUN drives 20 fF (both
-* rings' NAND enables); EOC drives an ms_lsh into a kit sg13g2_dfrbp_1 D pin on VHOST. GO is
-* high, CLR high until 50 ns, MODE through 2 kOhm. The stand-in keeps clocking after EOC, as a
-* late ring edge would: EOC must stay set.
-*
-* 1. MODE = 0: 70 edges at 50 MHz. eoc64_edge = number of ROUT rising edges up to EOC's rise
-*    (must be 64); eoc64_held = EOC still high after the last edge; delta64_ps = ROUT's 64th
-*    rising edge (50 %) to RUN falling (50 %), at ms_tcd's pins; arm_fall_ps = the same edge to
-*    QR0 falling at ms_tcd's pin (one ms_tff clock-to-output, less the ROUT buffer's delay).
-* 2. MODE = 1, 70 edges: with QR6..QR9 = 1110, EOC must stay low (eoc1024_false = 0); with
-*    1111, eoc1024_edge = the edge that sets EOC (must be 64, the 1024th of a full count),
-*    eoc1024_held, delta1024_ps.
-* 3. Hold of the EOC latch referred to ms_tcd's pins: a second ms_tcd with QR1..QR5 high,
-*    MODE = 0, QR0 falling (through 2 kOhm) at an offset from one ROUT rising edge; 12
-*    bisection steps over -20..+10 ns find the earliest QR0 fall that still lets EOC set:
-*    hold_ps = that offset (QR0 50 % minus ROUT 50 %, at the pins). hold_margin_ps =
-*    arm_fall_ps - hold_ps (> 0 needed). If no offset sets EOC, hold_ps stays at 1 s (fails).
-*
+*-------------------------------------------------------------------------------------------
+* tcd.sp  ms_tcd terminal counts, stop delay and EOC hold margin
+*-------------------------------------------------------------------------------------------
 .include $ROOT/spice/ms_tff.spice
 .include $ROOT/spice/ms_tffl.spice
 .include $ROOT/spice/ms_cnt_r.spice
@@ -37,6 +14,7 @@
 VDD VDD 0 {vdd}
 VHH VHOST 0 {vhost}
 VSS VSS 0 0
+* CLR high until 50 ns, GO high
 VCLR clrs 0 PWL(0 {vdd} 50n {vdd} 50.05n 0)
 RCLR clrs CLR 2k
 VON on 0 {vdd}
@@ -44,12 +22,17 @@ RGO on GO 2k
 VMD mds 0 {vdd*mode}
 RMD mds MODE 2k
 
-* --- 1, 2: the counter stand-in and the detector
+*---- terminal counts, stand-in counter and detector ---------------------------------------
+* The ring stand-in keeps clocking after EOC, as a late ring edge would, and EOC must stay set.
 VRG rgs 0 PULSE(0 {vdd*(1-hmode)} 100n 50p 50p 9.95n 20n {npulse})
 RRG rgs RING 1k
+* real reference chain, bits 0 to 5
 XR0 RING CLR QR0 QRB0 VDD VSS ms_tff
 XR1 QRB0 CLR QR1 QRB1 VDD VSS ms_tff
 XR2 QRB1 CLR QR2 QR3 QR4 QR5 CQ6 CQ7 CQ8 CQ9 VDD VSS ms_cnt_r
+* QR6 to QR9 from sources, all ones as the full count holds them at its 1024th edge, so a
+* 1024-mode terminal count takes 64 simulated edges. The full count is slow in ngspice and was
+* run once at tt outside this bench.
 VH6 h6s 0 {vdd*hi6}
 VH9 h9s 0 {vdd*hi9}
 RH6 h6s QR6 2k
@@ -60,23 +43,28 @@ XCC6 CQ6 VSS cparasitic c=2f
 XCC7 CQ7 VSS cparasitic c=2f
 XCC8 CQ8 VSS cparasitic c=2f
 XCC9 CQ9 VSS cparasitic c=2f
+* ROUT is RING through a kit buffer, as ms_osc buffers its ring, so it reaches ms_tcd after RING
+* reaches QR0's flip-flop: the pessimistic direction for hold.
 XB ROUT RING VDD VSS sg13g2_buf_1
 XT ROUT QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 QR8 QR9 MODE GO CLR EOC RUN VDD VSS ms_tcd
-CRUN RUN 0 20f
+CRUN RUN 0 44f ; both rings' NAND enables and the RUN wire
+* EOC through an ms_lsh into a kit flip-flop's D pin on VHOST
 XLE EOC EOCH VDD VHOST VSS ms_lsh
 XFE FQ FQN VSS EOCH VHOST VHOST VSS sg13g2_dfrbp_1
+* wire loads
 XCW1 QR0 VSS cparasitic c=2f
 XCW2 ROUT VSS cparasitic c=2f
 XCW3 EOC VSS cparasitic c=2f
 XCW4 EOCH VSS cparasitic c=2f
-* wire on the driven inputs
+* driven inputs
 XCI1 CLR VSS cparasitic c=5f
 XCI2 RING VSS cparasitic c=1f
 XCI3 GO VSS cparasitic c=1f
 XCI4 MODE VSS cparasitic c=1f
 
-* --- 3: hold characterisation (active in hmode = 1): ROUT rises at 100 ns, QR0 falls at
-* 100 ns + off
+*---- hold of the EOC latch, active in hmode = 1 -------------------------------------------
+* A second ms_tcd with QR1 to QR5 high and MODE low. ROUT rises at 100 ns and QR0 falls at
+* 100 ns + off.
 VHR hrs 0 PULSE(0 {vdd*hmode} 100n 50p 50p 20n 60n 1)
 RHR hrs HRB 1k
 XHB HROUT HRB VDD VSS sg13g2_buf_1
@@ -84,32 +72,35 @@ VH0 h0s 0 PWL(0 {vdd} {100n+off} {vdd} {100.05n+off} 0)
 RH0 h0s HQ0 2k
 RH1 on HQ1 2k
 XH HROUT HQ0 HQ1 HQ1 HQ1 HQ1 HQ1 VSS VSS VSS VSS VSS on CLR HEOC HRUN VDD VSS ms_tcd
-CHRUN HRUN 0 20f
+CHRUN HRUN 0 44f
 XLH HEOC HEOCH VDD VHOST VSS ms_lsh
 CHE HEOCH 0 3f
 XCI5 HQ0 VSS cparasitic c=2f
 XCI6 HRB VSS cparasitic c=1f
 XCI7 HQ1 VSS cparasitic c=1f
 
-* trtol=1 (a tighter truncation-error step control than the default 7): with the default,
-* runs of these static CMOS blocks stopped at random edges with 'timestep too small'; one such
-* run went through with PSP's gate current switched off in a scratch copy of the models.
+* Step control is tightened to trtol=1 (default 7) because with the default these static CMOS
+* runs stopped at random edges with 'timestep too small'. One such run went through with PSP's
+* gate current switched off in a copy of the models.
 .option method=gear reltol=1e-3 trtol=1
 .save v(ROUT) v(RING) v(QR0) v(EOC) v(RUN) v(HROUT) v(HQ0) v(HEOC)
 
 .control
-* ---- 1. 64 mode ----
+*---- 64 mode, 70 edges at 50 MHz ----------------------------------------------------------
 alterparam mode=0
 alterparam npulse=70
 alterparam hmode=0
 reset
 tran 0.2n 1.6u uic
+* ROUT rising edges up to EOC's rise, 64 to pass
 meas tran teoc when v(eoc)=$&vh rise=1
 let b = v(rout) gt vh
 let n = length(b)
 let tt = time[1,n-1]
 let rr = ((b[1,n-1] - b[0,n-2]) gt 0) * (tt le teoc)
 let e64 = mean(rr)*(n-1)
+* ROUT's 64th rising edge to RUN falling and to QR0 falling, at ms_tcd's pins. arm_fall_ps is
+* one ms_tff clock-to-output less the ROUT buffer's delay.
 meas tran trout when v(rout)=$&vh rise=64
 meas tran trun when v(run)=$&vh fall=1
 meas tran tq0 when v(qr0)=$&vh fall=1 td=$&trout
@@ -127,7 +118,7 @@ echo "arm_fall_ps = $&arm_fall_ps"
 set armfall = "$&arm_fall_ps"
 destroy all
 
-* ---- 2. 1024 mode: QR6..QR9 = 1110 must not arm, 1111 arms on the 64th edge ----
+*---- 1024 mode, 1110 must not arm, 1111 arms on the 64th edge -----------------------------
 alterparam mode=1
 alterparam hi6=1
 alterparam hi9=0
@@ -156,7 +147,9 @@ echo "eoc1024_held = $&held1024"
 echo "delta1024_ps = $&delta1024_ps"
 destroy all
 
-* ---- 3. hold: bisection on the QR0 fall offset (12 steps) ----
+*---- hold, bisection on the QR0 fall offset -----------------------------------------------
+* Twelve steps over -20 to +10 ns find the earliest QR0 fall that still lets EOC set. hold_ps is
+* that offset at the pins, and stays at 1 s (a failure) if no offset sets EOC.
 alterparam mode=0
 alterparam hi6=0
 alterparam hi9=0
@@ -182,6 +175,7 @@ repeat 12
   end
   destroy all
 end
+* hold_margin_ps must be positive
 let hold_ps = $hold*1e12
 let hold_margin_ps = $armfall - hold_ps
 echo "hold_ps = $&hold_ps"

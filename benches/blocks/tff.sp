@@ -1,19 +1,7 @@
 * tff: ms_tff toggle rate, clock-to-output, clear and static hold (the first counter stages)
-*
-* Three stages as in the design: ms_tff (bit 0) clocked by a ring stand-in (pulse source,
-* 50 ps edges, through 1 kOhm), ms_tff (bit 1) from QB0, ms_tffl (bit 2) from QB1. Q0..Q2 each
-* drive an ms_lsh (up-shifter, its output into a kit sg13g2_dfrbp_1 D pin on VHOST) plus wire;
-* QB2 drives a further ms_tffl. CLR comes through 2 kOhm.
-*
-* 1. Toggle rate: 21 clock pulses after a clear, at each frequency of a list; pass when Q0, Q1
-*    and Q2 rise 11, 5 and 3 times. fmax_mhz = the highest frequency below which every listed
-*    frequency passed.
-* 2. Clock-to-output at 20 MHz: CK rising -> QB0 and Q0, both directions (QB0 rising is the
-*    ripple carry into bit 1).
-* 3. Clear: with Q0 = 1, CLR pulsed with CK held high, then again with Q0 = 1 and CK held low;
-*    each must leave Q0 = 0, QB0 = 1 and hold it; after release the next rising edge sets Q0.
-* 4. Static hold: Q0 = 1 and Q1 = 1 held 1 ms with CK high, then 1 ms with CK low.
-*
+*-------------------------------------------------------------------------------------------
+* tff.sp  first counter stages, toggle rate, clear and hold
+*-------------------------------------------------------------------------------------------
 .include $ROOT/spice/ms_tff.spice
 .include $ROOT/spice/ms_tffl.spice
 .include $ROOT/spice/ms_lsh.spice
@@ -27,24 +15,25 @@ VDD VDD 0 {vdd}
 VHH VHOST 0 {vhost}
 VSS VSS 0 0
 
-* --- sources: mode 0 = burst of 21 clocks at period per; mode 1 = clear / hold sequence
-* mode 0: CLR high until 20 ns; mode 1: CLR pulses at 0-20 ns, 200-210 ns and 400-410 ns
+*---- sources, mode 0 a clock burst, mode 1 clear and hold ---------------------------------
+* CLR high until 20 ns in mode 0, pulsed at 0-20, 200-210 and 400-410 ns in mode 1
 VCLR clrs 0 PWL(0 {vdd} 20n {vdd} 20.05n 0 {toff+200n} 0 {toff+200.05n} {vdd} {toff+210n} {vdd}
 + {toff+210.05n} 0 {toff+400n} 0 {toff+400.05n} {vdd} {toff+410n} {vdd} {toff+410.05n} 0)
 RCLR clrs CLR 2k
-* mode 0: burst. mode 1: rises at 100 ns (Q0 -> 1), high until 300 ns (clear at 200 ns with CK
-* high), rises at 350 ns (Q0 -> 1), low from 380 ns (clear at 400 ns with CK low), rises at
-* 500 ns (Q0 -> 1), 560 ns (Q0 -> 0, Q1 -> 1) and 600 ns (Q0 -> 1), then held high 1 ms,
-* falls, held low 1 ms.
+* CK bursts 21 clocks of period per in mode 0. In mode 1 it rises at 100 ns (Q0 -> 1), is high
+* over the clear at 200 ns, rises at 350 ns (Q0 -> 1), is low over the clear at 400 ns, rises at
+* 500 ns (Q0 -> 1), 560 ns (Q0 -> 0, Q1 -> 1) and 600 ns (Q0 -> 1), then is held high for 1 ms
+* and low for 1 ms.
 VCKB ckb0 0 PULSE(0 {vdd} {30n+per/2+mode*10m} {tr} {tr} {per/2-tr} {per} 21)
 VCKS cks ckb0 PWL(0 0 {toff+100n} 0 {toff+100.05n} {vdd} {toff+300n} {vdd} {toff+300.05n} 0
 + {toff+350n} 0 {toff+350.05n} {vdd} {toff+380n} {vdd} {toff+380.05n} 0
 + {toff+500n} 0 {toff+500.05n} {vdd} {toff+530n} {vdd} {toff+530.05n} 0 {toff+560n} 0
 + {toff+560.05n} {vdd} {toff+580n} {vdd} {toff+580.05n} 0 {toff+600n} 0 {toff+600.05n} {vdd}
 + {toff+1.0006m} {vdd} {toff+1.00060005m} 0)
-RCK cks CK 1k
+RCK cks CK 1k ; ring stand-in
 
-* --- the stages under test and their loads
+*---- stages under test and their loads ----------------------------------------------------
+* bits 0 to 2 as in the design, each bit into an ms_lsh and a kit flip-flop's D pin on VHOST
 X0 CK CLR Q0 QB0 VDD VSS ms_tff
 X1 QB0 CLR Q1 QB1 VDD VSS ms_tff
 X2 QB1 CLR Q2 QB2 VDD VSS ms_tffl
@@ -55,7 +44,7 @@ XL2 Q2 H2 VDD VHOST VSS ms_lsh
 XF0 F0 FN0 VSS H0 VHOST VHOST VSS sg13g2_dfrbp_1
 XF1 F1 FN1 VSS H1 VHOST VHOST VSS sg13g2_dfrbp_1
 XF2 F2 FN2 VSS H2 VHOST VHOST VSS sg13g2_dfrbp_1
-* wire: ~20 um on each count bit (to its shifter), ~5 um on each QB (to the next stage)
+* wire, ~20 um on each count bit and ~5 um on each QB
 XCQ0 Q0 VSS cparasitic c=2f
 XCQ1 Q1 VSS cparasitic c=2f
 XCQ2 Q2 VSS cparasitic c=2f
@@ -65,18 +54,20 @@ XCB2 QB2 VSS cparasitic c=0.5f
 XCH0 H0 VSS cparasitic c=2f
 XCH1 H1 VSS cparasitic c=2f
 XCH2 H2 VSS cparasitic c=2f
-* wire on the driven inputs
+* driven inputs
 XCI1 CLR VSS cparasitic c=2f
 XCI2 CK VSS cparasitic c=0.5f
 
-* trtol=1 (a tighter truncation-error step control than the default 7): with the default,
-* runs of these static CMOS blocks stopped at random edges with 'timestep too small'; one such
-* run went through with PSP's gate current switched off in a scratch copy of the models.
+* Step control is tightened to trtol=1 (default 7) because with the default these static CMOS
+* runs stopped at random edges with 'timestep too small'. One such run went through with PSP's
+* gate current switched off in a copy of the models.
 .option method=gear reltol=1e-3 trtol=1
 .save v(CK) v(CLR) v(Q0) v(QB0) v(Q1) v(Q2)
 
 .control
-* ---- 1. toggle rate over a list of clock periods (fixed list, one run each) ----
+*---- toggle rate over a fixed list of clock periods ---------------------------------------
+* 21 clocks after a clear pass when Q0, Q1 and Q2 rise 11, 5 and 3 times. fmax_mhz is the
+* highest frequency below which every listed one passed.
 set fmax = 0
 set broken = 0
 foreach p 100n 20n 14n 10n 7n 5n 3.3n 2.5n 2n 1.6n 1.4n 1.2n 1n
@@ -112,12 +103,12 @@ foreach p 100n 20n 14n 10n 7n 5n 3.3n 2.5n 2n 1.6n 1.4n 1.2n 1n
 end
 echo "fmax_mhz = $fmax"
 
-* ---- 2. clock-to-output at 20 MHz ----
+*---- clock-to-output at 20 MHz ------------------------------------------------------------
 alterparam per=50n
 alterparam mode=0
 reset
 tran 0.2n 300n uic
-* edge 2: Q0 falls, QB0 rises (the carry that clocks bit 1); edge 3: Q0 rises, QB0 falls
+* CK rising to QB0 and Q0, both ways. At edge 2 QB0 rises, the carry that clocks bit 1.
 meas tran tck2 when v(ck)=$&vh rise=2
 meas tran tqb2 when v(qb0)=$&vh cross=1 td=$&tck2
 meas tran tq2 when v(q0)=$&vh cross=1 td=$&tck2
@@ -134,7 +125,7 @@ echo "tcq_rise_ps = $&tcq_rise_ps"
 echo "tcq_fall_ps = $&tcq_fall_ps"
 destroy all
 
-* ---- 3. and 4. clear in both clock levels, restart, static hold for 1 ms each level ----
+*---- clear at both clock levels, restart, static hold -------------------------------------
 alterparam mode=1
 reset
 tran 0.2u 2.1m uic
@@ -151,8 +142,8 @@ meas tran q0g find v(q0) at=1.0005m
 meas tran q1g find v(q1) at=1.0005m
 meas tran q0h find v(q0) at=2.0005m
 meas tran q1h find v(q1) at=2.0005m
-* expected: set 1 / cleared (CK high) / set 1 / cleared (CK low) / first edge after clear sets
-* Q0 / second edge: Q0 0 and Q1 1 / third edge: Q0 1, Q1 1, held 1 ms with CK high, 1 ms low
+* Each clear must leave Q0 low and QB0 high at either clock level, the first edge after it
+* must set Q0 and the second toggle Q1, and Q0 and Q1 must then hold for 1 ms at each level.
 let clr_ok = (q0a gt vh) and (q0b lt vh) and (qb0b gt vh) and (q0c gt vh) and (q0d lt vh) and (qb0d gt vh) and (q0e gt vh) and (q0f lt vh) and (q1f gt vh)
 let hold_ok = (q0g gt vh) and (q1g gt vh) and (q0h gt vh) and (q1h gt vh)
 echo "clr_ok = $&clr_ok"

@@ -17,11 +17,11 @@ sections 1-3; in this kit the longer device has the lower threshold (doc/sizing.
  +---------------------+  GO, CLR, MODE   +--------------------------------------------------+
  | marten_seq (RTL)    |--> ms_lsd x3 --->|  ms_tcd: AND tree arms the EOC latch; the next    |
  | CLEAR until eoc=0   |                  |  reference edge sets it; CLR resets it;          |
- | wait eoc 0->1       |                  |  RUN = GO & !EOC                                 |
+ | wait eoc 0->1       |                  |  RUN = GO & !EOC, after a 4-stage stop delay     |
  | settle, read twice  |<-- ms_lsh x16 ---|  +----------- ms_osc -------------------------+ |
- | (D-1)*TRIM/2^14     |  COUNT[14:0],EOC |  | ms_ring_s: NAND + 6 stages, L 0.13, k 2     | |
+ | (D-1)*TRIM/2^14     |  COUNT[14:0],EOC |  | ms_ring_s: NAND + 6 stages, L 0.13, k 4     | |
  +---------------------+                  |  |   -> ms_tff, ms_tff   (sense bits 0,1)      | |
-   CLK RST_N REQ MODE TRIM[15:0]          |  | ms_ring_r: NAND + 20 stages, Ln 0.5, k 2    | |
+   CLK RST_N REQ MODE TRIM[15:0]          |  | ms_ring_r: NAND + 20 stages, Ln 0.5, k 4    | |
    BUSY VALID ERR OVF READING[15:0]       |  |   -> ms_tff, ms_tff   (ref bits 0,1)        | |
                                           |  +---------------------------------------------+ |
                                           |  ms_cnt_s: bits 2..14 (14: sticky overflow)      |
@@ -29,27 +29,32 @@ sections 1-3; in this kit the longer device has the lower threshold (doc/sizing.
                                           +--------------------------------------------------+
 ```
 
-Status: the first cut of the whole circuit, simulated from the schematic (no block is drawn
-yet). **This is not a signed-off design**: see the results and `signoff/pending`.
+Status: the whole circuit on transistors, with the core ms_osc drawn (layout/ms_osc.py, gdstk),
+clean in DRC and LVS and extracted; every bench that holds ms_osc simulates its extracted
+netlist. **This is not a signed-off design**: see the results and `signoff/pending`.
 
 ## Set-up and use (a fresh machine of this kind)
 
-    make setup && make run      # the main job: build, then the whole sign-off
-    make setup && make test     # the tests: pytest, then the whole sign-off (what CI runs)
+    make setup && make run      # the main job: build, then both sign-off configurations
+    make setup && make test     # the tests: pytest, then both sign-off configurations (what CI runs)
 
-`.ci/run` runs `make setup`, `make test` and prints `signoff/pending`; it works with an empty
-HOME. The project needs **signoff** (on PATH on this machine), the project's sign-off tool:
-`signoff run signoff/marten.toml` judges every locked row of the specification over its corners
-and mismatch samples, and its last line is the verdict. **Only `SIGNOFF PASS` is signed off**;
-`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also needs
-ngspice 45 (with XSPICE d_cosim and Icarus' ivlng), Icarus Verilog, Yosys and the IHP SG13G2 kit
-under `$PDK_ROOT`, which this machine kind provides; `.ci/setup` checks for them and installs
-make, git and the Python packages (numpy, scipy, matplotlib, pytest).
+`.ci/run` runs `make setup`, `make test` and prints `signoff/pending` and its wall time; it works
+with an empty HOME. The project needs **signoff** (on PATH on this machine), the project's
+sign-off tool. `signoff run signoff/marten.toml` judges every locked row of the specification
+over its corners and mismatch samples; `signoff run signoff/marten_osc.toml` judges the drawn
+core (DRC, LVS, extraction, ring_start on ms_osc alone, and two planted faults). The last line
+of each is its verdict. **Only `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`. It also needs ngspice 45 (with XSPICE
+d_cosim and Icarus' ivlng), Icarus Verilog, Magic, Netgen, KLayout and the IHP SG13G2 kit under
+`$PDK_ROOT`, which this machine kind provides; `.ci/setup` checks for them and installs make,
+git and the Python packages (numpy, scipy, matplotlib, pytest, gdstk).
 
 Other targets: `make tables` (threshold against length, gm/ID, stage delay, in ngspice),
 `make sizing` (the design sweep over twelve process-supply points; ~40 CPU-minutes),
-`make rings` (types out the ring netlists), `make correction` (fits `model/correction.toml` from
-a typical tsweep), `make seq-smoke` (the sequencer's smoke bench in Icarus).
+`make rings` (types out the ring netlists), `make layout` and `make layout-plot` (the drawn core
+and its picture), `make correction` (fits `model/correction.toml` from a typical tsweep of the
+extracted core), `make seq-smoke` (the sequencer's smoke bench in Icarus), and the recorded runs
+outside CI: `make crossings`, `make coupling`, `make conv1024` (doc/crossings.md, doc/records.md).
 
 ## Results
 

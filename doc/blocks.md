@@ -59,17 +59,21 @@ A static AND tree decodes all-ones of QR0 to QR5, and of QR0 to QR9 when MODE is
 ARM feeds a master-slave flip-flop of ms_tff's topology clocked by ROUT, through D' into the
 master. On the rising edge of ROUT the slave takes sa = ARM or EOC, so the latch sets on the
 64th (or 1024th) counted reference edge and, once set, holds until CLR. EOC = INV(INV(sa)), and
-RUN = NOR2(sa, GOB) = GO and not EOC is taken straight from the slave node: the stop delay from
-the ROUT edge to RUN falling is I1, TG2 (its pmos passes the 1 as ckb falls) and the NOR
-pull-down, a few gate delays.
+The gate NOR2(sa, GOB) = GO and not EOC is taken straight from the slave node and passes four
+ms_stage_s stages, the sensing ring's own, before it becomes RUN. The stop delay from the ROUT
+edge to RUN falling is therefore I1, TG2 (its pmos passes the 1 as ckb falls), the NOR pull-down
+and four sensing-stage delays, a little over half a sensing period at every corner, because
+the reading is best centred when delta f1 is near 0.55 and the stages track f1. RUN's rise is delayed alike
+for both rings.
 
 The same ROUT edge toggles QR0, so ARM falls one ms_tff clock-to-output plus a NAND3 and a NOR3
 after the edge. The master input closes within I1 and I2 of the edge, and once sa is set, the
 EOC term holds D' low by itself, so the latch's hold need is a few gate delays shorter than ARM's
 fall (benches/blocks/tcd.sp measures both).
 
-The stop path (I1 nmos 0.4 um, TG2 pmos 0.3 um, RUN pull-down 1.0 um, all at 0.13 um) is
-widened for speed, since RUN drives both rings' NAND enables (about 20 fF). Everything else is
+The stop path (I1 nmos 0.4 um, TG2 pmos 0.3 um, NOR pull-down 1.0 um, all at 0.13 um) is
+widened for speed, and the last stage of the chain drives both rings' NAND enables (about
+40 fF). Everything else is
 sized for leakage: the tree's pmos are 0.5 um long (the tree has a whole reference period to
 settle, and a slow tree only helps hold).
 
@@ -114,5 +118,5 @@ halved x's rise time at ss_cold at no cost at sf_cold.
 
 ms_core instantiates the three input buffers, ms_osc, both ripple counters, ms_tcd and the 16
 up-shifters. RUNS and RUNR of ms_osc are tied to RUN, so both rings start from the same edge.
-The long nets carry estimated wire loads until they are drawn: RUN to both ring enables (about
-40 um), CLR to 27 flip-flops (about 150 um).
+Outside the drawn ms_osc the long nets carry estimated wire loads: RUN to both ring enables
+(about 40 um), CLR to 27 flip-flops (about 150 um).

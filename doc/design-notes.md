@@ -181,3 +181,31 @@ Each entry: what failed, why, and what was done. Newest last.
    subcircuit; without them every expression of the card was undefined. Fix: the wrapper
    carries the kit subcircuit's parameter list and .param swsoa=0; its nominal ring frequency
    agrees with the kit's typical models within 0.002 %.
+28. **The count's rounding offset fell to 0.07 of a sensing period (stacks of four).** The
+   re-sized rings are about 2.5 times slower than the terminal-count path, so RUN fell only
+   0.07 sensing periods after the 64th reference edge (delta f1, whole bench at tt on the
+   schematic), and the cycle in flight that the sequencer subtracts was close to not being
+   counted at all; with the first rings it was 0.21. Fix (spice/ms_tcd.spice): sensing-ring
+   stages after the RUN gate hold RUN back by the ring's own stage delays, so delta f1 tracks
+   f1 over process, supply and temperature. Six stages gave dfs 0.69 at tt and 0.67 at ff_hot
+   (whole bench, extracted ms_osc, both conversions within 0.34 code), above the 0.55 that
+   centres the reading; four stages are kept. With RUN loaded by 44 fF the block bench
+   (benches/blocks/tcd.sp, tt, schematic) reads a delta of 6.9 ns against 9.5 ns with six,
+   0.48 of the 14.3 ns sensing period.
+29. **ringstart's second run lost its threshold (extracted core).** The deck measures both
+   periods in a short probe and then runs again with a window and step that follow the rings;
+   the vector that held VDD/2 belonged to the probe's plot, so every measure of the second run
+   failed and the deck divided by a zero steady period. Fix: the threshold is taken again in
+   the second run's plot, the probe's measures start from zero so that a ring that never starts
+   keeps the probe's window, and a zero steady period gives settle_cycles = 99.
+30. **The whole bench needs its 0.2 ns step bound at every corner, and ss_cold then runs past
+   any CI budget (stacked rings).** With rings stacked four high the reference period is 75 ns
+   at tt and about 210 ns at ss_cold, so two 64-cycle conversions last 11.6 us at tt and about
+   27 us at ss_cold. At the 0.2 ns bound tt took 51 minutes and ff_hot 47 minutes (one thread
+   each, all eight cores busy). Larger bounds failed with 'timestep too small' at host-side
+   nodes: 0.4 ns at ff_hot (108 ns, clr_h) and at tt (363 ns, the CLR buffer), 0.5 ns at tt and
+   ff_hot, also with a d_cosim delay of 1 ns, with the count and eoc registered on the host
+   clock before the sequencer, and with rshunt = 1e12; 0.6 ns at sf_cold (43 ns, clr_h) and at
+   ss_cold after 25 us of 27. The step is left at 0.2 ns. Open: the function row at ss_cold is
+   not measured inside the bench's time in CI (signoff/pending); the cure is a cheaper whole
+   circuit per time point or faster rings, not a coarser step.

@@ -5,9 +5,9 @@ one-point gain trim at 27 C at the operating supply and the one second-order cor
 at typical, codes quantised at 1024, at tt, ss, sf and ff x 0.7, 0.8 and 0.9 V.
 
 Each attempt is a round of the sizing sweep (`make sizing`: sizing/sweep.py, sizing/choose.py;
-every pair listed in doc/sizing-sweep.md). Figures come from five-stage sizing rings on the
-schematic (ngspice, the kit's corner models); the product's own figure at the locked corners is
-the tsweep bench's, in the README's results table.
+every pair listed in doc/sizing-sweep.md). The attempts were made on five-stage sizing rings on
+the schematic (ngspice, the kit's corner models), not on the product's rings; the product's
+figures are in the section "Product rings" below and differ from the sweep's as stated there.
 
 ## Analysis
 
@@ -23,7 +23,11 @@ less with supply (-0.43 %/C per V at Ln = Lp = 2 um against -1.15 for the sensin
 null that the plan hoped for (architecture, "Slope against process and supply") needs the
 reference's alpha*tc/Vov^2 to equal the sensing ring's while its slope differs; with a lower
 threshold and a similar tc that can't happen among these flavours. A trim at 27 C alone can't
-remove a slope change; the correction is fitted at tt, 0.8 V only. So +-5 C over 0.7-0.9 V is out
+remove a slope change, whatever moves it; the correction is fitted at tt, 0.8 V only. The
+product's table below shows that process moves the slope as much as supply: at the trim supply
+itself (0.8 V) ss and ff miss by 8.18 and 7.07 C against 0.29 C at tt, and at ss the error
+grows with supply rather than falling, so the spread of the ratio's slope over process, at any
+supply, is the cause, and a one-point trim with a typical correction can't remove it. So +-5 C over 0.7-0.9 V is out
 of reach for this topology and trim; the later switched load-capacitor trim in the reference ring
 (specification, "Later work") is the means the specification names for supply sensitivity.
 
@@ -51,3 +55,21 @@ transient needs it (R11; doc/sizing.md).
 
 Best figure: 11.8 C predicted by the sweep for the chosen pair; the transistor figure at the
 locked corners is the tsweep bench's (README).
+
+## Product rings
+
+The product's rings (sensing NAND + 6, k = 4, Wn 5.0 / Wp 1.5 um at 0.13 um; reference NAND + 20,
+k = 4, Wn 2.5 um at 0.5 um, Wp 1.25 um at 0.13 um) were not part of the sweep. Their worst trimmed
+error on the schematic (tsweep at the twelve points, correction refitted at tt, 0.8 V; doc/sizing.md,
+section 3):
+
+| process | 0.7 V | 0.8 V | 0.9 V |
+|---|---|---|---|
+| tt | 3.26 C | 0.29 C | 2.13 C |
+| ss | 4.29 C | 8.18 C | 10.92 C |
+| sf | 10.77 C | 5.10 C | 4.04 C |
+| ff | 9.62 C | 7.07 C | 8.58 C |
+
+The sweep's figure for its chosen pair, 11.8 C at sf, 0.7 V, becomes 10.77 C there on the product
+rings, and the worst point moves to ss, 0.9 V (10.92 C). The figure that the row carries in
+signoff/pending is the tsweep bench's on the extracted ms_osc, from the run named in the README.
