@@ -40,13 +40,16 @@ $(VVP): rtl/marten_seq.sv tb/marten_seq_cosim.sv
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn core's configuration (DRC, LVS, extraction, ring_start, its two faults) runs on two
-# cores at low priority beside the main one, whose last points leave cores idle; both verdicts
-# are printed.
+# The drawn core's configuration (DRC, LVS, extraction, ring_start, its two faults) starts once
+# the main one has reached its whole-circuit runs, whose five points leave three cores idle for
+# most of their time; it starts at once if the main one ends first. Both verdicts are printed.
 signoff: build
 	mkdir -p $(BUILD)
-	nice -n 10 $(SIGNOFF) run -j 2 $(OSC_CONFIG) > $(BUILD)/marten_osc.log 2>&1 & osc=$$!; \
-	status=0; $(SIGNOFF) run $(CONFIG) || status=1; \
+	rm -rf $(BUILD)/signoff/marten
+	$(SIGNOFF) run $(CONFIG) & main=$$!; \
+	( while [ ! -d $(BUILD)/signoff/marten/spec/whole ] && kill -0 $$main 2>/dev/null; do sleep 20; done; \
+	  $(SIGNOFF) run -j 2 $(OSC_CONFIG) > $(BUILD)/marten_osc.log 2>&1 ) & osc=$$!; \
+	status=0; wait $$main || status=1; \
 	wait $$osc || status=1; \
 	echo; cat $(BUILD)/marten_osc.log; exit $$status
 
@@ -107,13 +110,13 @@ CROSS_JOBS ?= 8
 crossings: build
 	mkdir -p $(BUILD)/crossings
 	status=0; \
-	for bench in blk_tff blk_cnt; do \
-	  $(SIGNOFF) sim -j $(CROSS_JOBS) benches/records.toml $$bench --corner $(CROSS_HIGH) \
+	for bench in blk_tcd blk_lsh ringstart blk_lsd blk_leak; do \
+	  $(SIGNOFF) sim -j $(CROSS_JOBS) benches/records.toml $$bench --corner $(CROSS_BOTH) \
 	    --out $(BUILD)/signoff/crossings.$$bench > $(BUILD)/crossings/$$bench.txt 2>&1 || status=1; \
 	  cat $(BUILD)/crossings/$$bench.txt; \
 	done; \
-	for bench in blk_tcd blk_lsh blk_lsd blk_leak ringstart; do \
-	  $(SIGNOFF) sim -j $(CROSS_JOBS) benches/records.toml $$bench --corner $(CROSS_BOTH) \
+	for bench in blk_tff blk_cnt; do \
+	  $(SIGNOFF) sim -j $(CROSS_JOBS) benches/records.toml $$bench --corner $(CROSS_HIGH) \
 	    --out $(BUILD)/signoff/crossings.$$bench > $(BUILD)/crossings/$$bench.txt 2>&1 || status=1; \
 	  cat $(BUILD)/crossings/$$bench.txt; \
 	done; \

@@ -37,8 +37,10 @@ XCW1 run 0 cparasitic c=4f
 .options method=gear reltol=1e-4
 .save v(run) v(xosc.cks) v(rout) v(vdd)
 .control
-* probe run at a coarse step for both periods, then the window and step follow the rings
-tran 0.5n 1.2u 0 0.5n uic
+* probe runs at a coarse step for both periods, then the window and step follow the rings
+* the short probe holds three reference periods down to about 100 ns; a slower ring that gave
+* its first edge gets a second, longer one, and a ring with no edge in it keeps the short window
+tran 0.5n 500n 0 0.5n uic
 let half = v(vdd)[0]/2
 let ps1 = 0
 let ps2 = 0
@@ -48,6 +50,19 @@ meas tran ps1 when v(xosc.cks)=$&half rise=2 td=150n
 meas tran ps2 when v(xosc.cks)=$&half rise=4 td=150n
 meas tran pr1 when v(rout)=$&half rise=1 td=150n
 meas tran pr2 when v(rout)=$&half rise=3 td=150n
+let slow = (pr1 gt 0) and (pr2 le 0)
+if slow
+  tran 0.5n 1.2u 0 0.5n uic
+  let half = v(vdd)[0]/2
+  let ps1 = 0
+  let ps2 = 0
+  let pr1 = 0
+  let pr2 = 0
+  meas tran ps1 when v(xosc.cks)=$&half rise=2 td=150n
+  meas tran ps2 when v(xosc.cks)=$&half rise=4 td=150n
+  meas tran pr1 when v(rout)=$&half rise=1 td=150n
+  meas tran pr2 when v(rout)=$&half rise=3 td=150n
+end
 let tsens = (ps2 - ps1)/2
 let tref = (pr2 - pr1)/2
 * a ring that gives no edges in the probe keeps the probe's window; its edges then count missing
@@ -55,10 +70,10 @@ if tsens <= 0
   let tsens = 15n
 end
 if tref <= 0
-  let tref = 1.05u/13.5
+  let tref = 25n
 end
 let tstop = 150n + 13.5*tref
-let tmax = tsens/150
+let tmax = tsens/100
 echo "# probe: sensing period $&tsens s, reference period $&tref s"
 tran $&tmax $&tstop 0 $&tmax uic
 * vectors belong to their plot: the threshold again in the second run's

@@ -100,8 +100,6 @@ Astop [v2_d] [stop2] dacm
 * only: it moves both ring frequencies by a few per cent, but the count and 64 f1/f2 come from
 * the same waveforms.
 .options method=gear reltol=1e-3 klu
-* largest time step
-.csparam tstep = {vdd < 0.75 ? 0.4n : 0.2n}
 .save v(vdd) v(xcore.xosc.cks) v(xcore.rout) v(xcore.run) v(xcore.eoc) v(xcore.clr) v(gos_m) v(valid_m)
 + v(err_m) v(stop2) v(rd0_m) v(rd1_m) v(rd2_m) v(rd3_m) v(rd4_m) v(rd5_m) v(rd6_m) v(rd7_m) v(rd8_m)
 + v(rd9_m) v(rd10_m) v(rd11_m) v(rd12_m) v(rd13_m) v(rd14_m) v(rd15_m)
@@ -115,11 +113,9 @@ stop when v(err_m) > 0.5
 
 * XSPICE devices make ngspice lower trtol to 1 for the whole circuit; 20 with the largest step
 * at 0.2 ns cost 30 % fewer Newton iterations than 7 with 1 ns. Larger steps end the run with
-* 'timestep too small' at host-side nodes: 0.4 ns at 0.8 and 0.9 V, 0.6 ns at 0.7 V
-* (doc/design-notes.md, note 30). At 0.7 V the bound is 0.4 ns, since two conversions there
-* last 15 to 27 us.
+* 'timestep too small' at host-side nodes (doc/design-notes.md, note 30).
 set xtrtol=20
-tran 0.1n 50u 0 $&tstep
+tran 0.1n 50u 0 0.2n
 rusage all > rusage.txt
 write whole.raw
 

@@ -24,26 +24,26 @@ form. Figures are in the README's results table with the run that made them.
        or time-out); RUN waits for a 0 to 1 of eoc
      - tb/seq_smoke_tb.sv (``make seq-smoke``); benches/whole.sp (two conversions back to back,
        the first from an unreset counter)
-     - done: both conversions counted 64 reference edges with EOC held (run C, whole bench)
+     - open with the function rows: the first conversions of run C (ff_cold, sf_cold) counted 64 reference edges; both conversions with EOC held in hand runs at tt, ff_hot and ss_cold
    * - R2
      - COUNT captured before the sensing ripple settles
      - A
      - SETTLE of 32 host cycles, then two reads one cycle apart that must agree
      - tb/seq_smoke_tb.sv (a 0x0FFF to 0x1000 carry with a late last edge); whole bench at 50 MHz
-     - done in the smoke bench and the whole bench (run C)
+     - done in the smoke bench; whole bench in hand runs at tt and ff_hot
    * - R3
      - EOC not held, so the rings could restart
      - A
      - all-ones AND tree arms a set-only EOC latch set by the next ROUT edge, cleared only by CLR
      - benches/blocks/tcd.sp (both modes); whole bench prints EOC's width and 64 reference edges
-     - done: blk_tcd at the locked corners and the crossings; eoc_held = 1 in the whole bench (run C)
+     - done: blk_tcd at tt (64 and 1024 edges, held); eoc_held = 1 in the hand runs; crossings in part (doc/crossings.md)
    * - R4
      - counted edge, start error and complements undefined
      - A
      - every flip-flop toggles on its clock's rising edge, rings idle high, next stages from QB;
        the sequencer subtracts the cycle in flight (C1)
      - benches/ringstart.sp; whole bench (first counted edges, delta f1 per corner)
-     - done: first counted edges 0.99 to 1.10 own periods after RUN (whole bench); the stop delay is set for delta f1 near 0.55 (note 28)
+     - done: first counted edges 1.06 to 1.12 (sensing) and 1.01 to 1.03 (reference) own periods after RUN, delta f1 0.49 at ff_cold and 0.51 at sf_cold with the four-stage stop delay (run C, first conversions)
    * - R5
      - a 64-cycle reading on the wrong scale
      - A
@@ -61,7 +61,7 @@ form. Figures are in the README's results table with the run that made them.
      - B
      - sf_cold is a locked corner; fs runs with the crossings
      - signoff run (sf_cold); ``make crossings`` (fs_cold)
-     - done: sf_cold in CI (run C); fs in the crossings (doc/crossings.md)
+     - done: sf_cold in CI (run C); fs at the crossings in part (doc/crossings.md)
    * - R8
      - model agreement of 1 % unreachable at low R
      - B
@@ -87,7 +87,7 @@ form. Figures are in the README's results table with the run that made them.
      - each ring alone in its own bench, stacked stages, each bench prints its run time,
        whole bench cut by the means of the architecture
      - the README's run times; CI wall time
-     - open: CI takes about CI_MIN minutes on 8 cores (run C), over the 75 aimed at; the whole bench sets it (note 30)
+     - open: CI took 124 minutes in run C, over the 75 aimed at; with the whole bench at 45 minutes about 100 (note 30)
    * - R12
      - deep stacks undo the short-channel behaviour
      - B
@@ -111,13 +111,13 @@ form. Figures are in the README's results table with the run that made them.
      - A
      - kit-buffer loads, KLU, looser tolerances in that deck alone
      - benches/whole.sp at the five corners in CI
-     - open: four corners run inside the bench's 65 minutes; ss_cold needs about two hours at the step the deck needs (note 30, signoff/pending)
+     - open: no corner completes two conversions inside CI's time (note 30); function_tt and function pending
    * - S3
      - mismatch mean and spread over the row
      - A
      - sensitivities per ring, device type and draw; per-device area
      - mismatch bench, 30 samples in CI
-     - done: 30 samples on the extracted ms_osc (run C)
+     - done: 30 samples on the extracted ms_osc, +2.30 and -2.01 C (run C)
    * - S4
      - the typical correction is stale
      - B
@@ -168,13 +168,13 @@ form. Figures are in the README's results table with the run that made them.
      - B
      - correction refitted first (S4), then sized for 2.2 C at 36 uW
      - mismatch, power and convtime benches
-     - done: mismatch at 26.7 uW on the schematic; run C on the extracted ms_osc
+     - done: mean + 3 sigma +2.30 and -2.01 C at 28.6 uW (run C, extracted ms_osc)
    * - S12
      - ff_hot, not tt, sets the whole bench's run time
      - B
      - tt, ss_cold and ff_hot timed; minutes is 1.5 times the worst
      - doc/bench-whole.md
-     - done: tt 51, ff_hot 47 minutes on one thread (note 30); minutes = 65
+     - open: tt 51 and ff_hot 47 minutes in hand runs, over 65 under CI's load; minutes 45 (note 30)
    * - S13
      - READ multiplies a sample that was never compared
      - B
@@ -205,7 +205,7 @@ form. Figures are in the README's results table with the run that made them.
      - B
      - the sequencer subtracts 1 from the settled count
      - tb/seq_smoke_tb.sv; whole bench at every corner
-     - done: every conversion of the whole bench within 1 code at the corners that ran (run C)
+     - done where measured: first conversions within 0.55 code at ff_cold and sf_cold (run C), both within 0.34 code at tt and ff_hot (hand runs, six-stage delay) and 0.46 code at ss_cold (hand run, present design)
    * - C2
      - no bench runs the 1024-cycle path on transistors
      - B
@@ -229,9 +229,9 @@ form. Figures are in the README's results table with the run that made them.
      - the whole bench was not rerun on the stacked rings; at ss_cold two conversions last about
        27 us, past the bench's 75 minutes at a 0.2 ns step bound
      - A
-     - kept the 0.2 ns step at every corner, which every larger step failed; minutes set to 65; tt, sf_cold, ff_cold and ff_hot run in CI, ss_cold by hand
+     - step kept at 0.2 ns at every corner, since larger ones failed; the whole runs do not fit CI's time and stop with 'timestep too small' at ff_cold and sf_cold; minutes 45, function rows pending
      - the whole bench at the five corners on the extracted ms_osc
-     - open: ss_cold not measured inside the bench's time (signoff/pending)
+     - open (note 30)
    * - C6
      - the correction, sizing, mismatch and trim figures came from the schematic ms_osc while the
        benches now simulate the extracted one (R at tt 5.28 against 4.97)
@@ -246,7 +246,7 @@ form. Figures are in the README's results table with the run that made them.
      - B
      - four stages in place of six (delta f1 of 0.69 at tt and 0.67 at ff_hot with six); the block bench loads RUN with 44 fF
      - whole bench dfs1 and dfs2 at the five corners (extracted ms_osc)
-     - done at the corners that ran (run C)
+     - done: delta f1 0.49 (ff_cold) and 0.51 (sf_cold) in run C
    * - C8
      - signoff/pending and the trim_error analysis did not follow the present runs
      - B

@@ -58,46 +58,49 @@ outside CI: `make crossings`, `make coupling`, `make conv1024` (doc/crossings.md
 
 ## Results
 
-All figures come from the **schematic** (ngspice, the kit's corner and mismatch models, junction
-areas and estimated wire loads); no block is drawn or extracted yet. Runs: **A** = `.ci/run` from a
-fresh clone of commit "Ring benches: six measured periods" (8 cores, shared with other jobs),
-`signoff run signoff/marten.toml` whole, started 00:37 on 2026-12-24; **B** = `signoff sim` of single
-benches on the same schematics, 2026-12-23/24 (the bench named; power and idle as committed;
-ringstart, supply and tsweep at ss_cold before or after the changes noted). The verdict of
-run A was SIGNOFF FAIL: two tsweep points (ss_cold at 0.8 and 0.9 V) stopped at ngspice's
-operating point, and the whole bench timed out at every corner as planned; the operating-point
-fault was mended afterwards (each ring transient now starts from zero; run B re-ran ss_cold).
-The next CI run is the first whole run of this commit.
+Figures come from **run C**: `.ci/run` from a fresh clone of commit c2c50dc ("Drawn core as the
+leaf everywhere ..."), 8 cores, with one more ngspice run of the whole bench and the crossings (at low priority) beside it, started
+15:58 on 2026-12-24. ms_osc is its **extracted layout** (Magic, capacitance only) in every bench
+that holds it; the other blocks are schematics with junction areas and estimated wire loads.
+Run C's verdicts: `signoff/marten.toml` SIGNOFF FAIL, `signoff/marten_osc.toml` SIGNOFF FAIL
+(reasons below). The commit that follows it changes the ringstart deck (a shorter probe), the
+minutes of ringstart (25) and of the whole bench (45, with function_tt and function pending),
+the whole deck's step (0.2 ns at every corner) and the order in which CI starts the two
+configurations, plus documents; it was checked by the runs named **D**, not by a whole CI run.
 
 | row | limit | worst figure | where | state | run |
 |---|---|---|---|---|---|
-| ratio_slope | >= 0.05 %/C | 0.099 %/C | ss_cold, 0.7 V (run B from a zero start: ss_cold 0.8 V 0.134, 0.9 V 0.132) | met at all twelve points (ten in A, two in B) | A, B |
-| trim_error | within +-5 C | 12.28 C | ss_cold, 0.7 V (also ss_cold 0.9 V 11.43 and 0.8 V 9.42 in B; ff_hot 0.7 V 9.78, sf_cold 0.7 V 9.25, ff_hot 0.8 V 6.62, ff_hot 0.9 V 6.16; tt 0.8 V 1.64) | **not met**: out of reach (doc/attempts/trim_error.md) | A, B |
-| mismatch_cold | mean +- 3 sigma within +-2.5 C | +5.84 C (mean +2.45, sigma 1.13) | tt, 30 samples | **not met** | A |
-| mismatch_hot | mean +- 3 sigma within +-2.5 C | -3.05 C (mean -0.37, sigma 0.89) | tt, 30 samples | **not met** | A |
-| conv_time | <= 400 us | 123.2 us (f2 = 14.39 MHz, 52 host cycles at 1 MHz) | ss_cold | met | A |
-| power_conv | <= 40 uW | 24.2 uW | tt | met | A (and B) |
-| idle_current | <= 1 uA | 0.457 uA | ff_hot | met | A |
-| function_tt | within +-1 code | not measured in CI (the run needs over an hour); a run of benches/whole.sp by hand at tt took 103 min and gave 0.27 code (D = 272 in both conversions, 64 R = 272.26, 64 reference edges, delta f1 = 0.22; doc/bench-whole.md) | tt | **pending** (R11) | A (time-out at 15 min); hand run |
-| function | within +-1 code | not measured | every corner | **pending** (R11) | A (time-outs) |
-| ring_start | <= 3 cycles | 1 cycle at every corner (A, from an operating point); 1 cycle at tt from a zero start (B) | every corner | met | A, B |
+| ratio_slope | >= 0.05 %/C | 0.125 %/C | ss_cold, 0.8 V (greatest 0.169 at sf_cold, 0.7 V) | met at all twelve points | C |
+| trim_error | within +-5 C | 11.07 C | ss_cold, 0.9 V (tt 0.7 / 0.8 / 0.9 V: 4.13, 0.36, 3.08 C) | **not met**, pending (doc/attempts/trim_error.md) | C |
+| mismatch_cold | mean +- 3 sigma within +-2.5 C | +2.30 C (mean +0.45, sigma 0.62) | tt, 30 samples | met | C |
+| mismatch_hot | mean +- 3 sigma within +-2.5 C | -2.01 C (mean -0.39, sigma 0.54) | tt, 30 samples | met | C |
+| conv_time | <= 400 us | 250.9 us | ss_cold | met | C |
+| power_conv | <= 40 uW | 28.6 uW | tt | met | C |
+| idle_current | <= 1 uA | 0.711 uA | ff_hot | met | C |
+| function_tt | within +-1 code | not measured in CI: the run passed 65 minutes; 0.333 code in a hand run (six-stage stop delay) | tt | **pending** (note 30) | C; hand run |
+| function | within +-1 code | not measured in CI: ff_cold and sf_cold stopped in their second conversion (first within 0.55 and 0.005 code), tt, ff_hot and ss_cold passed 65 minutes; hand runs: ss_cold 0.459 code (present design, 129 minutes), ff_hot 0.263 (six-stage stop delay) | every corner | **pending** (note 30) | C; hand run |
+| ring_start (marten.toml) | <= 3 cycles | 1 cycle at every corner in D; in C 1 cycle at tt, ss_cold, sf_cold, and ff_cold and ff_hot timed out at 10 minutes | every corner | met (D) | C, D |
+| ring_start (marten_osc.toml) | <= 3 cycles | 1 cycle at every corner in D; every run starved at low priority in C | every corner | met (D) | C, D |
+| DRC, LVS, extraction of ms_osc | clean, match | no violation; 356 devices and 12 ports match; 188 fF | | met | C |
+| faults (marten_osc.toml) | caught | tie_pitch caught by DRC; ref_ring_even caught by ring_start (settle_cycles 99) | | both caught (D: SIGNOFF PASS of marten_osc.toml) | C, D |
 | model_agreement | <= 1 % | no model yet | | pending | |
-| seq_bench, seq_checks, seq_reset | 0 / >= 100 / 0 | no full bench yet (smoke bench: 76 passed, 0 failed) | | pending | `make seq-smoke` |
+| seq_bench, seq_checks, seq_reset | 0 / >= 100 / 0 | no full bench yet (smoke bench: 82 passed, 0 failed) | | pending | `make seq-smoke` |
 | flow_routed, flow_slack_*, flow_derate | | no flow yet | | pending | |
-| supply_sensitivity (stretch) | <= 0.2 C/mV | 0.56 C/mV | tt, 27 C | not met (gates nothing) | A |
-| quant_step (stretch) | <= 0.25 C | no model yet (design figure about 0.24 C a code) | | | |
+| supply_sensitivity (stretch) | <= 0.2 C/mV | 0.63 C/mV | tt, 27 C | not met (gates nothing) | C |
+| quant_step (stretch) | <= 0.25 C | no model yet | | | |
 
-Other figures (run A, tsweep): R = f1/f2 from 3.12 (ss_cold, 0.7 V, -40 C) to 6.15 (ff_hot, 0.9 V,
-125 C); f2 at least 14.4 MHz (ss_cold). tt, 0.8 V, 27 C: f1 = 176.7 MHz, f2 = 41.6 MHz.
-Run times (run B, on a machine shared with other jobs): tsweep 6-11 minutes a point, mismatch
-about 2 minutes a sample, power 14 minutes, idle 10, ringstart 3, convtime 0.5-1.3, supply 5; the whole bench advances
-about 40 ns of circuit time a minute and is stopped at its 15-minute budget. Run A's CI wall time
-was 2,870 s (48 minutes) on a machine shared with other jobs; the budget of 240 CPU-minutes (R11) is exceeded, mostly by the five whole-bench runs that stop at their 15-minute budget and by tsweep (12 points) and mismatch (30 samples).
+Other figures of run C (tsweep, extracted ms_osc): R = f1/f2 from 3.84 (ss_cold, 0.7 V, -40 C) to
+7.58 (ff_hot, 0.9 V, 125 C); f2 at least 5.15 MHz (ss_cold, 0.7 V). tt, 0.8 V, 27 C: f1 = 70.45 MHz,
+f2 = 13.32 MHz, R = 5.29. The refitted correction (`model/correction.toml`, 1/x, least worst error,
+D27 = 5415) leaves 0.36 C at tt, 0.8 V. Each tsweep point took about 21 minutes and each mismatch
+sample about 6.5 minutes; the whole bench's five points began 58 minutes into the run. Run C's
+wall time was 7,415 s (124 minutes), over CI's 120-minute cut-off: the whole bench ran to its
+65 minutes; it now has 45 (note 30), which should bring CI to about 100 minutes (an estimate from run C's phases; no CI has run it). Runs D, on the tree of the commit that follows run C, 2026-12-24: `signoff run
+signoff/marten_osc.toml` (SIGNOFF PASS, 18:05 to 18:31) and `signoff sim` of ringstart
+(marten.toml) at the five corners with the deck's final probe rule (18:32).
 
-The typical correction (`model/correction.toml`, c0..c2 and D27 = 4350) was fitted by
-`python -m marten.correction` from a tsweep at tt, 0.8 V of the same rings, run before the ring
-benches were cut to six measured periods; its fit residual is 1.49 C (the ratio's curvature past
-second order).
+Recorded runs outside CI are in doc/records.md (1024-cycle conversion, counter overflow, ring
+coupling) and doc/crossings.md (block benches at the corner crossings).
 
 ## Files
 
@@ -107,5 +110,6 @@ second order).
 `tests/` · `sizing/` tables and the design sweep · `rtl/` the sequencer · `tb/` its smoke bench,
 the d_cosim wrapper and the latency bench · `model/correction.toml` (generated by
 `make correction`) · `signoff/` the configuration, the locked limits' copy and the pending list ·
-`doc/` sizing, design notes, review table, block notes, attempts · `doc/design_review.rst`
-(cases of the second review).
+`doc/` sizing, layout, the whole bench, crossings, recorded runs, block notes, design notes,
+attempts and the review table (`doc/design_review.rst`) · `layout/` the drawn core's gdstk script
+and its picture · `tests/faults/` the planted faults.

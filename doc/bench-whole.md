@@ -7,8 +7,8 @@ XSPICE d_cosim (`build/cosim/marten_seq_cosim.vvp`, made by `make cosim`), and m
 conversions back to back at a 50 MHz host clock. It gives the figure `whole.code_err` of the
 rows function_tt and function (limit 1 code): the worse of the two |d - 64 f1/f2|, where d is the
 sequencer's reading divided by 16 (TRIM = 1.0) and f1, f2 are the mean frequencies of the run's
-own rings. Every figure below is from the schematic (ms_osc not drawn yet) with the blocks as of
-24 Dec: rings of NAND + 6 and NAND + 20 stages.
+own rings. Sections 5 to 9 were measured on the schematic with the rings stacked two high,
+before the mismatch re-sizing and the drawn core; section 11 holds the present design.
 
 ## 2. Interface and loads
 
@@ -188,3 +188,37 @@ marten_seq at 1 MHz in 1024-cycle mode, around a stand-in whose eoc rises 350 ho
 go. The latency is unchanged by the READ fix of review S13: 52 cycles after reset (12 of CLEAR),
 44 from DONE (4 of CLEAR); 1 to take req, 2 of eoc synchroniser and 1 to act on its edge, 32 of
 SETTLE, 3 of READ, 1 of MULTIPLY. `make seq-smoke` runs it after the smoke bench.
+
+## 11. The present design: rings stacked four high, drawn core, stop delay
+
+The rings are now stacked four high at 2.5 times the widths (doc/sizing.md, section 4), ms_osc is
+its extracted netlist, and ms_tcd holds RUN back through sensing-ring stages (doc/blocks.md,
+section 1.3). The reference period is 75 ns at tt and about 210 ns at ss_cold, so two conversions
+last 11.6 us at tt. The hand runs below are `signoff sim` of a scratch configuration that holds
+this deck (largest step 0.2 ns) with `.param fclk_mhz = 50`, one thread each, all eight cores
+busy, with the six-stage stop delay that preceded the present four stages.
+
+| corner | d1, d2 | 64 r1, 64 r2 | code_err | nref | eoc_held | first edges s, r | dfs1, dfs2 | f1, f2 MHz | run time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 336, 336 | 335.67, 335.67 | 0.333 | 64, 64 | 1 | 1.092, 1.015 | 0.691, 0.696 | 69.84, 13.32 | 51 min |
+| ff_hot | 475, 475 | 475.25, 475.26 | 0.263 | 64, 64 | 1 | 1.030, 1.000 | 0.667, 0.666 | 141.72, 19.08 | 47 min |
+
+Larger step bounds failed (doc/design-notes.md, note 30). Run C of the README (four-stage stop
+delay, `minutes` 65, every core busy) took 0.4 ns at 0.7 V, and no corner completed both
+conversions:
+
+| corner | outcome | first conversion: d1, 64 r1 | dfs1 | first edges s, r |
+|---|---|---|---|---|
+| tt | past 65 minutes | | | |
+| ss_cold | past 65 minutes | | | |
+| sf_cold | 'timestep too small' 11.3 us into the run, in the second conversion | 264, 264.005 | 0.507 | 1.121, 1.026 |
+| ff_cold | 'timestep too small' at clr_h 9 ns after the second GO | 351, 351.551 | 0.491 | 1.063, 1.008 |
+| ff_hot | past 65 minutes | | | |
+
+A hand run at ss_cold of the present design (four-stage stop delay, 0.2 ns, one thread, most
+cores busy) took 129 minutes and completed: d1 = d2 = 245 against 64 r = 245.46 (code_err
+0.459), 64 reference edges in each conversion, eoc_held 1, dfs 0.492 and 0.492.
+
+The deck is back at 0.2 ns at every corner, the bound with which every completed run was made,
+and its `minutes` is now 45, so that CI ends inside its 120-minute cut-off, and the rows
+function_tt and function are pending (signoff/pending).

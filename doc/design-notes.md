@@ -198,14 +198,30 @@ Each entry: what failed, why, and what was done. Newest last.
    failed and the deck divided by a zero steady period. Fix: the threshold is taken again in
    the second run's plot, the probe's measures start from zero so that a ring that never starts
    keeps the probe's window, and a zero steady period gives settle_cycles = 99.
-30. **The whole bench needs its 0.2 ns step bound at every corner, and ss_cold then runs past
-   any CI budget (stacked rings).** With rings stacked four high the reference period is 75 ns
-   at tt and about 210 ns at ss_cold, so two 64-cycle conversions last 11.6 us at tt and about
-   27 us at ss_cold. At the 0.2 ns bound tt took 51 minutes and ff_hot 47 minutes (one thread
-   each, all eight cores busy). Larger bounds failed with 'timestep too small' at host-side
-   nodes: 0.4 ns at ff_hot (108 ns, clr_h) and at tt (363 ns, the CLR buffer), 0.5 ns at tt and
-   ff_hot, also with a d_cosim delay of 1 ns, with the count and eoc registered on the host
-   clock before the sequencer, and with rshunt = 1e12; 0.6 ns at sf_cold (43 ns, clr_h) and at
-   ss_cold after 25 us of 27. The step is left at 0.2 ns. Open: the function row at ss_cold is
-   not measured inside the bench's time in CI (signoff/pending); the cure is a cheaper whole
-   circuit per time point or faster rings, not a coarser step.
+30. **The whole bench stops with 'timestep too small' and runs past CI's time (stacked rings,
+   drawn core).** With rings stacked four high the reference period is 75 ns at tt and about
+   210 ns at ss_cold, so two 64-cycle conversions last 11.6 us at tt and about 27 us at ss_cold.
+   At a 0.2 ns step bound tt took 51 minutes and ff_hot 47 minutes on one thread with all cores
+   busy (hand runs, six-stage stop delay). Larger bounds failed with 'timestep too small' at
+   host-side nodes: 0.4 ns at ff_hot (108 ns, clr_h) and at tt (363 ns, the CLR buffer), 0.5 ns
+   at tt and ff_hot, also with a d_cosim delay of 1 ns, with the count and eoc registered on the
+   host clock before the sequencer, and with rshunt = 1e12, and 0.6 ns at sf_cold (43 ns, clr_h)
+   and at ss_cold after 25 us of 27. In run C even the 0.2 ns bound stopped at ff_cold 9 ns
+   after the second conversion's GO (clr_h), and 0.4 ns at sf_cold 11.3 us into the run, each
+   after a first conversion within 0.55 code; a hand run at ss_cold with 0.2 ns completed in 129
+minutes (0.459 code), so the deck keeps 0.2 ns everywhere. Open: the cause is not found; the whole circuit
+   costs about 5 Newton iterations of all 1,650 PSP devices a time point, and the bench's time
+   (up to 60 minutes at tt under CI's load, two hours at ss_cold) no longer fits CI's 120-minute
+   cut-off after 50 minutes of tsweep and mismatch runs, so `minutes` is 45 and the function
+   rows are pending. The cure is a cheaper whole circuit per time point or faster rings, not a
+   coarser step.
+31. **The drawn core's configuration timed out at a lower priority (run C).** CI ran
+   signoff/marten_osc.toml beside the main configuration at nice 10; with eight busy threads
+   ahead of it every ringstart run was still in its probe at 20 minutes. Its long probe (1.2 us)
+   also took 8.5 minutes alone at ff_cold and ff_hot under load, so the main configuration's
+   ringstart (10 minutes) timed out there too. Fix: the deck probes 500 ns first and runs the
+   long probe only when the reference ring gave its first edge there but not its third, a ring
+   with no edge keeps a 490 ns window (the planted even ring then costs two short runs), its
+   step is a hundredth of the sensing period, the bench's minutes are 25, and the drawn core's configuration starts at
+   normal priority on two cores once the main one has reached its whole-circuit runs. ringstart
+   then took 5.4, 5.3 and 6.9 minutes at tt, ss_cold and ff_cold with every core busy.

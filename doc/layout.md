@@ -104,6 +104,11 @@ with capacitance only.
 | LVS | 356 devices and 12 ports match |
 | Extraction | 188.2 fF of wiring capacitance |
 | Planted fault `tests/faults/tie_pitch.patch` | caught by DRC (43 LU.a and 39 LU.b violations) |
+| Planted fault `tests/faults/ref_ring_even.patch` | a 21st reference stage, drawn again by `make layout`: the reference ring latches and ring_start reads 99 cycles (tt, `signoff sim` of the patched copy) |
+
+Every bench that holds ms_osc simulates this extracted netlist: the `cells.spice` of each run of
+tsweep, mismatch, whole and ringstart under `signoff run signoff/marten.toml` opens with
+"ms_osc, extracted by Magic" (run C of the README).
 
 ### 4.1 Wiring
 
@@ -195,8 +200,7 @@ about twice the schematic's.
   aimed at. Most of it is the loads' own poly and the Metal3 past three reference stages.
 - The schematic's junction areas of the stacks' inner nodes are about twice the drawn ones, so
   the schematic rings are 8 to 17 % slower than the drawn ones.
-- The LVS schematics are the files in `spice/` less their estimated wire loads (the `XCW`
-  lines), written to `build/layout/schematic/` by `make layout`, until those lines are taken
-  out of `spice/` itself.
+- The estimated wire loads are gone from ms_osc and the blocks inside it, so LVS compares the
+  layout with the files in `spice/` themselves.
 - Antenna rules and density are not run on the core (signoff runs density only on finished
   tiles).

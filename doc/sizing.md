@@ -216,3 +216,26 @@ prediction, which still meets the target.
 Reproduce: `python3 sizing/mismatch_sens.py NAME --cells DIR --draws dvt,dl` (or without
 --cells for the product's cells, all four draws), then `python3 sizing/mismatch_predict.py NAME`;
 runs land in build/sens/NAME/.
+
+## 5. The typical correction
+
+`make correction` runs tsweep at tt, 0.8 V and fits T = c0 + c1 u + c2 u^2, with u one of x,
+ln x and 1/x (x = reading / D27) and the fit by least squares or by the least worst error; the
+candidate with the least worst residual over its own sweep is written to model/correction.toml.
+The table gives each candidate's worst residual, first on the schematic ms_osc (after the
+re-sizing of section 4) and then on the extracted ms_osc, whose R at 27 C is 6.3 % higher
+(D27 5415 against 5094), so the correction was refitted for the drawn core.
+
+| u | fit | schematic ms_osc | extracted ms_osc |
+|---|---|---|---|
+| x | least squares | 0.704 C | 0.952 C |
+| x | least worst | 0.584 C | 0.723 C |
+| ln x | least squares | 0.406 C | 0.522 C |
+| ln x | least worst | 0.319 C | 0.410 C |
+| 1/x | least squares | 0.393 C | 0.460 C |
+| **1/x** | **least worst** | **0.293 C** | **0.360 C** |
+
+With the schematic's correction the extracted core read 5.06 C of trimmed error at tt, 0.8 V;
+the refitted one leaves its own residual, 0.36 C. The mismatch figures of section 4 were taken
+with the schematic's correction on the schematic; run C of the README repeats them on the
+extracted core with the refitted one.

@@ -71,5 +71,13 @@ section 3):
 | ff | 9.62 C | 7.07 C | 8.58 C |
 
 The sweep's figure for its chosen pair, 11.8 C at sf, 0.7 V, becomes 10.77 C there on the product
-rings, and the worst point moves to ss, 0.9 V (10.92 C). The figure that the row carries in
-signoff/pending is the tsweep bench's on the extracted ms_osc, from the run named in the README.
+rings, and the worst point moves to ss, 0.9 V (10.92 C). On the extracted ms_osc, with the correction refitted there (tsweep, run C of the README):
+
+| process | 0.7 V | 0.8 V | 0.9 V |
+|---|---|---|---|
+| tt | 4.13 C | 0.36 C | 3.08 C |
+| ss | 6.30 C | 8.84 C | 11.07 C |
+| sf | 10.70 C | 4.44 C | 3.20 C |
+| ff | 9.70 C | 6.94 C | 7.77 C |
+
+The worst, 11.07 C at ss, 0.9 V, is the figure that the row carries in signoff/pending.
