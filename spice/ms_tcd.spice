@@ -96,7 +96,7 @@ XMN40B n40 GO VSS VSS sg13_lv_nmos w=0.2u l=0.13u ad=0.038p as=0.068p pd=0.58u p
 XMP40 gob GO VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP41 p41 gob VDD VDD sg13_lv_pmos w=0.6u l=0.5u ad=0.114p as=0.204p pd=0.98u ps=1.88u ; stands off while GO is low
 XMP42 runi sa p41 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.114p pd=1.88u ps=0.98u ; RUN rising is not timed
-XMN41 runi sa VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; stop path: one gate after the latch
+XMN41 runi sa VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; stop path: the gate after the latch, before the delay stages
 XMN42 runi gob VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
 *---- stop delay into both ring enables (~40 fF) ------------------------------------------

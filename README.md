@@ -77,8 +77,8 @@ configurations, plus documents; it was checked by the runs named **D**, not by a
 | conv_time | <= 400 us | 250.9 us | ss_cold | met | C |
 | power_conv | <= 40 uW | 28.6 uW | tt | met | C |
 | idle_current | <= 1 uA | 0.711 uA | ff_hot | met | C |
-| function_tt | within +-1 code | not measured in CI: the run passed 65 minutes; 0.333 code in a hand run (six-stage stop delay) | tt | **pending** (note 30) | C; hand run |
-| function | within +-1 code | not measured in CI: ff_cold and sf_cold stopped in their second conversion (first within 0.55 and 0.005 code), tt, ff_hot and ss_cold passed 65 minutes; hand runs: ss_cold 0.459 code (present design, 129 minutes), ff_hot 0.263 (six-stage stop delay) | every corner | **pending** (note 30) | C; hand run |
+| function_tt | within +-1 code | not measured in CI: the run passed 65 minutes; 0.333 code in a hand run (`signoff sim`, extracted ms_osc, six-stage stop delay) | tt | **pending** (note 30) | C; hand run |
+| function | within +-1 code | not measured in CI: ff_cold and sf_cold stopped in their second conversion (first within 0.55 and 0.005 code), tt, ff_hot and ss_cold passed 65 minutes; hand runs (`signoff sim`, extracted ms_osc): ss_cold 0.459 code (present design, 129 minutes), ff_hot 0.263 (six-stage stop delay) | every corner | **pending** (note 30) | C; hand run |
 | ring_start (marten.toml) | <= 3 cycles | 1 cycle at every corner in D; in C 1 cycle at tt, ss_cold, sf_cold, and ff_cold and ff_hot timed out at 10 minutes | every corner | met (D) | C, D |
 | ring_start (marten_osc.toml) | <= 3 cycles | 1 cycle at every corner in D; every run starved at low priority in C | every corner | met (D) | C, D |
 | DRC, LVS, extraction of ms_osc | clean, match | no violation; 356 devices and 12 ports match; 188 fF | | met | C |

@@ -191,7 +191,8 @@ Each entry: what failed, why, and what was done. Newest last.
    (whole bench, extracted ms_osc, both conversions within 0.34 code), above the 0.55 that
    centres the reading; four stages are kept. With RUN loaded by 44 fF the block bench
    (benches/blocks/tcd.sp, tt, schematic) reads a delta of 6.9 ns against 9.5 ns with six,
-   0.48 of the 14.3 ns sensing period.
+   0.48 of the 14.3 ns sensing period. In run C the first conversions read dfs 0.49 (ff_cold)
+   and 0.51 (sf_cold), and a hand run at ss_cold 0.49 in both conversions.
 29. **ringstart's second run lost its threshold (extracted core).** The deck measures both
    periods in a short probe and then runs again with a window and step that follow the rings;
    the vector that held VDD/2 belonged to the probe's plot, so every measure of the second run
@@ -225,3 +226,10 @@ minutes (0.459 code), so the deck keeps 0.2 ns everywhere. Open: the cause is no
    step is a hundredth of the sensing period, the bench's minutes are 25, and the drawn core's configuration starts at
    normal priority on two cores once the main one has reached its whole-circuit runs. ringstart
    then took 5.4, 5.3 and 6.9 minutes at tt, ss_cold and ff_cold with every core busy.
+32. **The correction fitted on the schematic missed by 5 C on the drawn core.** The extracted
+   ms_osc runs its rings 9 to 17 % faster than the schematic and not equally, so R at 27 C rose
+   from 4.97 to 5.29 and the tsweep at tt, 0.8 V read 5.06 C of trimmed error with the
+   schematic's correction (review C6). Cause: the schematic's junction areas of the stacks'
+   inner nodes are about twice the drawn ones. Fix: `make correction` on the extracted core
+   (1/x, least worst error, D27 5415, residual 0.36 C; doc/sizing.md, section 5). Open: the
+   schematic's junction areas still differ from the layout's.
