@@ -12,6 +12,10 @@
 #   make crossings   each block's shortest bench at the corner crossings (not in CI)
 #   make coupling    both rings together against each alone, near whole-number R (not in CI)
 #   make seq-smoke   the sequencer's smoke bench and its latency bench in Icarus
+#   make seq         the sequencer's full bench around the model and its reset test
+#   make flow        marten_seq through the stock OpenROAD flow; doc/seq_layout.png
+#   make budget      the error budget from a run folder (RUN=..., build/budget.md)
+#   make datasheet-plots  the datasheet's curves and run tables from a run folder (RUN=...)
 #   make conv1024    one 1024-cycle conversion of ms_core at tt, and ms_cnt_s past overflow
 #                    (hours on one core; recorded in doc/bench-whole.md, not run in CI)
 # Long sweeps are make targets, not CI; their results are recorded in doc/.
@@ -40,16 +44,17 @@ $(VVP): rtl/marten_seq.sv tb/marten_seq_cosim.sv
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn core's configuration (DRC, LVS, extraction, ring_start, its two faults) starts once
-# the main one has reached its whole-circuit runs, whose five points leave three cores idle for
-# most of their time; it starts at once if the main one ends first. Both verdicts are printed.
+# Both configurations run side by side from the start: the drawn core's (DRC, LVS, extraction,
+# ring_start, its two faults) on one thread, the main one on ten. The main run ends with its
+# planted faults, each of which re-runs its row in a copy on a share of the main run's threads;
+# ten give the model's fault a thread for each of its five corners. Both verdicts are printed.
+MAIN_JOBS ?= 10
+
 signoff: build
 	mkdir -p $(BUILD)
-	rm -rf $(BUILD)/signoff/marten
-	$(SIGNOFF) run $(CONFIG) & main=$$!; \
-	( while [ ! -d $(BUILD)/signoff/marten/spec/whole ] && kill -0 $$main 2>/dev/null; do sleep 20; done; \
-	  $(SIGNOFF) run -j 2 $(OSC_CONFIG) > $(BUILD)/marten_osc.log 2>&1 ) & osc=$$!; \
-	status=0; wait $$main || status=1; \
+	rm -rf $(BUILD)/signoff/marten $(BUILD)/signoff/marten_osc
+	$(SIGNOFF) run -j 1 $(OSC_CONFIG) > $(BUILD)/marten_osc.log 2>&1 & osc=$$!; \
+	status=0; $(SIGNOFF) run -j $(MAIN_JOBS) $(CONFIG) || status=1; \
 	wait $$osc || status=1; \
 	echo; cat $(BUILD)/marten_osc.log; exit $$status
 
@@ -79,6 +84,22 @@ seq-smoke:
 	vvp -n $(BUILD)/seq/smoke.vvp
 	iverilog -g2012 -s latency_tb -o $(BUILD)/seq/latency.vvp rtl/marten_seq.sv tb/latency_tb.sv
 	vvp -n $(BUILD)/seq/latency.vvp
+
+# Full bench around the model and the reset test; fails on a miss, an unknown output bit or
+# a missing figure.
+seq:
+	mkdir -p $(BUILD)
+	$(PYTHON) benches/seq.py > $(BUILD)/seq.txt; status=$$?; cat $(BUILD)/seq.txt; exit $$status
+	grep -Eq '^failures = 0$$' $(BUILD)/seq.txt
+	grep -Eq '^reset_x = 0$$' $(BUILD)/seq.txt
+
+# The stock flow by hand in build/flow (about 7 minutes on two cores), then the picture.
+flow:
+	mkdir -p $(BUILD)
+	$(PYTHON) flow/flow.py > $(BUILD)/flow.txt; status=$$?; cat $(BUILD)/flow.txt; exit $$status
+	$(PYTHON) flow/plot.py $(BUILD)/flow doc/seq_layout.png
+
+.PHONY: seq flow
 
 # The two runs go one after the other on one core; each line of figures is kept, and the
 # target fails unless both checks read 1.
@@ -131,3 +152,21 @@ coupling: build
 
 clean:
 	rm -rf $(BUILD)
+
+# --- error budget and datasheet ---------------------------------------------------------------
+# RUN is a signoff run folder and RUN_NAME how the documents name it ("TAG: description"), e.g.
+#   make datasheet-plots RUN=build/signoff/marten RUN_NAME="run C: clean-clone CI of commit c2c50dc"
+# A run without agree.step_c makes both fail unless BUDGET_FLAGS=--step-from-tsweep is given.
+# datasheet-plots writes the PNGs in doc/ and rewrites the generated blocks of doc/datasheet.md.
+RUN ?= $(BUILD)/signoff/marten
+RUN_NAME ?= $(RUN)
+BUDGET_FLAGS ?=
+
+budget:
+	$(PYTHON) -m marten.budget $(RUN) --run-name "$(RUN_NAME)" --out $(BUILD)/budget.md $(BUDGET_FLAGS)
+
+datasheet-plots:
+	$(PYTHON) -m marten.datasheet $(RUN) --run-name "$(RUN_NAME)" --write doc/datasheet.md $(BUDGET_FLAGS) > /dev/null
+	$(PYTHON) -m marten.plots $(RUN) --out doc
+
+.PHONY: budget datasheet-plots

@@ -1,8 +1,10 @@
 # ------------------------------------------------------------------------------------------
 # crossings_table.py  tables of the crossings run for doc/crossings.md
 # ------------------------------------------------------------------------------------------
-"""Reads build/crossings/BENCH.txt, as `make crossings` leaves them, and prints one Markdown
-table a bench with the figures below; a corner whose run gave no value is printed as such."""
+"""Reads build/crossings/BENCH.txt, as `make crossings` leaves them, and BENCH_rest.txt where
+corners were run again, and prints one Markdown table a bench with the figures below; a corner
+whose run gave no value is printed as such. signoff sim prints about 30 figures a line, so a
+figure beyond them is read from the run's own log."""
 
 import re
 import sys
@@ -35,6 +37,8 @@ LINE = re.compile(r"^(\S+) (\S+): (.*)$")
 
 def parse(path):
     rows = {}
+    if not path.exists():
+        return rows
     for line in path.read_text().splitlines():
         match = LINE.match(line)
         if not match:
@@ -44,7 +48,18 @@ def parse(path):
             rows[corner] = None
             continue
         rows[corner] = dict(item.split("=", 1) for item in re.split(r",\s*", rest) if "=" in item)
+        if " and " in rest.split(",")[-1]:
+            rows[corner] |= from_log(path, bench, corner)
     return rows
+
+
+def from_log(path, bench, corner):
+    """Every 'name = value' line of the run's log, for the figures cut from signoff's line."""
+    log = ROOT / "build" / "signoff" / f"crossings.{path.stem}" / "spec" / bench / corner / "run.log"
+    if not log.exists():
+        return {}
+    found = re.findall(r"(?m)^(\w+) = (\S+)\s*$", log.read_text(errors="replace"))
+    return {name: value for name, value in found}
 
 
 def table(bench, rows):
@@ -66,7 +81,10 @@ def main(folder=ROOT / "build" / "crossings"):
         if not path.exists():
             print(f"### {FIGURES[bench][0]} ({bench})\n\nnot run\n")
             continue
-        print(table(bench, parse(path)))
+        rows = parse(path)
+        again = parse(Path(folder) / f"{bench}_rest.txt")
+        rows |= {corner: values for corner, values in again.items() if values is not None or corner not in rows}
+        print(table(bench, rows))
 
 
 if __name__ == "__main__":

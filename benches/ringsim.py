@@ -36,7 +36,12 @@ PERIODS = 4            # ring periods measured
 MARGIN = 1.1           # window beyond the periods needed
 TOLERANCE = 2e-3       # measured periods must agree within this
 ATTEMPTS = 6
-FIRST_GUESS = {"sensing": 6e-9, "reference": 25e-9}    # ring period, s; the loop follows the ring
+# First guesses a tenth below the periods at tt (14.2 and 75 ns at 27 C), and each next
+# temperature's guess a tenth below the period just found: a run whose period lies within
+# about -10 % and +25 % of its guess needs no second run, and a guess below the period only
+# makes the step finer. Other corners take one or two more runs to find their ring.
+FIRST_GUESS = {"sensing": 13e-9, "reference": 66e-9}   # ring period, s; the loop follows the ring
+NEXT_GUESS = 0.9
 
 # The frequency converges with the largest time step, not with the error control: at a
 # twentieth of a stage delay both rings read within 0.02 % of a step twice as fine, while a
@@ -170,7 +175,8 @@ def run(ring, temps, supply=None, tag="run"):
     guess = FIRST_GUESS[ring]
     result = []
     for temp in temps:
-        f, guess = measure(ring, temp, supply, tag, guess)
+        f, period = measure(ring, temp, supply, tag, guess)
+        guess = NEXT_GUESS * period
         result.append(float(f))
         spreads.append(f.spread)
         print(f"# {tag} {ring} {temp:g} C: f = {1e-6 * f:.5f} MHz, half-window spread "

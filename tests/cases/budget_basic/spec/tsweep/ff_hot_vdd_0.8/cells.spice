@@ -1,0 +1,2 @@
+* The cells of bench tsweep
+* ms_osc, extracted by Magic

@@ -21,17 +21,21 @@ transistors does not apply and res, cap and hbt stay at their defaults.
 
 ## 2. Results
 
-The crossings ran at 2026-12-24 beside run C of the README, at the lowest priority, so several
-runs were starved of the processor and stopped at their bench's 30-minute limit before they
-simulated anything; those are listed as not finished, not as failures of the blocks. The benches
-blk_lsh, ringstart, blk_lsd and blk_leak did not run at the crossings, and the crossings stay in
-signoff/pending.
+The crossings ran on 2026-12-24 in two sessions: beside run C of the README at the lowest
+priority (ms_tff, part of the counters and of ms_tcd), and then alone on two or three cores
+(`signoff sim -j 2` or `-j 3`, 20:55 to about 22:45) for ms_lsh, ms_lsd, blk_leak, ringstart and
+the corners of ms_tcd and the counters that had been starved of the processor in the first
+session. The runs of the first session that stopped at their bench's 30-minute limit before they
+simulated anything were run again in the second.
 
-Every run that finished met its checks: ms_tff toggled up to 143 MHz at ss_cold (the sensing
-ring runs at about 18 MHz there) and cleared and held at every crossing; both counters counted
-exactly 300 and 200 edges at ss_cold and ff_hot_low; ms_tcd set EOC on the 64th reference edge,
-held it, and gave no false EOC in 1024-cycle mode, with a latch hold margin of at least 1.8 ns
-and a stop delay from 4.0 ns (sf_hot_high) to 26 ns (ss_cold).
+Every run met its checks. ms_tff toggled up to 143 MHz at ss_cold (the sensing ring runs at about
+18 MHz there) and cleared and held at every crossing. Both counters counted exactly 300 and 200
+edges. ms_tcd set EOC on the 64th reference edge, held it, and gave no false EOC in 1024-cycle
+mode at all ten crossings, with a latch hold margin of at least 1.8 ns and a stop delay from
+4.0 ns (sf_hot_high) to 26 ns (ss_cold). ms_lsh kept its levels at both ends of VHOST; its
+slowest edge is the falling one at ss_cold with VHOST at 1.32 V (25 ns), which the sequencer's
+two-read capture and its settle time absorb. ms_lsd cleared at every crossing. The disabled
+blocks drew at most 179 nA at ff, 0.7 V, 125 C, and ms_osc started within one cycle everywhere.
 
 ### ms_tcd (blk_tcd), from the run folders
 
@@ -43,7 +47,10 @@ and a stop delay from 4.0 ns (sf_hot_high) to 26 ns (ss_cold).
 | fs_cold_high_l | 64 | 1 | 64 | 0 | 5484 | 1830 |
 | fs_hot_low_h | 64 | 1 | 64 | 0 | 9932 | 3966 |
 | sf_hot_high_h | 64 | 1 | 64 | 0 | 4025 | 1985 |
-| ss_cold_h, ff_hot_low_h, fs_hot_low_l, sf_hot_high_l | not finished | | | | | |
+| ss_cold_h | 64 | 1 | 64 | 0 | 25968 | 6381 |
+| ff_hot_low_h | 64 | 1 | 64 | 0 | 5922 | 2576 |
+| fs_hot_low_l | 64 | 1 | 64 | 0 | 9932 | 3966 |
+| sf_hot_high_l | 64 | 1 | 64 | 0 | 4025 | 1985 |
 
 
 The tables below were made by `benches/crossings_table.py` from `build/crossings/` ('no value':

@@ -233,3 +233,15 @@ minutes (0.459 code), so the deck keeps 0.2 ns everywhere. Open: the cause is no
    inner nodes are about twice the drawn ones. Fix: `make correction` on the extracted core
    (1/x, least worst error, D27 5415, residual 0.36 C; doc/sizing.md, section 5). Open: the
    schematic's junction areas still differ from the layout's.
+33. **The model's transistor conversion ran past 25 minutes at tt.** The agree bench's 64-cycle
+   conversion (ms_osc, ms_tcd and ms_cnt_r, about 850 PSP devices) first took the ring benches'
+   largest step, a twentieth of a sensing stage delay (51 ps at tt), over its whole 5.1 us window,
+   and was stopped at the bench's 25-minute limit. Each Newton iteration costs about 6 ms, with
+   about four an accepted point. The whole bench's settings (gear, reltol 1e-3) with a coarser
+   step saved 8 % but ran the sensing ring 0.5 % slow and counted 338 against 339. Fix: the
+   largest step is a hundredth of a sensing period (a two-hundredth of QS0's, the bound of review
+   S15) with the ring benches' trap at reltol 1e-4, which counted 339 at tt, and the reference
+   ring's first window is sized from the sensing period. A bound twice as coarse gave as many
+   points (38,700 against 37,400), because the ring edges set the step. Open: the bench still
+   takes 19.7 minutes at ss_cold and 27.5 at ff_hot on one thread (doc/model.md, section 4),
+   over the 15 aimed at.

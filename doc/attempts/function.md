@@ -1,0 +1,65 @@
+# function_tt and function: three recorded attempts at the whole bench's run time
+
+Rows: `function_tt` and `function` (whole.code_err), limit 1 code: the worse of two 64-cycle
+conversions back to back of ms_core with marten_seq cosimulated, against 64·f1/f2 from the same
+run, at tt and at every corner. The circuit converts within the limit wherever the bench has
+finished. What is out of reach is the bench's run time inside CI, where both rows are judged.
+
+## 1. Best figures
+
+The whole bench has finished only in hand runs (`signoff sim`, one thread, every core busy).
+
+| corner | code_err | run time | design | source |
+|---|---|---|---|---|
+| tt | 0.333 | 51 min | six-stage stop delay | extracted ms_osc, hand run |
+| ff_hot | 0.263 | 47 min | six-stage stop delay | extracted ms_osc, hand run |
+| ss_cold | 0.459 | 129 min | present design | extracted ms_osc, hand run |
+| ff_cold, sf_cold | first conversion within 0.55 | stopped | present design | run C |
+
+## 2. Analysis
+
+A profile of a 600 ns window at tt (hand run, 2026-12-24, the whole deck and netlist of run C,
+`rusage all`) gives the cost per time point.
+
+| quantity | value |
+|---|---|
+| time points a ns | 6.2 (the step bound is 0.2 ns) |
+| Newton iterations a time point | 4.1 |
+| matrix load (device evaluation) | 122 s of 133 s |
+| time an iteration | 8 ms for about 1,650 PSP devices |
+
+The step is held by its bound, not by the truncation error, and nine tenths of the time is the
+evaluation of every PSP device at every iteration, whichever block switches. Two conversions at
+tt last 11.6 us, so they need about 72,000 points and 2,400 s of evaluation on an idle core;
+with every core busy a hand run took 51 minutes, and under CI's load more than 65 minutes. At
+ss_cold the reference period is about 210 ns and the run lasts 27 us (129 minutes by hand).
+
+In CI, signoff runs its rows in the specification's order on eight cores. The tsweep (twelve
+points of about 21 minutes) and mismatch (30 samples of about 6 minutes) rows come first and take
+about 50 to 56 minutes; the whole bench starts after them. With the landing's cut-off at
+120 minutes and the drawn core's configuration beside the main one, at most about 45 minutes
+remain, against at least 65 at tt. Both rows are therefore out of reach in CI as the bench
+stands. Since the agree bench and its planted fault (about 15 to 25 minutes a corner each)
+joined CI, the whole bench's runs are cut at 10 minutes, which leaves their cores to those
+runs and keeps CI inside its cut-off.
+
+## 3. Attempts
+
+1. **Cheaper circuit and settings (design review S2, S12, S14).** Each shifter output loaded by a
+   kit `sg13g2_buf_4` instead of a flip-flop (4 devices against 34), KLU, and reltol 1e-3 in this
+   deck only. A 300 ns window at tt fell from 190 s to 71 s (15,700 to 6,800 iterations). The tt
+   run still took 51 minutes by hand (doc/bench-whole.md, sections 5 and 7).
+2. **Larger step bound.** 0.4, 0.5 and 0.6 ns, also with a d_cosim delay of 1 ns, with the count
+   and eoc registered on the host clock, and with rshunt = 1e12: every one stopped with
+   'timestep too small' at host-side nodes (clr_h or the CLR buffer) at one corner or more; even
+   0.2 ns stopped at ff_cold in run C (doc/design-notes.md, note 30). xtrtol = 20 at 0.2 ns is kept
+   (30 % fewer iterations than trtol 7 at 1 ns).
+3. **Looser convergence tolerances (2026-12-24).** vntol = 1e-4 and abstol = 1e-10 on the 600 ns
+   window at tt: 14,863 iterations against 15,228 and 132 s against 136 s, so the Newton count is
+   not set by the tolerances, and nothing was kept.
+
+## 4. What would close the rows
+
+A whole circuit that costs less per time point, a higher step bound once the cause of the
+host-side 'timestep too small' is found, or a CI with more time after the ring benches. None of
+these is a change to the IP, so both rows are held in signoff/pending with the figures above.
