@@ -4,7 +4,7 @@
 """Rows model_agreement and quant_step at the corner that signoff sets.
 
 Both rings of ms_osc run alone (benches/ringsim.py) at the corner's process and supply at
--40, 27 and 125 C, which holds the corner's own temperature. Their frequencies make the model's
+-40, -25, 27 and 125 C, which holds the corner's own temperature. Their frequencies make the model's
 table in $SIGNOFF_DIR, and model/marten_model.sv counts one 64-cycle conversion in Icarus at
 the corner's temperature. The transistors count the same conversion in ms_osc, ms_tcd and
 ms_cnt_r: the sensing count is the number of QS0 toggles after RUN rises. The stop delay is the
@@ -31,7 +31,7 @@ from marten.waveform import read_wrdata, rising_edges  # noqa: E402
 sys.path.insert(0, str(ringsim.ROOT / "model"))
 import make_table  # noqa: E402
 
-TEMPS = (-40.0, 27.0, 125.0)
+TEMPS = (-40.0, -25.0, 27.0, 125.0)   # R is flattest at the cold end, so 15 C there for step_c
 RATIO_GUESS = 4.0      # first reference period in sensing periods; the ring bench's loop follows
 NEXT_GUESS = 0.9       # next guess a tenth below the period found
 MODEL = ringsim.ROOT / "model" / "marten_model.sv"

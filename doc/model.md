@@ -78,7 +78,7 @@ four-stage stop delay and the stop stages are the sensing ring's own. To make it
 steps are as follows:
 
 1. Each ring runs alone in ms_osc (the ring benches' deck, benches/ringsim.py) at the corner's
-   process and supply at -40, 27 and 125 C, a set that holds every corner's own temperature.
+   process and supply at -40, -25, 27 and 125 C, a set that holds every corner's own temperature.
 2. One 64-cycle conversion runs on transistors at the corner: ms_osc with both enables on RUN,
    ms_tcd and ms_cnt_r wired as in ms_core. GO and CLR come from sources through 2 kOhm with
    100 ps edges, MODE through 2 kOhm. QS0, QS1 and EOC each drive an ms_lsh, QS1B drives the
@@ -106,10 +106,11 @@ The bench prints these figures:
 | spread_max_pct | | worst half-window spread of the ring runs |
 | agree_runtime_s | | the bench's own run time |
 
-With three table temperatures step_c is taken over -40..27 C and 27..125 C. The transfer is
-flattest at -40 C, so the secant over the colder interval reads a little finer than the step at
--40 C itself: at tt the three-point table gives 0.124 C and the 13-point typical table 0.138 C
-(model, `model/table_tt.txt`, between -40 and -25 C).
+The transfer is flattest at the cold end, so the table holds -25 C beside -40 C and step_c is
+taken over that 15 C interval there. With -40, 27 and 125 C alone the secant over the colder
+interval read finer than the step at -40 C itself: at tt 0.124 C against 0.138 C from the
+13-point typical table (model, `model/table_tt.txt`, between -40 and -25 C), and at ss_cold,
+0.7 V 0.170 C against 0.200 C.
 
 ## 4. Results
 
