@@ -2,7 +2,8 @@ Design review: findings and their tests
 =======================================
 
 Every finding of the plan's design review (R1 to R13), of the review of the first landing (S1 to
-S16) and of the second reading of the plan (cases C1 to C4) is listed below with its severity,
+S16), of the second reading of the plan (cases C1 to C9) and of the review of the model, the logic
+and the datasheet (V1 to V5) is listed below with its severity,
 the fix or the reason for none, the test or run that covers it, and its state. Severity is the
 review's own: A stops the design from meeting a row, B makes a figure wrong or unproven, C is
 form. Figures are in the README's results table with the run that made them.
@@ -263,3 +264,46 @@ form. Figures are in the README's results table with the run that made them.
        planted fault is a plausible slip that the row catches
      - ringstart at the five corners in both configurations; the fault ref_ring_even
      - done; no second ring fault
+   * - V1
+     - the sequencer bench never made the two reads of the count disagree: a sequencer whose READ
+       never times out, and one that multiplies without comparing, both passed it (failures = 0)
+     - A
+     - two cases in tb/seq_tb.sv: a count still moving through READ must end in ERR with valid
+       low; a count that changes once between the reads must be read again and give the settled
+       value
+     - ``make seq`` and the seq bench in CI (rows seq_bench, seq_checks); both mutants applied to
+       a copy
+     - see the README's results table
+   * - V2
+     - agree.step_c was a secant over -40, 27 and 125 C and read 0.124 C at tt and 0.170 C at
+       ss_cold, 0.7 V, against 0.138 and 0.200 C for the worst 15 C step at the cold end
+     - B
+     - the model's table in the agree bench holds -25 C as well, so the coarsest step is taken
+       over 15 C where R is flattest
+     - agree bench at the five corners (row quant_step, stretch)
+     - done in run E
+   * - V3
+     - the datasheet described the tree before the model, the agree bench, the sequencer bench and
+       the flow (no bench, rows on pending)
+     - B
+     - the datasheet's tables regenerated from the clean-clone CI run of the committed tree
+       (``make datasheet-plots``)
+     - doc/datasheet.md from run E
+     - done
+   * - V4
+     - the datasheet gave no resolution for the 64-cycle mode, whose code is 16 reading codes
+       (about 2.2 C at tt and 3.2 C at ss_cold, 0.7 V, at -40 C)
+     - B
+     - the 64-cycle code step and conversion time stated beside the 1024-cycle ones
+     - doc/datasheet.md, sections 4 and 7
+     - done
+   * - V5
+     - the long CLEAR after a reset or a time-out (12 host cycles, 240 ns at 50 MHz) rested on a
+       comment citing a 330 ns reference period; at 330 ns a short reset and an immediate request
+       gave 4032 instead of 4096 in 14 of 58 phases
+     - B
+     - CLEAR_MIN_LONG sized from the reference period at ss_cold (about 210 ns) and the stop
+       delay (up to 26 ns) with margin; a bench case with a short reset at a 300 ns reference
+       period
+     - ``make seq`` and the seq bench in CI
+     - see the README's results table

@@ -279,7 +279,7 @@ module seq_smoke_tb;
           "reset mid-run: stays in IDLE");
     convert(1, 17000);
     expect_ok("after reset mid-run", 37.000, 151.234, 1, 17000);
-    check(last_clear == 12, "after reset: CLEAR 12 cycles");
+    check(last_clear == 20, "after reset: CLEAR 20 cycles");
 
     // Dead reference ring: RUN time-out gives err; the next conversion is right.
     set_rings(40.000, 0.0);
@@ -291,7 +291,7 @@ module seq_smoke_tb;
     set_rings(40.000, 159.980);
     convert(1, 16384);
     expect_ok("after dead ring", 40.000, 159.980, 1, 16384);
-    check(last_clear == 12, "after err: CLEAR 12 cycles");
+    check(last_clear == 20, "after err: CLEAR 20 cycles");
 
     // Overflow: R = 20 at 1024 cycles; the sticky bit is set, the reading saturates.
     set_rings(10.000, 200.000);

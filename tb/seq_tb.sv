@@ -47,6 +47,9 @@ endmodule
 // --- bench -------------------------------------------------------------------------------
 module seq_tb;
   localparam int SETTLE        = 32;
+  localparam int CLEAR_LONG    = 20;
+  localparam int READ_TRIES    = 4;
+  localparam int READ_STATE    = 4;                 // marten_seq's state_t
   localparam int CLEAR_TIMEOUT = 256;
   localparam int RUN_TIMEOUT   = 65536;
   localparam int LATENCY_MAX   = 2 + SETTLE + 12;   // eoc at the pin to valid, host cycles
@@ -55,7 +58,7 @@ module seq_tb;
   real         tclk = 20.0;
   logic        clk = 1'b0, rst_n = 1'b0, req = 1'b0, mode = 1'b1;
   logic [15:0] trim = 16'd16384;
-  wire  [14:0] cnt_h;
+  wire  [14:0] cnt_core, cnt_h;
   wire         eoc_h;
   wire         go, clr, mode_o, busy, valid, err, ovf;
   wire  [15:0] reading;
@@ -67,7 +70,15 @@ module seq_tb;
     .go(go), .clr(clr), .mode_o(mode_o), .busy(busy), .valid(valid), .err(err), .ovf(ovf),
     .reading(reading));
 
-  core_model core (.go(go), .clr(clr), .mode(mode_o), .eoc(eoc_h), .cnt(cnt_h));
+  core_model core (.go(go), .clr(clr), .mode(mode_o), .eoc(eoc_h), .cnt(cnt_core));
+
+  // --- count faults on the host side of the shifters -----------------------------------
+  bit          count_moving = 1'b0, carry_late = 1'b0;
+  logic [14:0] drift = '0;
+
+  assign cnt_h = count_moving ? cnt_core + drift
+               : carry_late   ? cnt_core ^ 15'h0010
+               :                cnt_core;
 
   // --- checks and the list of misses ---------------------------------------------------
   int    checks = 0, failures = 0;
@@ -281,19 +292,113 @@ module seq_tb;
     check(valid === 1'b0 && err === 1'b0 && clr === 1'b1 && busy === 1'b0,
           {clock, " rst_n mid-run: stays in IDLE"});
     convert(1, 16384);
-    expect_reading({clock, " after rst_n mid-run"}, 1, 16384, 12);
+    expect_reading({clock, " after rst_n mid-run"}, 1, 16384, CLEAR_LONG);
+  endtask
+
+  // Short rst_n mid-run at a 300 ns reference period and a 26 ns stop delay, with the request
+  // at once, at several phases of the reference ring. The ring stopped by the reset completes
+  // its cycle in flight. If CLR falls before that last edge, the edge is counted in the next run.
+  task automatic reset_slow_reference(input string clock, input int phases);
+    real   period_ns;
+    string name;
+    period_ns = 300.0;
+    for (int k = 0; k < phases; k++) begin
+      core.model.f2_hz   = 1e9 / period_ns;
+      core.model.f1_hz   = core.model.ratio * core.model.f2_hz;
+      core.model.delta_s = 26e-9;
+      request(k % 2, 16384);
+      @(posedge go);
+      #(10.0 * period_ns + k * period_ns / phases);
+      rst_n = 1'b0;
+      #2;
+      rst_n = 1'b1;
+
+      runs_before = core.model.conversions;
+      mode = ~k[0];
+      req  = 1'b1;
+      wait (busy === 1'b1);
+      @(negedge clk);
+      req = 1'b0;
+      finish_conversion();
+      $sformat(name, "%s short rst_n, 300 ns ref, phase %0d", clock, k);
+      expect_reading(name, ~k[0], 16384, CLEAR_LONG);
+    end
+    at_temperature(27.0);
+  endtask
+
+  // Count still moving through READ: on the host side of the shifters the count goes on
+  // counting, one step every 7 ns from eoc on, so no two reads agree. ERR after READ_TRIES
+  // compares, valid low, the last reading kept.
+  task automatic read_never_agrees(input string clock);
+    logic [15:0] reading_before;
+    logic        ovf_before;
+    string       name;
+    reading_before = reading;
+    ovf_before     = ovf;
+    fork
+      request(1, 16384);
+      begin
+        @(posedge eoc_h);
+        drift        = '0;
+        count_moving = 1'b1;
+      end
+    join
+    fork
+      while (count_moving) #7 drift = drift + 15'd1;
+    join_none
+    cycles = 0;
+    while (!valid && !err && cycles < 2 * SETTLE + 100) begin @(negedge clk); cycles++; end
+    name = {clock, " count moving in READ"};
+    $display("%-34s %4.0f MHz err %0d valid %0d, eoc->err %0d", name, 1000.0 / tclk, err, valid,
+             last_latency);
+    check(err === 1'b1 && valid === 1'b0,                   {name, ": err, no valid"});
+    check(busy === 1'b0 && go === 1'b0 && clr === 1'b1,     {name, ": ERR outputs"});
+    check(reading === reading_before && ovf === ovf_before, {name, ": reading kept"});
+    check(last_latency >= 3 + SETTLE + READ_TRIES && last_latency <= 3 + SETTLE + READ_TRIES + 4,
+          {name, ": ERR after the compares"});
+    count_moving = 1'b0;
+    convert(1, 16384);
+    expect_reading({clock, " after count moving in READ"}, 1, 16384, CLEAR_LONG);
+  endtask
+
+  // Late carry: the first read of READ still sees bit 4 unsettled, the later reads the
+  // settled count. READ must retry once and return the settled count.
+  int read_cycles;
+  always @(posedge clk) if (dut.st == READ_STATE) read_cycles++;
+
+  task automatic late_carry(input string clock, input bit m);
+    string name;
+    runs_before = core.model.conversions;
+    fork
+      begin
+        request(m, 16384);
+        finish_conversion();
+      end
+      begin
+        @(posedge eoc_h);
+        carry_late = 1'b1;
+        wait (dut.st == READ_STATE);
+        read_cycles = 0;
+        @(posedge clk);
+        #(tclk / 2);
+        carry_late = 1'b0;
+      end
+    join
+    name = {clock, m ? " late carry, 1024" : " late carry, 64"};
+    expect_reading(name, m, 16384);
+    check(read_cycles == 4, {name, ": one retry in READ"});
   endtask
 
   initial begin
     // --- power-up, first conversion with a slow clearing path --------------------------
-    core.eoc_fall_ns = 400.0;
+    core.eoc_fall_ns = 600.0;
     rst_n = 1'b0;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     repeat (3) @(negedge clk);
     convert(1, 16384);
-    expect_reading("50 MHz first, stale eoc", 1, 16384, 12);
-    check(last_clear > 12, "50 MHz first: CLEAR held until eoc low");
+    expect_reading("50 MHz first, stale eoc", 1, 16384, CLEAR_LONG);
+    check(last_clear > CLEAR_LONG, "50 MHz first: CLEAR held until eoc low");
 
     // --- 50 MHz host -------------------------------------------------------------------
     core.eoc_fall_ns = 45.0;
@@ -311,13 +416,17 @@ module seq_tb;
     mode_mid_run("50 MHz", 1);
     mode_mid_run("50 MHz", 0);
     reset_mid_run("50 MHz", 300);
+    reset_slow_reference("50 MHz", 16);
+    read_never_agrees("50 MHz");
+    late_carry("50 MHz", 1);
+    late_carry("50 MHz", 0);
 
     // stuck EOC: high through CLEAR, so CLEAR times out
     force eoc_h = 1'b1;
     convert(1, 16384);
     expect_error("50 MHz stuck EOC", CLEAR_TIMEOUT, CLEAR_TIMEOUT + 8);
     release eoc_h;
-    convert(1, 16384);  expect_reading("50 MHz after stuck EOC", 1, 16384, 12);
+    convert(1, 16384);  expect_reading("50 MHz after stuck EOC", 1, 16384, CLEAR_LONG);
 
     // missing EOC: never reaches the host, so RUN times out
     fork
@@ -326,7 +435,7 @@ module seq_tb;
     join
     expect_error("50 MHz missing EOC", RUN_TIMEOUT, RUN_TIMEOUT + 60);
     release eoc_h;
-    convert(1, 16384);  expect_reading("50 MHz after missing EOC", 1, 16384, 12);
+    convert(1, 16384);  expect_reading("50 MHz after missing EOC", 1, 16384, CLEAR_LONG);
 
     // Counter overflow: the model's sensing frequency is raised from the bench, so that its
     // own counter runs past 2^14 and sets the sticky bit. set_point restores it.
@@ -351,6 +460,8 @@ module seq_tb;
     req_while_busy(" 1 MHz");
     mode_mid_run(" 1 MHz", 0);
     reset_mid_run(" 1 MHz", 20);
+    read_never_agrees(" 1 MHz");
+    late_carry(" 1 MHz", 1);
 
     // --- whole run -----------------------------------------------------------------------
     check(n_x == 0,     "outputs never unknown");

@@ -245,3 +245,13 @@ minutes (0.459 code), so the deck keeps 0.2 ns everywhere. Open: the cause is no
    points (38,700 against 37,400), because the ring edges set the step. Open: the bench still
    takes 19.7 minutes at ss_cold and 27.5 at ff_hot on one thread (doc/model.md, section 4),
    over the 15 aimed at.
+34. **The long CLEAR after a reset or a time-out had no margin (review V5).** CLEAR_MIN_LONG was
+   12 host cycles, 240 ns at 50 MHz, while a ring stopped mid-run completes its cycle in flight
+   after the stop delay. The reference period at ss_cold reaches about 210 ns and the stop delay
+   26 ns, so the last reference edge could come within a few ns of CLR's release. With the model
+   at a 300 ns reference period, a 2 ns rst_n mid-run and an immediate request read one reference
+   period short in 3 of 16 phases (The sequencer: logic, bench and flow, section 4), and a 330 ns
+   period did so in the review. Fix: CLEAR_MIN_LONG is 20 cycles (400 ns at 50 MHz), and the
+   sequencer bench runs the short reset at 300 ns over 16 phases. The first conversion after a
+   reset now takes 60 host cycles of latency instead of 52 (latency_cycles, used by conv_time),
+   8 us more at 1 MHz, where a single cycle of CLEAR would have been enough.

@@ -15,7 +15,7 @@ at every change of state.
 | state | outputs | leaves for | when |
 |---|---|---|---|
 | IDLE | clr | CLEAR | a rising edge of req |
-| CLEAR | clr, busy | RUN | synchronised eoc is 0 and 4 cycles have passed (12 after reset or ERR) |
+| CLEAR | clr, busy | RUN | synchronised eoc is 0 and 4 cycles have passed (20 after reset or ERR) |
 | | | ERR | 256 cycles with eoc still high |
 | RUN | go, busy | SETTLE | a 0 to 1 of the synchronised eoc |
 | | | ERR | 65,536 cycles without it |
@@ -29,6 +29,14 @@ at every change of state.
 The outputs are decoded from the next state and registered, so they carry no glitch. mode is
 latched into mode_o when a conversion is requested and held until the next request. A request
 while busy is ignored. The agreed read is the one multiplied (review S13).
+
+A reset or a time-out can stop the rings mid-run, and each ring then completes the cycle in
+flight. The first CLEAR after either lasts at least 20 cycles, so that the last edge of the
+reference ring reaches its counter while CLR is still high. At 50 MHz this is 400 ns, against a
+reference period of up to 210 ns at ss_cold plus a stop delay of up to 26 ns. The 12 cycles used
+before (240 ns) left no margin. With them, the bench's short reset at a 300 ns reference period
+read one reference period short in 3 of 16 phases (section 4). At 1 MHz a single cycle would be
+long enough.
 
 The reading is formed in MULTIPLY from the agreed count C (15 bits, bit 14 the sticky overflow):
 
@@ -51,9 +59,11 @@ SETTLE.
 typical table (`model/table_tt.txt`, 0.8 V). Between them, `core_model` adds what the circuit
 has: 3 ns from the host to the sensor rail on go, clr and mode (ms_lsd), 4 ns back on eoc and
 the count (ms_lsh), a further 8 ns per counter stage on each count bit, so that a carry reaches
-the host bit by bit as in the ripple counter, and a slow fall of eoc after CLR (400 ns for the
+the host bit by bit as in the ripple counter, and a slow fall of eoc after CLR (600 ns for the
 first conversion, 45 ns after it). Stuck and missing EOC are forced on the host side of the
-shifters. Overflow is made by raising the model's sensing frequency from the bench, so that the
+shifters. The two faults of the count are made there too: a count that keeps moving (one step
+every 7 ns from eoc on) and a late carry (bit 4 wrong until the first read of READ has been
+taken). Overflow is made by raising the model's sensing frequency from the bench, so that the
 model's own counter passes 2^14 and sets its sticky bit. The model is not edited.
 
 Each reading is checked against the model's own count. With N the model's `expected_count` at
@@ -69,7 +79,7 @@ section 1. The checks made on every good conversion are the following.
 | captured count | the agreed read equals N |
 | DONE outputs | busy, go and clr low |
 | eoc to valid latency | at most 2 + 32 + 12 host cycles |
-| CLEAR length | at least 4 cycles (12 after reset or ERR) |
+| CLEAR length | at least 4 cycles (20 after reset or ERR) |
 
 A conversion that must end in ERR is checked for err without valid, for clr high with go and
 busy low, and for the length of its time-out. Monitors on every cycle count unknown outputs, go
@@ -89,7 +99,10 @@ miss.
 | late ripple, 25 ns a stage, both modes | 50 MHz | SETTLE covers the ripple (review R2) |
 | REQ in CLEAR, RUN, SETTLE and READ | both | one go, one busy, one valid, right reading |
 | MODE moved in CLEAR and RUN | both (64 cycles only at 1 MHz) | the mode latched at REQ is kept |
-| rst_n for two cycles mid-run | both | IDLE outputs at once, next conversion right after 12 cycles of CLEAR |
+| rst_n for two cycles mid-run | both | IDLE outputs at once, next conversion right after 20 cycles of CLEAR |
+| rst_n for 2 ns mid-run, request at once, reference period 300 ns, stop delay 26 ns, 16 phases of the reference ring | 50 MHz | every reading right, so the stopped ring's last edge falls within CLEAR (review V5) |
+| count moving through READ | both | ERR 41 cycles after eoc (after four compares), valid low, reading and ovf kept, next conversion right (review V1) |
+| late carry, changed between the first two reads | both (64 cycles only at 50 MHz) | one retry in READ, the settled count read (review V1) |
 | stuck EOC (high) | 50 MHz | ERR after 256 cycles of CLEAR, next conversion right |
 | missing EOC (never rises) | 50 MHz | ERR after 65,536 cycles of RUN, next conversion right |
 | overflow, R = 17 at 1024 cycles | 50 MHz | ovf high, READING 65535, next conversion right |
@@ -109,19 +122,30 @@ reading. Removing the reset of `reading` alone gave reset_x = 4176 in a trial ru
 
 The command bench `seq` (`benches/seq.py`, `make seq`) compiles and runs both benches in Icarus
 and prints the figures below. They come from the model at its typical table, not from
-transistors. Hand run, 2026-12-24, under `signoff sim signoff/marten.toml seq`.
+transistors. Hand run of `python3 benches/seq.py`, 2026-12-24 (not under signoff).
 
 | figure | value | limit |
 |---|---|---|
 | failures | 0 | 0 |
-| checks | 322 | at least 100 |
+| checks | 501 | at least 100 |
 | reset_x | 0 | 0 |
-| run time | 3.9 s | |
+| run time | 4.8 s | |
 
 The planted fault `tests/faults/seq_no_scale.patch` leaves out the factor 16 of the 64-cycle
-reading. Applied by hand with `patch -p1` to a copy of the project, it gave failures = 15 of 322
-checks (each 64-cycle reading with a trim above zero, the saturation of the 64-cycle product,
-and the comparison of 64 and 1024 cycles at both clocks), so the row seq_bench fails under it. The reset test still gave reset_x = 0.
+reading. Applied by hand with `patch -p1` to a copy of the project, it gave failures = 24 of 501
+checks (each 64-cycle reading with a trim above zero, including the short resets and the late
+carry, the saturation of the 64-cycle product, and the comparison of 64 and 1024 cycles at both
+clocks), so the row seq_bench fails under it. The reset test still gave reset_x = 0.
+
+Three faults of the sequencer itself were applied by hand to copies of `rtl/marten_seq.sv` and
+run through the same bench. They are not kept as patches. Their results are listed below.
+
+| fault | failures of 501 | cases that fail |
+|---|---|---|
+| READ never goes to ERR | 10 | count moving through READ |
+| READ goes to MULTIPLY at its third cycle without a compare | 11 | count moving through READ, late carry (no retry) |
+| READ goes to MULTIPLY at its second cycle without a compare | 19 | count moving through READ, late carry (wrong count) |
+| long CLEAR of 12 cycles | 28 | short rst_n at 300 ns (phases 0 to 2 read one reference period short), CLEAR length after reset or ERR |
 
 ## 5. OpenROAD flow
 
