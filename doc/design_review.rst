@@ -88,7 +88,7 @@ form. Figures are in the README's results table with the run that made them.
      - each ring alone in its own bench, stacked stages, each bench prints its run time,
        whole bench cut by the means of the architecture
      - the README's run times; CI wall time
-     - open: CI took 124 minutes in run C, over the 75 aimed at; with the whole bench at 45 minutes about 100 (note 30)
+     - open: CI took 108 minutes in run E, over the 90 aimed at (signoff/pending, ci-time); the whole bench is cut at 3 minutes (doc/attempts/function.md)
    * - R12
      - deep stacks undo the short-channel behaviour
      - B
@@ -118,7 +118,7 @@ form. Figures are in the README's results table with the run that made them.
      - A
      - sensitivities per ring, device type and draw; per-device area
      - mismatch bench, 30 samples in CI
-     - done: 30 samples on the extracted ms_osc, +2.30 and -2.01 C (run C)
+     - done: 30 samples on the extracted ms_osc, +2.26 and -2.06 C (run E)
    * - S4
      - the typical correction is stale
      - B
@@ -137,7 +137,7 @@ form. Figures are in the README's results table with the run that made them.
      - B
      - every figure from one named clean-clone CI run
      - README
-     - done: README's table from run C
+     - done: README's table from run E
    * - S7
      - a drawn ms_osc would silently stay schematic
      - B
@@ -169,7 +169,7 @@ form. Figures are in the README's results table with the run that made them.
      - B
      - correction refitted first (S4), then sized for 2.2 C at 36 uW
      - mismatch, power and convtime benches
-     - done: mean + 3 sigma +2.30 and -2.01 C at 28.6 uW (run C, extracted ms_osc)
+     - done: mean + 3 sigma +2.26 and -2.06 C at 28.6 uW (run E, extracted ms_osc)
    * - S12
      - ff_hot, not tt, sets the whole bench's run time
      - B
@@ -273,7 +273,7 @@ form. Figures are in the README's results table with the run that made them.
        value
      - ``make seq`` and the seq bench in CI (rows seq_bench, seq_checks); both mutants applied to
        a copy
-     - see the README's results table
+     - done: 501 checks, 0 failures (run F); each mutant fails 10 to 19 checks
    * - V2
      - agree.step_c was a secant over -40, 27 and 125 C and read 0.124 C at tt and 0.170 C at
        ss_cold, 0.7 V, against 0.138 and 0.200 C for the worst 15 C step at the cold end
@@ -281,7 +281,7 @@ form. Figures are in the README's results table with the run that made them.
      - the model's table in the agree bench holds -25 C as well, so the coarsest step is taken
        over 15 C where R is flattest
      - agree bench at the five corners (row quant_step, stretch)
-     - done in run E
+     - done: 0.200 C at ss_cold, 0.139 C at tt (run E)
    * - V3
      - the datasheet described the tree before the model, the agree bench, the sequencer bench and
        the flow (no bench, rows on pending)
@@ -289,7 +289,7 @@ form. Figures are in the README's results table with the run that made them.
      - the datasheet's tables regenerated from the clean-clone CI run of the committed tree
        (``make datasheet-plots``)
      - doc/datasheet.md from run E
-     - done
+     - done (later RTL figures named as run F)
    * - V4
      - the datasheet gave no resolution for the 64-cycle mode, whose code is 16 reading codes
        (about 2.2 C at tt and 3.2 C at ss_cold, 0.7 V, at -40 C)
@@ -305,5 +305,5 @@ form. Figures are in the README's results table with the run that made them.
      - CLEAR_MIN_LONG sized from the reference period at ss_cold (about 210 ns) and the stop
        delay (up to 26 ns) with margin; a bench case with a short reset at a 300 ns reference
        period
-     - ``make seq`` and the seq bench in CI
-     - see the README's results table
+     - ``make seq`` and the seq bench in CI; convtime (latency 60 host cycles)
+     - done: 16 phases at a 300 ns reference period read right (run F); 12 cycles fail 28 checks

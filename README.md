@@ -68,46 +68,47 @@ CI: `make crossings`, `make coupling`, `make conv1024` (doc/crossings.md, doc/re
 
 ## Results
 
-Figures come from **run C**: `.ci/run` from a fresh clone of commit c2c50dc ("Drawn core as the
-leaf everywhere ..."), 8 cores, with one more ngspice run of the whole bench and the crossings (at low priority) beside it, started
-15:58 on 2026-12-24. ms_osc is its **extracted layout** (Magic, capacitance only) in every bench
-that holds it; the other blocks are schematics with junction areas and estimated wire loads.
-Run C's verdicts: `signoff/marten.toml` SIGNOFF FAIL, `signoff/marten_osc.toml` SIGNOFF FAIL
-(reasons below). The commit that follows it changes the ringstart deck (a shorter probe), the
-minutes of ringstart (25) and of the whole bench (45, with function_tt and function pending),
-the whole deck's step (0.2 ns at every corner) and the order in which CI starts the two
-configurations, plus documents; it was checked by the runs named **D**, not by a whole CI run.
+Figures come from **run E**: `.ci/run` from a fresh clone of commit 2e44490 ("agree: -25 C in the
+model's table ..."), 8 cores, empty HOME, started 22:33 on 2026-12-24, wall time 6,454 s
+(108 minutes). ms_osc is its **extracted layout** (Magic, capacitance only) in every bench that
+holds it; the other blocks are schematics with junction areas and estimated wire loads. Run E's
+verdicts: `signoff/marten.toml` **SIGNOFF OPEN** (everything that failed is in `signoff/pending`),
+`signoff/marten_osc.toml` **SIGNOFF PASS**. The commits after it change the sequencer's long
+CLEAR (12 to 20 host cycles) and its bench (review V1, V5), the whole bench's time-out (10 to
+3 minutes) and documents; the rows they touch were run again with `signoff sim` on that tree
+(runs named **F** below), not by a whole CI run.
 
 | row | limit | worst figure | where | state | run |
 |---|---|---|---|---|---|
-| ratio_slope | >= 0.05 %/C | 0.125 %/C | ss_cold, 0.8 V (greatest 0.169 at sf_cold, 0.7 V) | met at all twelve points | C |
-| trim_error | within +-5 C | 11.07 C | ss_cold, 0.9 V (tt 0.7 / 0.8 / 0.9 V: 4.13, 0.36, 3.08 C) | **not met**, pending (doc/attempts/trim_error.md) | C |
-| mismatch_cold | mean +- 3 sigma within +-2.5 C | +2.30 C (mean +0.45, sigma 0.62) | tt, 30 samples | met | C |
-| mismatch_hot | mean +- 3 sigma within +-2.5 C | -2.01 C (mean -0.39, sigma 0.54) | tt, 30 samples | met | C |
-| conv_time | <= 400 us | 250.9 us | ss_cold | met | C |
-| power_conv | <= 40 uW | 28.6 uW | tt | met | C |
-| idle_current | <= 1 uA | 0.711 uA | ff_hot | met | C |
-| function_tt | within +-1 code | not measured in CI: the run passed 65 minutes; 0.333 code in a hand run (`signoff sim`, extracted ms_osc, six-stage stop delay) | tt | **pending** (note 30) | C; hand run |
-| function | within +-1 code | not measured in CI: ff_cold and sf_cold stopped in their second conversion (first within 0.55 and 0.005 code), tt, ff_hot and ss_cold passed 65 minutes; hand runs (`signoff sim`, extracted ms_osc): ss_cold 0.459 code (present design, 129 minutes), ff_hot 0.263 (six-stage stop delay) | every corner | **pending** (note 30) | C; hand run |
-| ring_start (marten.toml) | <= 3 cycles | 1 cycle at every corner in D; in C 1 cycle at tt, ss_cold, sf_cold, and ff_cold and ff_hot timed out at 10 minutes | every corner | met (D) | C, D |
-| ring_start (marten_osc.toml) | <= 3 cycles | 1 cycle at every corner in D; every run starved at low priority in C | every corner | met (D) | C, D |
-| DRC, LVS, extraction of ms_osc | clean, match | no violation; 356 devices and 12 ports match; 188 fF | | met | C |
-| faults (marten_osc.toml) | caught | tie_pitch caught by DRC; ref_ring_even caught by ring_start (settle_cycles 99) | | both caught (D: SIGNOFF PASS of marten_osc.toml) | C, D |
-| model_agreement | <= 1 % | no model yet | | pending | |
-| seq_bench, seq_checks, seq_reset | 0 / >= 100 / 0 | no full bench yet (smoke bench: 82 passed, 0 failed) | | pending | `make seq-smoke` |
-| flow_routed, flow_slack_*, flow_derate | | no flow yet | | pending | |
-| supply_sensitivity (stretch) | <= 0.2 C/mV | 0.63 C/mV | tt, 27 C | not met (gates nothing) | C |
-| quant_step (stretch) | <= 0.25 C | no model yet | | | |
+| ratio_slope | >= 0.05 %/C | 0.126 %/C | ss_cold, 0.8 V (greatest 0.170 at sf_cold, 0.7 V) | met at all twelve points | E |
+| trim_error | within +-5 C | 11.07 C | ss_cold, 0.9 V (tt 0.7 / 0.8 / 0.9 V: 4.13, 0.45, 3.08 C) | **not met**, pending (doc/attempts/trim_error.md) | E |
+| mismatch_cold | mean +- 3 sigma within +-2.5 C | +2.26 C (mean +0.48, sigma 0.59) | tt, 30 samples | met | E |
+| mismatch_hot | mean +- 3 sigma within +-2.5 C | -2.06 C (mean -0.42, sigma 0.54) | tt, 30 samples | met | E |
+| conv_time | <= 400 us | 250.9 us (E, 52 host cycles); 258.9 us (F, 60 cycles) | ss_cold | met | E, F |
+| power_conv | <= 40 uW | 28.6 uW | tt | met | E |
+| idle_current | <= 1 uA | 0.711 uA | ff_hot | met | E |
+| function_tt | within +-1 code | not measured in CI (cut at 10 minutes); 0.333 code in a hand run of 51 minutes (six-stage stop delay) | tt | **pending**, out of reach in CI's time (doc/attempts/function.md) | E; hand run |
+| function | within +-1 code | not measured in CI; hand runs 0.459 code at ss_cold (129 minutes), 0.263 at ff_hot | every corner | **pending**, as function_tt | E; hand runs |
+| ring_start (marten.toml) | <= 3 cycles | 1 cycle | every corner | met | E |
+| ring_start, DRC, LVS, extraction, faults (marten_osc.toml) | | 1 cycle at every corner; no violation; 356 devices match; tie_pitch and ref_ring_even caught | | met (SIGNOFF PASS) | E |
+| model_agreement | <= 1 % | 0.41 % (model 247, transistors 246) | ss_cold (0 % at the other four) | met | E |
+| seq_bench, seq_checks, seq_reset | 0 / >= 100 / 0 | 0 failures, 322 checks, 0 unknown bits (E); 0, 501, 0 (F) | | met | E, F |
+| flow_routed, flow_slack_slow, flow_slack_fast, flow_derate | 0 / >= 0 / >= 0 / >= 5 % | 0 violations, 0.296 ns, 0.087 ns (hold), 5 % (E); 0, 0.297, 0.095 ns, 5 % (F) | kit slow and fast Liberty | met | E, F |
+| faults (marten.toml) | caught | tcd_tap_moved caught by model_agreement, seq_no_scale by seq_bench | | met | E |
+| supply_sensitivity (stretch) | <= 0.2 C/mV | 0.63 C/mV | tt, 27 C | not met (gates nothing) | E |
+| quant_step (stretch) | <= 0.25 C | 0.200 C | ss_cold | met | E |
 
-Other figures of run C (tsweep, extracted ms_osc): R = f1/f2 from 3.84 (ss_cold, 0.7 V, -40 C) to
-7.58 (ff_hot, 0.9 V, 125 C); f2 at least 5.15 MHz (ss_cold, 0.7 V). tt, 0.8 V, 27 C: f1 = 70.45 MHz,
-f2 = 13.32 MHz, R = 5.29. The refitted correction (`model/correction.toml`, 1/x, least worst error,
-D27 = 5415) leaves 0.36 C at tt, 0.8 V. Each tsweep point took about 21 minutes and each mismatch
-sample about 6.5 minutes; the whole bench's five points began 58 minutes into the run. Run C's
-wall time was 7,415 s (124 minutes), over CI's 120-minute cut-off: the whole bench ran to its
-65 minutes; it now has 45 (note 30), which should bring CI to about 100 minutes (an estimate from run C's phases; no CI has run it). Runs D, on the tree of the commit that follows run C, 2026-12-24: `signoff run
-signoff/marten_osc.toml` (SIGNOFF PASS, 18:05 to 18:31) and `signoff sim` of ringstart
-(marten.toml) at the five corners with the deck's final probe rule (18:32).
+Other figures of run E (tsweep, extracted ms_osc): R = f1/f2 from 3.84 (ss_cold, 0.7 V, -40 C) to
+7.58 (ff_hot, 0.9 V, 125 C); f2 at least 5.15 MHz (ss_cold, 0.7 V). The correction
+(`model/correction.toml`, 1/x, least worst error, D27 = 5415, fitted on run C's tsweep at tt,
+0.8 V) leaves 0.45 C there in run E, whose ring benches start from typical periods. Each tsweep
+point took 28 to 30 minutes and each mismatch sample 4.3 to 5.2 minutes on ten threads; the agree
+bench took 20 to 28 minutes a corner, and its planted fault, which runs after every row, 20
+minutes. The error budget and the datasheet's tables and curves come from run E
+(`make budget` and `make datasheet-plots` with `RUN` set to its folder).
+
+Runs F (`signoff sim` on the tree after run E, 2026-12-25): convtime at the five corners (102.8 to
+258.9 us), seq (failures 0, checks 501, reset_x 0) and flow, all with the long CLEAR of 20 cycles.
 
 Recorded runs outside CI are in doc/records.md (1024-cycle conversion, counter overflow, ring
 coupling) and doc/crossings.md (block benches at the corner crossings).

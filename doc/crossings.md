@@ -23,14 +23,15 @@ transistors does not apply and res, cap and hbt stay at their defaults.
 
 The crossings ran on 2026-12-24 in two sessions: beside run C of the README at the lowest
 priority (ms_tff, part of the counters and of ms_tcd), and then alone on two or three cores
-(`signoff sim -j 2` or `-j 3`, 20:55 to about 22:45) for ms_lsh, ms_lsd, blk_leak, ringstart and
+(`signoff sim -j 2` or `-j 3`, 20:55 to 22:49) for ms_lsh, ms_lsd, blk_leak, ringstart and
 the corners of ms_tcd and the counters that had been starved of the processor in the first
 session. The runs of the first session that stopped at their bench's 30-minute limit before they
 simulated anything were run again in the second.
 
-Every run met its checks. ms_tff toggled up to 143 MHz at ss_cold (the sensing ring runs at about
+Every run that finished met its checks. ms_tff toggled up to 143 MHz at ss_cold (the sensing ring runs at about
 18 MHz there) and cleared and held at every crossing. Both counters counted exactly 300 and 200
-edges. ms_tcd set EOC on the 64th reference edge, held it, and gave no false EOC in 1024-cycle
+edges at ss_cold and ff_hot_low; at the other three crossings the counter bench stopped at its
+30-minute limit twice and is not measured. ms_tcd set EOC on the 64th reference edge, held it, and gave no false EOC in 1024-cycle
 mode at all ten crossings, with a latch hold margin of at least 1.8 ns and a stop delay from
 4.0 ns (sf_hot_high) to 26 ns (ss_cold). ms_lsh kept its levels at both ends of VHOST; its
 slowest edge is the falling one at ss_cold with VHOST at 1.32 V (25 ns), which the sequencer's
@@ -53,8 +54,10 @@ blocks drew at most 179 nA at ff, 0.7 V, 125 C, and ms_osc started within one cy
 | sf_hot_high_l | 64 | 1 | 64 | 0 | 4025 | 1985 |
 
 
-The tables below were made by `benches/crossings_table.py` from `build/crossings/` ('no value':
-the run did not finish).
+The tables below were made by `benches/crossings_table.py` from `build/crossings/` and the run
+folders ('no value': the run did not finish; the three corners of the counters that are missing
+stopped at the bench's 30-minute limit in both sessions, the second time at the lowest priority
+beside a CI run).
 
 ### ms_tff (blk_tff)
 
@@ -75,3 +78,63 @@ the run did not finish).
 | fs_cold_high_h | no value | no value | no value |
 | fs_hot_low_h | no value | no value | no value |
 | sf_hot_high_h | no value | no value | no value |
+
+### ms_lsh (blk_lsh)
+
+| corner | rise ps | fall ps | peak IH uA | IH high nA | levels |
+|---|---|---|---|---|---|
+| ss_cold_h | 4062.1 | 25048 | 25.856 | 0.011016 | 1 |
+| ff_hot_low_h | 1000.8 | 1050.9 | 54.79 | 10.569 | 1 |
+| fs_cold_high_h | 599.49 | 1253 | 62.574 | 0.03675 | 1 |
+| fs_hot_low_h | 1378.3 | 1538 | 36.659 | 4.2394 | 1 |
+| sf_hot_high_h | 648.23 | 861.48 | 56.123 | 1.8732 | 1 |
+| ss_cold_l | 3051.5 | 10621 | 17.58 | 0.0054956 | 1 |
+| ff_hot_low_l | 869.21 | 1208.5 | 35.963 | 9.3522 | 1 |
+| fs_cold_high_l | 549.8 | 3463.2 | 40.025 | 0.014436 | 1 |
+| fs_hot_low_l | 1238.3 | 1888.2 | 25.47 | 3.6866 | 1 |
+| sf_hot_high_l | 562.19 | 1134.1 | 41.613 | 1.692 | 1 |
+
+### ms_lsd (blk_lsd)
+
+| corner | rise ps | fall ps | ID high nA | clears |
+|---|---|---|---|---|
+| ss_cold_h | 5057.3 | 9465.4 | 0.026436 | 1 |
+| ff_hot_low_h | 3347.5 | 3246.3 | 0.93411 | 1 |
+| fs_cold_high_h | 2295.5 | 2033.7 | 0.072326 | 1 |
+| fs_hot_low_h | 4671.9 | 4016.7 | 0.44625 | 1 |
+| sf_hot_high_h | 2403.8 | 2410.5 | 0.16435 | 1 |
+| ss_cold_l | 5160.3 | 9424.7 | 0.026426 | 1 |
+| ff_hot_low_l | 3398 | 3224.8 | 0.93354 | 1 |
+| fs_cold_high_l | 2377.6 | 2025.7 | 0.071914 | 1 |
+| fs_hot_low_l | 4731.5 | 3983.4 | 0.44572 | 1 |
+| sf_hot_high_l | 2500.6 | 2400.6 | 0.16933 | 1 |
+
+### disabled blocks (blk_leak)
+
+| corner | worst total nA | states |
+|---|---|---|
+| ss_cold_h | 0.436368 | 1 |
+| ff_hot_low_h | 179.332 | 1 |
+| fs_cold_high_h | 1.21484 | 1 |
+| fs_hot_low_h | 49.9966 | 1 |
+| sf_hot_high_h | 44.3286 | 1 |
+| ss_cold_l | 0.436348 | 1 |
+| ff_hot_low_l | 179.332 | 1 |
+| fs_cold_high_l | 1.21477 | 1 |
+| fs_hot_low_l | 49.9966 | 1 |
+| sf_hot_high_l | 44.3287 | 1 |
+
+### ms_osc start-up (ringstart)
+
+| corner | settle cycles | ripple % |
+|---|---|---|
+| ss_cold_h | 1 | 0.13501 |
+| ff_hot_low_h | 1 | 0.044985 |
+| fs_cold_high_h | 1 | 0.12826 |
+| fs_hot_low_h | 1 | 0.046496 |
+| sf_hot_high_h | 1 | 0.036589 |
+| ss_cold_l | 1 | 0.11777 |
+| ff_hot_low_l | 1 | 0.013985 |
+| fs_cold_high_l | 1 | 0.054189 |
+| fs_hot_low_l | 1 | 0.052128 |
+| sf_hot_high_l | 1 | 0.02573 |

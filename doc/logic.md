@@ -178,7 +178,9 @@ routed wires. Note that the flow's extraction rules hold one corner, so both cor
 same nominal parasitics.
 
 The figures are from the hand run of 2026-12-24 under `signoff sim signoff/marten.toml flow`.
-An earlier hand run of the flow in `build/flow` gave the same figures.
+An earlier hand run of the flow in `build/flow`, and run E of the README, gave the same figures.
+With the long CLEAR of 20 cycles (run F, `signoff sim`, 2026-12-25) the flow gave 0 violations
+and slacks of 0.297 ns (slow) and 0.095 ns (fast, hold).
 
 | figure | value | limit |
 |---|---|---|

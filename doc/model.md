@@ -114,6 +114,20 @@ interval read finer than the step at -40 C itself: at tt 0.124 C against 0.138 C
 
 ## 4. Results
 
+The agree bench ran at the five corners in run E (the README's clean-clone CI run, ten threads on
+eight cores, extracted ms_osc, table at -40, -25, 27 and 125 C). Its figures are given below.
+
+| corner | model | transistors | delta f1 | count_err_pct | step_c (C) | agree_runtime_s |
+|---|---|---|---|---|---|---|
+| tt | 339 | 339 | 0.498 | 0 | 0.139 | 1414 |
+| ss_cold | 247 | 246 | 0.493 | 0.41 | 0.200 | 1293 |
+| sf_cold | 268 | 268 | 0.507 | 0 | 0.135 | 1230 |
+| ff_cold | 361 | 361 | 0.493 | 0 | 0.102 | 1464 |
+| ff_hot | 486 | 486 | 0.479 | 0 | 0.102 | 1710 |
+
+The planted fault below was caught there at every corner's run of the row, and the fault's five
+runs took 20 minutes side by side. The hand runs that came before it are described next.
+
 The figures below are hand runs of `signoff sim signoff/marten.toml agree` on 2026-12-24 with
 the extracted ms_osc (ss_cold and ff_hot), one ngspice thread each, on a machine whose other
 cores were busy. The tt line comes from two parts: the ring runs of a `signoff sim` run at tt,
@@ -146,8 +160,8 @@ ss_cold (ring runs 267 s, conversion 917 s) and 27.5 at ff_hot. A Newton iterati
 the conversion's 850 PSP devices takes about 6 ms, with about four an accepted time point
 (`rusage`, 400 ns at tt). The ring edges set the time step, not its bound: with the largest step
 at a fiftieth of a sensing period the tt conversion took 38,700 points against 37,400 at a
-hundredth, 17 minutes, and counted the same 339. The bench's `minutes` is 42, 1.5 times the
-worst hand run. sf_cold and ff_cold were not run by hand.
+hundredth, 17 minutes, and counted the same 339. The bench's `minutes` is 60, since CI runs it
+beside other runs on ten threads. sf_cold and ff_cold were not run by hand.
 
 ## 5. Planted fault
 

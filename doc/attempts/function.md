@@ -40,7 +40,7 @@ about 50 to 56 minutes; the whole bench starts after them. With the landing's cu
 120 minutes and the drawn core's configuration beside the main one, at most about 45 minutes
 remain, against at least 65 at tt. Both rows are therefore out of reach in CI as the bench
 stands. Since the agree bench and its planted fault (about 15 to 25 minutes a corner each)
-joined CI, the whole bench's runs are cut at 10 minutes, which leaves their cores to those
+joined CI, the whole bench's runs are cut at 3 minutes, which leaves their cores to those
 runs and keeps CI inside its cut-off.
 
 ## 3. Attempts
