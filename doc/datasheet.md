@@ -340,7 +340,6 @@ The parts and records below are open, as recorded in `signoff/pending`.
 | crossings | every block bench met its checks at the corner crossings that finished (doc/crossings.md): ms_tff, ms_tcd, ms_lsh, ms_lsd, the disabled blocks and ringstart at all of theirs; the counter bench (blk_cnt) at two of five (ss_cold, ff_hot_low), the other three stopped at the bench's 30-minute limit twice, the second time at the lowest priority beside a CI run, and are not measured |
 | conv1024-record | the 1024-cycle conversion on transistors has run only on the rings stacked two high (doc/records.md, section 1); on the present rings it needs about 5.5 hours at tt |
 | ovf-record | ms_cnt_s clocked past overflow stopped at 48.8 us of 105 with 'timestep too small' at CLR (doc/records.md, section 2): not measured |
-| coupling-record | both rings together against each alone has run only on the first drawn core (doc/records.md, section 3); not repeated on the present core |
 | ci-time | CI took 108 minutes in run E (clean clone of the tree before the last commits, 8 cores) against the 90 aimed at: tsweep and mismatch fill the first 50 minutes, the agree bench's five corners (20 to 28 minutes each) the next 30, and its planted fault, which re-runs them in a copy, the last 20; the whole bench was cut at 10 minutes there and is cut at 3 now |
 | stretch-supply_sensitivity | 0.63 C/mV at tt against the stretch bound 0.2 C/mV (supply bench, extracted ms_osc, run E); the switched load-capacitor trim of later work is the specification's means for it |
 <!-- end of pending -->

@@ -32,18 +32,27 @@ stop. Open, in signoff/pending (ovf-record).
 ## 3. Both rings together against each alone (make coupling)
 
 `benches/coupling.py` runs both rings of the extracted ms_osc together and each alone from a
-supply of 10 Ohm, 1 nH and 20 pF, at temperatures where R is near a whole number, and reports the
-change of R together against alone. It ran at tt, 0.8 V, on the first drawn core (rings stacked
-two high, R = 4.017 at 27 C), one thread.
+supply of 10 Ohm, 1 nH and 20 pF over a 64-cycle window, at 27 C and at the three temperatures of
+a sweep where R lies nearest a whole number, and reports the change of R together against alone.
+It ran on the present core (rings stacked four high) at tt, 0.8 V, one thread, on 2026-12-24
+(`make coupling`, 20:55 onwards). The sweep chose -10 C (R = 4.981), 95 C (5.962) and 5 C (5.100).
+The bench finished -10 and 5 C; its run at 27 C was stopped at the 60-minute limit of one
+together run, because it had been set to the lowest priority beside a CI run, so the bench printed
+no coupling_err_c. The together runs at 27 and 95 C were then made by hand with the bench's own
+function (`coupling.together`, same deck, netlist and step), against R alone from the bench's sweep.
+The shift in C divides the change by the local slope of ln R: the bench's own at -10 and 5 C
+(runs alone 5 C either side), and the sweep's neighbours at 27 C (20 and 35 C) and 95 C (80 and
+110 C).
 
-| temperature | R together against alone |
-|---|---|
-| -40 C | -0.0270 % |
-| 20 C | -0.0385 % |
-| 27 C | -0.0415 % |
-| 35 C | -0.0320 % |
+| temperature | R alone | R together | change | shift | rail droop | source |
+|---|---|---|---|---|---|---|
+| -10 C | 4.981028 | 4.979703 | -0.0266 % | -0.171 C | 0.57 mV | make coupling |
+| 5 C | 5.100528 | 5.098920 | -0.0315 % | -0.196 C | 0.58 mV | make coupling |
+| 27 C | 5.288048 | 5.286242 | -0.0341 % | -0.203 C | 0.60 mV | hand run |
+| 95 C | 5.962016 | 5.959538 | -0.0416 % | -0.227 C | 0.65 mV | hand run |
 
-The change is nearly constant, so the trim at 27 C takes out all but its variation: under 0.06 C
-of trimmed error. The rings did not lock near R = 4. The run has not been repeated on the present
-core (stacks of four, 2.5 fF between the rings against 6.6 fF on the first layout,
-doc/layout.md); it is listed in signoff/pending (coupling-record).
+Neither ring pulls the other to a whole-number ratio: near R = 5 and R = 6 the change is as small
+as elsewhere, and it moves smoothly with temperature. The trim at 27 C removes the common shift,
+so the trimmed error gains at most 0.032 C (at -10 C). On the first drawn core (rings stacked two
+high, 6.6 fF between the rings against 2.5 fF now) the change was -0.027 to -0.042 %, under
+0.06 C after trim.
