@@ -78,25 +78,25 @@ CLEAR (12 to 20 host cycles) and its bench (review V1, V5), the whole bench's ti
 3 minutes) and documents; the rows they touch were run again with `signoff sim` on that tree
 (runs named **F** below), not by a whole CI run.
 
-| row | limit | worst figure | where | state | run |
-|---|---|---|---|---|---|
-| ratio_slope | >= 0.05 %/C | 0.126 %/C | ss_cold, 0.8 V (greatest 0.170 at sf_cold, 0.7 V) | met at all twelve points | E |
-| trim_error | within +-5 C | 11.07 C | ss_cold, 0.9 V (tt 0.7 / 0.8 / 0.9 V: 4.13, 0.45, 3.08 C) | **not met**, pending (doc/attempts/trim_error.md) | E |
-| mismatch_cold | mean +- 3 sigma within +-2.5 C | +2.26 C (mean +0.48, sigma 0.59) | tt, 30 samples | met | E |
-| mismatch_hot | mean +- 3 sigma within +-2.5 C | -2.06 C (mean -0.42, sigma 0.54) | tt, 30 samples | met | E |
-| conv_time | <= 400 us | 250.9 us (E, 52 host cycles); 258.9 us (F, 60 cycles) | ss_cold | met | E, F |
-| power_conv | <= 40 uW | 28.6 uW | tt | met | E |
-| idle_current | <= 1 uA | 0.711 uA | ff_hot | met | E |
-| function_tt | within +-1 code | not measured in CI (cut at 10 minutes); 0.333 code in a hand run of 51 minutes (six-stage stop delay) | tt | **pending**, out of reach in CI's time (doc/attempts/function.md) | E; hand run |
-| function | within +-1 code | not measured in CI; hand runs 0.459 code at ss_cold (129 minutes), 0.263 at ff_hot | every corner | **pending**, as function_tt | E; hand runs |
-| ring_start (marten.toml) | <= 3 cycles | 1 cycle | every corner | met | E |
-| ring_start, DRC, LVS, extraction, faults (marten_osc.toml) | | 1 cycle at every corner; no violation; 356 devices match; tie_pitch and ref_ring_even caught | | met (SIGNOFF PASS) | E |
-| model_agreement | <= 1 % | 0.41 % (model 247, transistors 246) | ss_cold (0 % at the other four) | met | E |
-| seq_bench, seq_checks, seq_reset | 0 / >= 100 / 0 | 0 failures, 322 checks, 0 unknown bits (E); 0, 501, 0 (F) | | met | E, F |
-| flow_routed, flow_slack_slow, flow_slack_fast, flow_derate | 0 / >= 0 / >= 0 / >= 5 % | 0 violations, 0.296 ns, 0.087 ns (hold), 5 % (E); 0, 0.297, 0.095 ns, 5 % (F) | kit slow and fast Liberty | met | E, F |
-| faults (marten.toml) | caught | tcd_tap_moved caught by model_agreement, seq_no_scale by seq_bench | | met | E |
-| supply_sensitivity (stretch) | <= 0.2 C/mV | 0.63 C/mV | tt, 27 C | not met (gates nothing) | E |
-| quant_step (stretch) | <= 0.25 C | 0.200 C | ss_cold | met | E |
+| row | limit | worst figure | where | source | state | run |
+|---|---|---|---|---|---|---|
+| ratio_slope | >= 0.05 %/C | 0.126 %/C | ss_cold, 0.8 V (greatest 0.170 at sf_cold, 0.7 V) | extracted ms_osc | met at all twelve points | E |
+| trim_error | within +-5 C | 11.07 C | ss_cold, 0.9 V (tt 0.7 / 0.8 / 0.9 V: 4.13, 0.45, 3.08 C) | extracted ms_osc | **not met**, pending (doc/attempts/trim_error.md) | E |
+| mismatch_cold | mean +- 3 sigma within +-2.5 C | +2.26 C (mean +0.48, sigma 0.59) | tt, 30 samples | extracted ms_osc | met | E |
+| mismatch_hot | mean +- 3 sigma within +-2.5 C | -2.06 C (mean -0.42, sigma 0.54) | tt, 30 samples | extracted ms_osc | met | E |
+| conv_time | <= 400 us | 250.9 us (E, 52 host cycles); 258.9 us (F, 60 cycles) | ss_cold | extracted ms_osc + RTL in Icarus | met | E, F |
+| power_conv | <= 40 uW | 28.6 uW | tt | schematic with extracted ms_osc | met | E |
+| idle_current | <= 1 uA | 0.711 uA | ff_hot | schematic with extracted ms_osc | met | E |
+| function_tt | within +-1 code | not measured in CI (cut at 10 minutes); 0.333 code in a hand run of 51 minutes (six-stage stop delay) | tt | schematic with extracted ms_osc | **pending**, out of reach in CI's time (doc/attempts/function.md) | E; hand run |
+| function | within +-1 code | not measured in CI; hand runs 0.459 code at ss_cold (129 minutes), 0.263 at ff_hot | every corner | schematic with extracted ms_osc | **pending**, as function_tt | E; hand runs |
+| ring_start (marten.toml) | <= 3 cycles | 1 cycle | every corner | schematic with extracted ms_osc | met | E |
+| ring_start, DRC, LVS, extraction, faults (marten_osc.toml) | | 1 cycle at every corner; no violation; 356 devices match; tie_pitch and ref_ring_even caught | | extracted ms_osc (layout) | met (SIGNOFF PASS) | E |
+| model_agreement | <= 1 % | 0.41 % (model 247, transistors 246) | ss_cold (0 % at the other four) | model against schematic with extracted ms_osc | met | E |
+| seq_bench, seq_checks, seq_reset | 0 / >= 100 / 0 | 0 failures, 322 checks, 0 unknown bits (E); 0, 501, 0 (F) | | RTL and model in Icarus | met | E, F |
+| flow_routed, flow_slack_slow, flow_slack_fast, flow_derate | 0 / >= 0 / >= 0 / >= 5 % | 0 violations, 0.296 ns, 0.087 ns (hold), 5 % (E); 0, 0.297, 0.095 ns, 5 % (F) | kit slow and fast Liberty | RTL through OpenROAD | met | E, F |
+| faults (marten.toml) | caught | tcd_tap_moved caught by model_agreement, seq_no_scale by seq_bench | | as their rows | met | E |
+| supply_sensitivity (stretch) | <= 0.2 C/mV | 0.63 C/mV | tt, 27 C | extracted ms_osc | not met (gates nothing) | E |
+| quant_step (stretch) | <= 0.25 C | 0.200 C | ss_cold | model (table from extracted ms_osc) | met | E |
 
 Other figures of run E (tsweep, extracted ms_osc): R = f1/f2 from 3.84 (ss_cold, 0.7 V, -40 C) to
 7.58 (ff_hot, 0.9 V, 125 C); f2 at least 5.15 MHz (ss_cold, 0.7 V). The correction

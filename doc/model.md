@@ -125,6 +125,11 @@ eight cores, extracted ms_osc, table at -40, -25, 27 and 125 C). Its figures are
 | ff_cold | 361 | 361 | 0.493 | 0 | 0.102 | 1464 |
 | ff_hot | 486 | 486 | 0.479 | 0 | 0.102 | 1710 |
 
+The waveform of run E's ss_cold conversion was read: RUN rises once (267 ns), ROUT rises 64
+times to EOC with periods from 193.98 to 194.21 ns, the first 1.05 periods after RUN, RUN falls
+19 ns after EOC, and QS0 toggles 246 times after RUN, the last 5 ns after RUN falls, and not
+again in the 0.53 us left of the window. The other corners' waveforms were not read.
+
 The planted fault below was caught there at every corner's run of the row, and the fault's five
 runs took 20 minutes side by side. The hand runs that came before it are described next.
 
