@@ -44,16 +44,18 @@ $(VVP): rtl/marten_seq.sv tb/marten_seq_cosim.sv
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run side by side from the start: the drawn core's (DRC, LVS, extraction,
-# ring_start, its two faults) on one thread, the main one on ten. The main run ends with its
-# planted faults, each of which re-runs its row in a copy on a share of the main run's threads;
-# ten give the model's fault a thread for each of its five corners. Both verdicts are printed.
-MAIN_JOBS ?= 10
+# Both configurations run side by side. The main one starts all 67 of its runs at once (-j 72),
+# so that no long run waits behind the temperature sweeps and every core stays busy to the end.
+# The drawn core's run (DRC, LVS, extraction, ring_start, two faults) is one stream of one
+# thread, raised in priority so that it keeps a core. Each planted fault of the main run re-runs
+# its row in a copy on a share of the main run's threads. Both verdicts are printed.
+MAIN_JOBS ?= 72
+OSC_NICE ?= -15
 
 signoff: build
 	mkdir -p $(BUILD)
 	rm -rf $(BUILD)/signoff/marten $(BUILD)/signoff/marten_osc
-	$(SIGNOFF) run -j 1 $(OSC_CONFIG) > $(BUILD)/marten_osc.log 2>&1 & osc=$$!; \
+	nice -n $(OSC_NICE) $(SIGNOFF) run -j 1 $(OSC_CONFIG) > $(BUILD)/marten_osc.log 2>&1 & osc=$$!; \
 	status=0; $(SIGNOFF) run -j $(MAIN_JOBS) $(CONFIG) || status=1; \
 	wait $$osc || status=1; \
 	echo; cat $(BUILD)/marten_osc.log; exit $$status

@@ -38,10 +38,13 @@ MODEL = ringsim.ROOT / "model" / "marten_model.sv"
 
 # --- the transistor conversion ---------------------------------------------------------------
 # CLR is held until the reference ring has settled to idle from power-up, then GO rises. The
-# window runs two reference periods past the 64th and four sensing periods past the stop.
+# transient ends four sensing periods after EOC rises, or, where EOC never rises, two reference
+# periods past the 64th and four sensing periods past the stop. EOC floats near VDD/2 at power-up
+# under CLR, so its level is watched only from ARMED after GO's edge.
 CLEAR_PERIODS = 1.2
 CLEAR_MIN = 20e-9
 GO_AFTER_CLEAR = 5e-9
+ARMED = 5e-9
 EXTRA_REFERENCE = 2.0
 EXTRA_SENSING = 4.0
 EDGE = 100e-12
@@ -231,7 +234,18 @@ def deck(supply, vhost, f1, f2, data):
              f".options {ringsim.METHOD} klu",
              ".control",
              "set num_threads=1",
+             f"stop when time > {t_go + EDGE + ARMED:.4e}",
              f"tran {tmax:.4e} {tstop:.4e} 0 {tmax:.4e} uic",
+             "delete all",
+             f"stop when v(eoc) > {supply / 2:g}",
+             "resume",
+             "let t_eoc = time[length(time) - 1]",
+             f"if t_eoc < {tstop - 2 * tmax:.4e}",
+             "  delete all",
+             f"  let t_end = t_eoc + {EXTRA_SENSING * period1:.4e}",
+             "  stop when time > $&t_end",
+             "  resume",
+             "end",
              f"wrdata {data} v(run) v(rout) v(qs0) v(eoc)",
              ".endc",
              ".end"]
@@ -242,7 +256,7 @@ def transistor_conversion(folder, supply, f1, f2):
     vhost = float(ringsim.env("SIGNOFF_VHOST"))
     data = "agree_conversion.dat"
     started = time.time()
-    ringsim._simulate(folder, "agree_conversion", deck(supply, vhost, f1, f2, data), minutes=60)
+    ringsim._simulate(folder, "agree_conversion", deck(supply, vhost, f1, f2, data), minutes=ringsim.HUNG)
     print(f"# transistor conversion: ngspice {time.time() - started:.1f} s", flush=True)
     t, (run, rout, qs0, eoc) = read_wrdata(folder / data)
     return conversion(t, run, rout, qs0, eoc, supply / 2)

@@ -49,6 +49,11 @@ NEXT_GUESS = 0.9
 STEPS_PER_DELAY = 20
 METHOD = "method=trap reltol=1e-4"
 
+# A run that has not ended after this many minutes is taken as hung. Every run of the main
+# configuration shares the cores with all the others (Makefile), so a ring run of a minute
+# alone can take ten; the bench's own minutes in signoff/marten.toml bound the whole bench.
+HUNG = 100
+
 sys.path.insert(0, str(ROOT / "spice"))
 from gen_rings import RINGS  # noqa: E402
 
@@ -125,7 +130,7 @@ def _simulate(folder, name, text, minutes):
         raise BenchError(f"{path.name}: ngspice failed ({done.returncode}): {bad[:2]}")
 
 
-def measure(ring, temp, supply, tag, guess, minutes=10):
+def measure(ring, temp, supply, tag, guess, minutes=HUNG):
     """(f in Hz with its spread, the ring period found) of one ring at one temperature.
     The window and the largest step follow the ring: the run is repeated with the period it
     found until the step is at most a STEPS_PER_DELAY-th of a stage delay and the window

@@ -3,7 +3,7 @@ Design review: findings and their tests
 
 Every finding of the plan's design review (R1 to R13), of the review of the first landing (S1 to
 S16), of the second reading of the plan (cases C1 to C9) and of the review of the model, the logic
-and the datasheet (V1 to V5) is listed below with its severity,
+and the datasheet (V1 to V5) and of CI's schedule in run E (W1, W2) is listed below with its severity,
 the fix or the reason for none, the test or run that covers it, and its state. Severity is the
 review's own: A stops the design from meeting a row, B makes a figure wrong or unproven, C is
 form. Figures are in the README's results table with the run that made them.
@@ -37,7 +37,7 @@ form. Figures are in the README's results table with the run that made them.
      - A
      - all-ones AND tree arms a set-only EOC latch set by the next ROUT edge, cleared only by CLR
      - benches/blocks/tcd.sp (both modes); whole bench prints EOC's width and 64 reference edges
-     - done: blk_tcd at tt (64 and 1024 edges, held); eoc_held = 1 in the hand runs; crossings in part (doc/crossings.md)
+     - done: blk_tcd at tt (64 and 1024 edges, held); eoc_held = 1 in the hand runs; blk_tcd met at all ten crossings (doc/crossings.md)
    * - R4
      - counted edge, start error and complements undefined
      - A
@@ -62,7 +62,7 @@ form. Figures are in the README's results table with the run that made them.
      - B
      - sf_cold is a locked corner; fs runs with the crossings
      - signoff run (sf_cold); ``make crossings`` (fs_cold)
-     - done: sf_cold in CI (run C); fs at the crossings in part (doc/crossings.md)
+     - done: sf_cold in CI (run C); fs at the crossings, every block bench met its checks (doc/crossings.md)
    * - R8
      - model agreement of 1 % unreachable at low R
      - B
@@ -307,3 +307,22 @@ form. Figures are in the README's results table with the run that made them.
        period
      - ``make seq`` and the seq bench in CI; convtime (latency 60 host cycles)
      - done: 16 phases at a 300 ns reference period read right (run F); 12 cycles fail 28 checks
+   * - W1
+     - function_tt was never judged in CI: the whole bench's runs waited about 55 minutes behind
+       the ring benches in signoff's row order and were cut at 3 minutes, while the agree bench
+       and its planted fault ended CI on five of eight cores
+     - A
+     - every run of the main configuration starts at once (-j 72); the whole deck runs tt at
+       nice -15 and the other corners at nice 19, cut at 75 minutes; the drawn core's stream at
+       nice -15
+     - the README's clean-clone CI run (whole.code_err at tt, CI wall time)
+     - see the README's results table
+   * - W2
+     - the agree bench's transient ran two reference periods past the 64th whatever EOC did, so
+       the planted fault (EOC on the 32nd edge) simulated a whole conversion for half of one
+     - C
+     - the transient ends four sensing periods after EOC (``stop when`` and ``resume``, EOC
+       watched from 5 ns after GO)
+     - hand runs at tt, 2026-12-25: 339 against 339 in 1258 s; the fault 170 against 339 in
+       795 s (doc/model.md, sections 4 and 5)
+     - done

@@ -14,6 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 DERATE_PCT = 5
 CONFIG_FILES = ["config.mk", "marten_seq.sdc", "tracks.tcl", "fastroute.tcl", "sta.tcl"]
+# a flow or STA step not ended after this many seconds is taken as hung: in CI the flow shares
+# the cores with every other run of the main configuration (Makefile)
+HUNG_S = 6000
 
 
 def fail(message):
@@ -53,7 +56,7 @@ def main():
     # --- stock flow to the routed, filled design -------------------------------------------
     with open(work / "flow.log", "w") as log:
         done = subprocess.run(["make", "-C", flow_home, "finish"], env=env, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=1800)
+                              stderr=subprocess.STDOUT, timeout=HUNG_S)
     if done.returncode != 0:
         print((work / "flow.log").read_text()[-3000:], file=sys.stderr)
         fail(f"ORFS stopped with status {done.returncode}, log in {work / 'flow.log'}")
@@ -76,7 +79,7 @@ def main():
                SLOW_LIB_FILES=str(platform / "sg13g2_stdcell_slow_1p08V_125C.lib"),
                FAST_LIB_FILES=str(platform / "sg13g2_stdcell_fast_1p32V_m40C.lib"))
     sta = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(config / "sta.tcl")],
-                         env=env, capture_output=True, text=True, timeout=600)
+                         env=env, capture_output=True, text=True, timeout=HUNG_S)
     (work / "sta.log").write_text(sta.stdout + sta.stderr)
     if sta.returncode != 0:
         fail(f"OpenSTA session stopped with status {sta.returncode}, log in {work / 'sta.log'}")

@@ -43,7 +43,8 @@ signed-off design**: see the results and `signoff/pending`.
 
 `.ci/run` runs `make setup`, `make test` and prints `signoff/pending` and its wall time; it works
 with an empty HOME. `make signoff` runs the two configurations side by side, the drawn core's on
-one thread and the main one on ten (`MAIN_JOBS`), and prints both verdicts.
+one thread at raised priority and the main one with all of its 67 runs started at once
+(`MAIN_JOBS`, 72), and prints both verdicts.
 
 The project needs **signoff** (on PATH on this machine), the project's
 sign-off tool. `signoff run signoff/marten.toml` judges every locked row of the specification

@@ -21,22 +21,31 @@ transistors does not apply and res, cap and hbt stay at their defaults.
 
 ## 2. Results
 
-The crossings ran on 2026-12-24 in two sessions: beside run C of the README at the lowest
-priority (ms_tff, part of the counters and of ms_tcd), and then alone on two or three cores
-(`signoff sim -j 2` or `-j 3`, 20:55 to 22:49) for ms_lsh, ms_lsd, blk_leak, ringstart and
+The crossings ran in three sessions. On 2026-12-24 they ran beside run C of the README at the
+lowest priority (ms_tff, part of the counters and of ms_tcd), and then alone on two or three
+cores (`signoff sim -j 2` or `-j 3`, 20:55 to 22:49) for ms_lsh, ms_lsd, blk_leak, ringstart and
 the corners of ms_tcd and the counters that had been starved of the processor in the first
 session. The runs of the first session that stopped at their bench's 30-minute limit before they
-simulated anything were run again in the second.
+simulated anything were run again in the second. The counter bench stopped at that limit in both
+sessions at fs_cold_high_h, fs_hot_low_h and sf_hot_high_h. These three ran on the schematics on
+2026-12-25 from 02:52 to 03:17 UTC, alone on three cores with one run a core (`signoff sim -j 3`)
+and a limit of 60 minutes. Each took 23 to 25 minutes of its core (31,000 to 35,000 time steps
+over the 8 us window with trtol=1), so the default limit of 30 minutes left no room for a shared
+processor. Copies of the three decks that also wrote their waveforms (03:22 to 03:45 UTC, same
+cores) gave the same counts. In them both counters advance by one on every clock edge, and the
+slowest carry of the three crossings (fs_hot_low_h, 255 to 256) reaches bit 8 26.7 ns after its
+clock edge, about 3.5 ns a stage, well inside the sequencer's SETTLE (32 cycles, 640 ns at
+50 MHz).
 
-Every run that finished met its checks. ms_tff toggled up to 143 MHz at ss_cold (the sensing ring runs at about
+Every run met its checks. ms_tff toggled up to 143 MHz at ss_cold (the sensing ring runs at about
 18 MHz there) and cleared and held at every crossing. Both counters counted exactly 300 and 200
-edges at ss_cold and ff_hot_low; at the other three crossings the counter bench stopped at its
-30-minute limit twice and is not measured. ms_tcd set EOC on the 64th reference edge, held it, and gave no false EOC in 1024-cycle
-mode at all ten crossings, with a latch hold margin of at least 1.8 ns and a stop delay from
-4.0 ns (sf_hot_high) to 26 ns (ss_cold). ms_lsh kept its levels at both ends of VHOST; its
-slowest edge is the falling one at ss_cold with VHOST at 1.32 V (25 ns), which the sequencer's
-two-read capture and its settle time absorb. ms_lsd cleared at every crossing. The disabled
-blocks drew at most 179 nA at ff, 0.7 V, 125 C, and ms_osc started within one cycle everywhere.
+edges at all five crossings, with every bit at its rail when read. ms_tcd set EOC on the 64th
+reference edge, held it, and gave no false EOC in 1024-cycle mode at all ten crossings, with a
+latch hold margin of at least 1.8 ns and a stop delay from 4.0 ns (sf_hot_high) to 26 ns
+(ss_cold). ms_lsh kept its levels at both ends of VHOST; its slowest edge is the falling one at
+ss_cold with VHOST at 1.32 V (25 ns), which the sequencer's two-read capture and its settle time
+absorb. ms_lsd cleared at every crossing. The disabled blocks drew at most 179 nA at ff, 0.7 V,
+125 C, and ms_osc started within one cycle everywhere.
 
 ### ms_tcd (blk_tcd), from the run folders
 
@@ -55,9 +64,8 @@ blocks drew at most 179 nA at ff, 0.7 V, 125 C, and ms_osc started within one cy
 
 
 The tables below were made by `benches/crossings_table.py` from `build/crossings/` and the run
-folders ('no value': the run did not finish; the three corners of the counters that are missing
-stopped at the bench's 30-minute limit in both sessions, the second time at the lowest priority
-beside a CI run).
+folders. The counters' rows for fs_cold_high_h, fs_hot_low_h and sf_hot_high_h come from the third
+session.
 
 ### ms_tff (blk_tff)
 
@@ -75,9 +83,9 @@ beside a CI run).
 |---|---|---|---|
 | ss_cold_h | 300 | 200 | 1 |
 | ff_hot_low_h | 300 | 200 | 1 |
-| fs_cold_high_h | no value | no value | no value |
-| fs_hot_low_h | no value | no value | no value |
-| sf_hot_high_h | no value | no value | no value |
+| fs_cold_high_h | 300 | 200 | 1 |
+| fs_hot_low_h | 300 | 200 | 1 |
+| sf_hot_high_h | 300 | 200 | 1 |
 
 ### ms_lsh (blk_lsh)
 

@@ -255,3 +255,14 @@ minutes (0.459 code), so the deck keeps 0.2 ns everywhere. Open: the cause is no
    sequencer bench runs the short reset at 300 ns over 16 phases. The first conversion after a
    reset now takes 60 host cycles of latency instead of 52 (latency_cycles, used by conv_time),
    8 us more at 1 MHz, where a single cycle of CLEAR would have been enough.
+35. **CI ended with a few cores busy and the whole bench out of its time (run E).** signoff hands
+   a configuration's runs to its threads in row order, so with ten threads the agree bench's five
+   runs started after about 55 minutes of tsweep and mismatch and ran on five cores for the last
+   12 minutes of the rows, and its planted fault then ran five more on five cores for 20 minutes,
+   while the whole bench, cut at 3 minutes, never measured function_tt. Fix: the main
+   configuration starts its 67 runs at once (-j 72) and the drawn core's stream runs at nice -15,
+   so that every core stays busy to the end of the rows; the whole deck runs tt at nice -15 and
+   the other corners at nice 19 (doc/attempts/function.md); the agree bench's transient ends four
+   sensing periods after EOC, which halves the planted fault's conversions (32 reference edges);
+   the benches' minutes and the internal time-outs only end runs that hang, since a run now takes
+   several times its time alone.

@@ -83,7 +83,10 @@ steps are as follows:
    ms_tcd and ms_cnt_r wired as in ms_core. GO and CLR come from sources through 2 kOhm with
    100 ps edges, MODE through 2 kOhm. QS0, QS1 and EOC each drive an ms_lsh, QS1B drives the
    first ms_tffl of ms_cnt_s, and the nets carry ms_core's wire loads. The transistor count is
-   the number of QS0 toggles after RUN rises, up to four sensing periods after the stop.
+   the number of QS0 toggles after RUN rises. The transient ends four sensing periods after EOC
+   rises (ngspice's `stop when` and `resume`, EOC watched from 5 ns after GO, since it floats
+   near VDD/2 at power-up under CLR), or, where EOC never rises, two reference periods past
+   the 64th.
 3. The rings' frequencies make the model's table in the run folder. Its stop delay is the one
    value taken from the transistor conversion (the 64th ROUT edge to RUN falling), held at the
    same share of a sensing period at the other temperatures, since delta f1 moves the count by
@@ -128,7 +131,11 @@ eight cores, extracted ms_osc, table at -40, -25, 27 and 125 C). Its figures are
 The waveform of run E's ss_cold conversion was read: RUN rises once (267 ns), ROUT rises 64
 times to EOC with periods from 193.98 to 194.21 ns, the first 1.05 periods after RUN, RUN falls
 19 ns after EOC, and QS0 toggles 246 times after RUN, the last 5 ns after RUN falls, and not
-again in the 0.53 us left of the window. The other corners' waveforms were not read.
+again in the 0.53 us left of the window. The waveform of the tt hand run of 2026-12-25 (below,
+transient ending after EOC) was read the same way: RUN rises once (104 ns), ROUT rises 64 times
+to EOC with periods from 75.04 to 75.07 ns, the first 1.01 periods after RUN, RUN falls 5.6 ns
+after EOC, and QS0 toggles 339 times after RUN, the last 7.3 ns after RUN falls, in a window that
+ends 51 ns after it. The waveforms of sf_cold, ff_cold and ff_hot were not read.
 
 The planted fault below was caught there at every corner's run of the row, and the fault's five
 runs took 20 minutes side by side. The hand runs that came before it are described next.
@@ -165,8 +172,14 @@ ss_cold (ring runs 267 s, conversion 917 s) and 27.5 at ff_hot. A Newton iterati
 the conversion's 850 PSP devices takes about 6 ms, with about four an accepted time point
 (`rusage`, 400 ns at tt). The ring edges set the time step, not its bound: with the largest step
 at a fiftieth of a sensing period the tt conversion took 38,700 points against 37,400 at a
-hundredth, 17 minutes, and counted the same 339. The bench's `minutes` is 60, since CI runs it
-beside other runs on ten threads. sf_cold and ff_cold were not run by hand.
+hundredth, 17 minutes, and counted the same 339. sf_cold and ff_cold were not run by hand.
+
+With the transient ending four sensing periods after EOC, a hand run at tt (2026-12-25,
+`signoff sim`, one thread on a machine with three other runs) counted 339 against 339 from the
+model, with delta f1 0.498 and the same step_c, in 1258 s (ring runs 282 s, conversion 977 s,
+36,408 points). The window closed 57 ns after EOC, where it used to close 196 ns after it. In CI
+every run of the main configuration starts at once and shares the cores (Makefile), so the
+bench's `minutes` (110) only ends a run that hangs.
 
 ## 5. Planted fault
 
@@ -178,6 +191,7 @@ model_agreement at all five corners, which costs five runs of this bench.
 A hand run at tt (`signoff sim` of the bench in a patched copy of the project, 2026-12-24,
 extracted ms_osc) read 32 reference edges to EOC, 170 codes on transistors against 339 from the
 model, and count_err_pct = 99.4, so the row fails as intended. It took 981 s, of which the
-conversion took 671 s, because the window still runs to 66 reference periods after GO. The
-other four corners of the fault were not run by hand; a fault run costs about five times the
-bench's time at one corner.
+conversion took 671 s, because the window then ran to 66 reference periods after GO. With the
+transient ending after EOC the same hand run (2026-12-25) read the same figures in 795 s, its
+conversion 512 s, half of the unpatched one. The other four corners of the fault were not run
+by hand; a fault run costs about five times the bench's time at one corner.
