@@ -212,14 +212,16 @@ form. Figures are in the README's results table with the run that made them.
      - B
      - ``make conv1024``: one 1024-cycle ms_core conversion at tt, ms_cnt_s past overflow
      - recorded run
-     - recorded on the rings stacked two high (doc/records.md); not repeated on the present rings
+     - 1024-cycle conversion recorded on the rings stacked two high (doc/records.md); not
+       repeated on the present rings; ms_cnt_s past overflow at tt (schematic, 2026-12-25): bit
+       14 set 31 ns after the 4096th edge and held, the low bits wrapped to 4
    * - C3
      - accuracy is measured with one ring stopped
      - B
      - both rings together in the extracted ms_osc with a real supply impedance near
        whole-number R; the ratio change added to the trimmed error
      - recorded run
-     - recorded on the first drawn core (doc/records.md): under 0.06 C after the trim; not repeated on the present core
+     - recorded on the present core at tt (doc/records.md, section 3): at most 0.032 C after the trim
    * - C4
      - a reset mid-run can restart the reference ring before it rests
      - B
@@ -315,8 +317,9 @@ form. Figures are in the README's results table with the run that made them.
      - every run of the main configuration starts at once (-j 72); the whole deck runs tt at
        nice -15 and the other corners at nice 19, cut at 75 minutes; the drawn core's stream at
        nice -15
-     - the README's clean-clone CI run (whole.code_err at tt, CI wall time)
-     - see the README's results table
+     - run G, the README's clean-clone CI run (whole.code_err at tt, CI wall time)
+     - done for function_tt: 0.652 code in 58 minutes in run G; CI took 100 minutes against the
+       90 aimed at (ci-time in signoff/pending); function stays open at the other corners
    * - W2
      - the agree bench's transient ran two reference periods past the 64th whatever EOC did, so
        the planted fault (EOC on the 32nd edge) simulated a whole conversion for half of one

@@ -69,47 +69,44 @@ CI: `make crossings`, `make coupling`, `make conv1024` (doc/crossings.md, doc/re
 
 ## Results
 
-Figures come from **run E**: `.ci/run` from a fresh clone of commit 2e44490 ("agree: -25 C in the
-model's table ..."), 8 cores, empty HOME, started 22:33 on 2026-12-24, wall time 6,454 s
-(108 minutes). ms_osc is its **extracted layout** (Magic, capacitance only) in every bench that
-holds it; the other blocks are schematics with junction areas and estimated wire loads. Run E's
+Figures come from **run G**: `.ci/run` from a fresh clone of commit 90c4437 ("CI: every main run
+starts at once ..."), 8 cores, empty HOME, started 04:09 on 2026-12-25, wall time 5,978 s
+(100 minutes). ms_osc is its **extracted layout** (Magic, capacitance only) in every bench that
+holds it; the other blocks are schematics with junction areas and estimated wire loads. Run G's
 verdicts: `signoff/marten.toml` **SIGNOFF OPEN** (everything that failed is in `signoff/pending`),
-`signoff/marten_osc.toml` **SIGNOFF PASS**. The commits after it change the sequencer's long
-CLEAR (12 to 20 host cycles) and its bench (review V1, V5), the whole bench's time-out (10 to
-3 minutes) and documents; the rows they touch were run again with `signoff sim` on that tree
-(runs named **F** below), not by a whole CI run.
+`signoff/marten_osc.toml` **SIGNOFF PASS**. The commit after it changes the overflow record's
+deck (not run in CI), `signoff/pending` (keys and reasons) and documents.
 
-| row | limit | worst figure | where | source | state | run |
-|---|---|---|---|---|---|---|
-| ratio_slope | >= 0.05 %/C | 0.126 %/C | ss_cold, 0.8 V (greatest 0.170 at sf_cold, 0.7 V) | extracted ms_osc | met at all twelve points | E |
-| trim_error | within +-5 C | 11.07 C | ss_cold, 0.9 V (tt 0.7 / 0.8 / 0.9 V: 4.13, 0.45, 3.08 C) | extracted ms_osc | **not met**, pending (doc/attempts/trim_error.md) | E |
-| mismatch_cold | mean +- 3 sigma within +-2.5 C | +2.26 C (mean +0.48, sigma 0.59) | tt, 30 samples | extracted ms_osc | met | E |
-| mismatch_hot | mean +- 3 sigma within +-2.5 C | -2.06 C (mean -0.42, sigma 0.54) | tt, 30 samples | extracted ms_osc | met | E |
-| conv_time | <= 400 us | 250.9 us (E, 52 host cycles); 258.9 us (F, 60 cycles) | ss_cold | extracted ms_osc + RTL in Icarus | met | E, F |
-| power_conv | <= 40 uW | 28.6 uW | tt | schematic with extracted ms_osc | met | E |
-| idle_current | <= 1 uA | 0.711 uA | ff_hot | schematic with extracted ms_osc | met | E |
-| function_tt | within +-1 code | not measured in CI (cut at 10 minutes); 0.333 code in a hand run of 51 minutes (six-stage stop delay) | tt | schematic with extracted ms_osc | **pending**, out of reach in CI's time (doc/attempts/function.md) | E; hand run |
-| function | within +-1 code | not measured in CI; hand runs 0.459 code at ss_cold (129 minutes), 0.263 at ff_hot | every corner | schematic with extracted ms_osc | **pending**, as function_tt | E; hand runs |
-| ring_start (marten.toml) | <= 3 cycles | 1 cycle | every corner | schematic with extracted ms_osc | met | E |
-| ring_start, DRC, LVS, extraction, faults (marten_osc.toml) | | 1 cycle at every corner; no violation; 356 devices match; tie_pitch and ref_ring_even caught | | extracted ms_osc (layout) | met (SIGNOFF PASS) | E |
-| model_agreement | <= 1 % | 0.41 % (model 247, transistors 246) | ss_cold (0 % at the other four) | model against schematic with extracted ms_osc | met | E |
-| seq_bench, seq_checks, seq_reset | 0 / >= 100 / 0 | 0 failures, 322 checks, 0 unknown bits (E); 0, 501, 0 (F) | | RTL and model in Icarus | met | E, F |
-| flow_routed, flow_slack_slow, flow_slack_fast, flow_derate | 0 / >= 0 / >= 0 / >= 5 % | 0 violations, 0.296 ns, 0.087 ns (hold), 5 % (E); 0, 0.297, 0.095 ns, 5 % (F) | kit slow and fast Liberty | RTL through OpenROAD | met | E, F |
-| faults (marten.toml) | caught | tcd_tap_moved caught by model_agreement, seq_no_scale by seq_bench | | as their rows | met | E |
-| supply_sensitivity (stretch) | <= 0.2 C/mV | 0.63 C/mV | tt, 27 C | extracted ms_osc | not met (gates nothing) | E |
-| quant_step (stretch) | <= 0.25 C | 0.200 C | ss_cold | model (table from extracted ms_osc) | met | E |
+| row | limit | worst figure | where | source | state |
+|---|---|---|---|---|---|
+| ratio_slope | >= 0.05 %/C | 0.126 %/C | ss_cold, 0.8 V (greatest 0.170 at sf_cold, 0.7 V) | extracted ms_osc | met at all twelve points |
+| trim_error | within +-5 C | 11.07 C | ss_cold, 0.9 V (tt 0.7 / 0.8 / 0.9 V: 4.13, 0.45, 3.08 C) | extracted ms_osc | **not met**, pending, out of reach (doc/attempts/trim_error.md) |
+| mismatch_cold | mean +- 3 sigma within +-2.5 C | +2.26 C (mean +0.48, sigma 0.59) | tt, 30 samples | extracted ms_osc | met |
+| mismatch_hot | mean +- 3 sigma within +-2.5 C | -2.06 C (mean -0.42, sigma 0.54) | tt, 30 samples | extracted ms_osc | met |
+| conv_time | <= 400 us | 258.9 us (60 host cycles of latency) | ss_cold | extracted ms_osc + RTL in Icarus | met |
+| power_conv | <= 40 uW | 28.6 uW | tt | schematic with extracted ms_osc | met |
+| idle_current | <= 1 uA | 0.711 uA | ff_hot | schematic with extracted ms_osc | met |
+| function_tt | within +-1 code | 0.652 code (d1 = d2 = 335 against 64 f1/f2 = 335.65), 58 minutes | tt | schematic with extracted ms_osc | met |
+| function | within +-1 code | tt 0.652 code; the other four corners cut at 75 minutes (hand runs: 0.459 code at ss_cold in 129 minutes, 0.263 at ff_hot) | every corner | schematic with extracted ms_osc | **not met in CI's time**, pending (doc/attempts/function.md) |
+| ring_start (marten.toml) | <= 3 cycles | 1 cycle | every corner | schematic with extracted ms_osc | met |
+| ring_start, DRC, LVS, extraction, faults (marten_osc.toml) | | 1 cycle at every corner; no violation; 356 devices match; tie_pitch and ref_ring_even caught | | extracted ms_osc (layout) | met (SIGNOFF PASS) |
+| model_agreement | <= 1 % | 0.41 % (model 247, transistors 246) | ss_cold (0 % at the other four) | model against schematic with extracted ms_osc | met |
+| seq_bench, seq_checks, seq_reset | 0 / >= 100 / 0 | 0 failures, 501 checks, 0 unknown bits | | RTL and model in Icarus | met |
+| flow_routed, flow_slack_slow, flow_slack_fast, flow_derate | 0 / >= 0 / >= 0 / >= 5 % | 0 violations, 0.297 ns, 0.095 ns (hold), 5 % | kit slow and fast Liberty | RTL through OpenROAD | met |
+| faults (marten.toml) | caught | tcd_tap_moved caught by model_agreement, seq_no_scale by seq_bench | | as their rows | met |
+| supply_sensitivity (stretch) | <= 0.2 C/mV | 0.63 C/mV | tt, 27 C | extracted ms_osc | not met (gates nothing) |
+| quant_step (stretch) | <= 0.25 C | 0.200 C | ss_cold | model (table from extracted ms_osc) | met |
 
-Other figures of run E (tsweep, extracted ms_osc): R = f1/f2 from 3.84 (ss_cold, 0.7 V, -40 C) to
+Other figures of run G (tsweep, extracted ms_osc): R = f1/f2 from 3.84 (ss_cold, 0.7 V, -40 C) to
 7.58 (ff_hot, 0.9 V, 125 C); f2 at least 5.15 MHz (ss_cold, 0.7 V). The correction
 (`model/correction.toml`, 1/x, least worst error, D27 = 5415, fitted on run C's tsweep at tt,
-0.8 V) leaves 0.45 C there in run E, whose ring benches start from typical periods. Each tsweep
-point took 28 to 30 minutes and each mismatch sample 4.3 to 5.2 minutes on ten threads; the agree
-bench took 20 to 28 minutes a corner, and its planted fault, which runs after every row, 20
-minutes. The error budget and the datasheet's tables and curves come from run E
-(`make budget` and `make datasheet-plots` with `RUN` set to its folder).
-
-Runs F (`signoff sim` on the tree after run E, 2026-12-25): convtime at the five corners (102.8 to
-258.9 us), seq (failures 0, checks 501, reset_x 0) and flow, all with the long CLEAR of 20 cycles.
+0.8 V) leaves 0.45 C there. All 67 runs of the main configuration started at once: each tsweep
+point took 74 to 77 minutes, each mismatch sample 41 to 42 minutes and the agree bench 78 to
+85 minutes a corner on the shared cores, the rows 85 minutes in all; the whole bench at tt, at
+raised priority, 58 minutes; the planted faults 15 minutes after the rows. The ring figures,
+mismatch, power, idle current and the agree bench read as in run E (commit 2e44490, 108 minutes).
+The error budget and the datasheet's tables and curves come from run G (`make budget` and
+`make datasheet-plots` with `RUN` set to its folder).
 
 Recorded runs outside CI are in doc/records.md (1024-cycle conversion, counter overflow, ring
 coupling) and doc/crossings.md (block benches at the corner crossings).

@@ -219,6 +219,14 @@ A hand run at ss_cold of the present design (four-stage stop delay, 0.2 ns, one 
 cores busy) took 129 minutes and completed: d1 = d2 = 245 against 64 r = 245.46 (code_err
 0.459), 64 reference edges in each conversion, eoc_held 1, dfs 0.492 and 0.492.
 
-The deck is back at 0.2 ns at every corner, the bound with which every completed run was made,
-and its `minutes` is now 45, so that CI ends inside its 120-minute cut-off, and the rows
-function_tt and function are pending (signoff/pending).
+A hand run at tt of the present design (2026-12-25, four-stage stop delay, 0.2 ns, one thread,
+four to six other runs on the machine) took 57 minutes (3,396 s) and completed: d1 = d2 = 335
+against 64 r = 335.65 and 335.64 (code_err 0.652), 64 reference edges in each conversion,
+eoc_held 1, first edges 1.095 (sensing) and 1.016 (reference), dfs 0.496 and 0.496, f1 69.83 MHz
+and f2 13.32 MHz.
+
+The deck is back at 0.2 ns at every corner, the bound with which every completed run was made.
+In CI every run of the main configuration starts at once; the deck raises tt's priority (nice
+-15), so that it keeps a core, and lowers the other corners' to nice 19, and its `minutes` is 75,
+a fifth over the tt hand run. function_tt is judged in CI; function stays pending at the other
+corners (doc/attempts/function.md).

@@ -266,3 +266,19 @@ minutes (0.459 code), so the deck keeps 0.2 ns everywhere. Open: the cause is no
    sensing periods after EOC, which halves the planted fault's conversions (32 reference edges);
    the benches' minutes and the internal time-outs only end runs that hang, since a run now takes
    several times its time alone.
+36. **The overflow record stopped with 'timestep too small' at CLR (cnt_ovf, tt).** The run
+   stopped at 48.83 us, 7.7 ns after a clock edge and away from every source breakpoint, while bit
+   3 toggled. The last step was 6.25e-21 s, an eighth of ngspice's smallest step, so Newton had
+   failed at every step down to the floor. CLR was named only because it sits near 0 V, where the
+   tolerance is 1 uV, and comes early in the node list. Cause: the deck gave no largest step, so
+   ngspice allowed 5 ns (tstep). Once bit 2 had settled the step grew to 1 to 2 ns, the next
+   stage's toggle fell inside it, and after Newton failed no smaller step converged, as in note
+   17. With the default trtol the same deck stops within 2.3 ns (identical message), right after
+   a 0.7 ns step in which bit 3 fell from 0.165 to 0.025 V, and trtol = 1 only made such steps
+   rarer (20 % of time points rejected). No node lacks capacitance, and the smallest step in a
+   1.1 us trace was 0.94 ps, so no breakpoints piled up. Fix (benches/blocks/cnt_ovf.sp): a
+   largest step of 0.2 ns with the default trtol, which ran 300 ns from the same start with 1
+   rejected point of 1,610. The bound costs about 77 s of ngspice a microsecond, so the clock
+   went from 40 to 62.5 MHz (bit 2 switches 3.5 ns after an edge, within the 8 ns high phase) to
+   keep the 4,100 edges near an hour. The record then ran to the end (Recorded runs outside CI,
+   section 2).

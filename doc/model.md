@@ -128,6 +128,10 @@ eight cores, extracted ms_osc, table at -40, -25, 27 and 125 C). Its figures are
 | ff_cold | 361 | 361 | 0.493 | 0 | 0.102 | 1464 |
 | ff_hot | 486 | 486 | 0.479 | 0 | 0.102 | 1710 |
 
+Run G (clean-clone CI of 2026-12-25, every run of the main configuration sharing the cores,
+transient ending after EOC) gave the same counts, delta f1 and step_c at all five corners, with
+agree_runtime_s from 4677 to 5085; the planted fault's five runs took 647 to 868 s after the rows.
+
 The waveform of run E's ss_cold conversion was read: RUN rises once (267 ns), ROUT rises 64
 times to EOC with periods from 193.98 to 194.21 ns, the first 1.05 periods after RUN, RUN falls
 19 ns after EOC, and QS0 toggles 246 times after RUN, the last 5 ns after RUN falls, and not
@@ -179,7 +183,9 @@ With the transient ending four sensing periods after EOC, a hand run at tt (2026
 model, with delta f1 0.498 and the same step_c, in 1258 s (ring runs 282 s, conversion 977 s,
 36,408 points). The window closed 57 ns after EOC, where it used to close 196 ns after it. In CI
 every run of the main configuration starts at once and shares the cores (Makefile), so the
-bench's `minutes` (110) only ends a run that hangs.
+bench's `minutes` (110) only ends a run that hangs. A hand run at ff_hot the same day (one thread,
+three other runs on the machine) counted 486 against 486, delta f1 0.479, step_c 0.102 C, in
+1479 s (ring runs 335 s, conversion 1143 s).
 
 ## 5. Planted fault
 
@@ -193,5 +199,6 @@ extracted ms_osc) read 32 reference edges to EOC, 170 codes on transistors again
 model, and count_err_pct = 99.4, so the row fails as intended. It took 981 s, of which the
 conversion took 671 s, because the window then ran to 66 reference periods after GO. With the
 transient ending after EOC the same hand run (2026-12-25) read the same figures in 795 s, its
-conversion 512 s, half of the unpatched one. The other four corners of the fault were not run
-by hand; a fault run costs about five times the bench's time at one corner.
+conversion 512 s, half of the unpatched one. At ss_cold the patched copy read 32 reference edges,
+124 codes against 247 and count_err_pct = 99.2 in 741 s (conversion 417 s). sf_cold, ff_cold and
+ff_hot of the fault were not run by hand.

@@ -23,11 +23,30 @@ about 77 us of circuit time at tt, about 5.5 hours at the whole bench's step.
 
 ## 2. ms_cnt_s past overflow (make conv1024, second part)
 
-`benches/blocks/cnt_ovf.sp` clocks ms_cnt_s alone through 4,100 carries at 40 MHz and checks that
-bit 14 sets and stays set. Its run at tt (same date and design as section 1) stopped at 48.8 us of
-105 us with 'timestep too small' at CLR, a node held low through 2 kOhm, so the overflow was not
-reached and the check gave no result. The bench already runs with trtol = 1 for the same kind of
-stop. Open, in signoff/pending (ovf-record).
+`benches/blocks/cnt_ovf.sp` clocks the schematic ms_cnt_s alone from a source through 1 kOhm
+(1 ns edges) for 4,100 rising edges and checks that bit 14 (ms_ovf) sets on the carry out of
+bit 13 and stays set while bits 2 to 13 wrap. It ran at tt (0.8 V, 27 C) on 2026-12-25 with
+`signoff sim signoff/marten.toml cnt_ovf --corner tt -j 1`, one ngspice thread beside other
+runs on the remaining cores, and took 4,171 s (378,223 time points, about 1 s an edge).
+
+The first run (40 MHz, no step bound, trtol = 1) stopped at 48.83 us with 'timestep too
+small' at CLR, 7.7 ns after the edge that takes the count from 1949 to 1950, while bit 3
+toggled. The bench now runs with a largest step of 0.2 ns and a 62.5 MHz clock, for the
+reason given in design note 36. The figures of the run are given below.
+
+| figure | value |
+|---|---|
+| bits 2 to 13, 5 ns before the 4096th edge | 4095 |
+| bit 14 before the 4096th edge (highest from 0.2 us) | 77 uV |
+| bit 14 rises through VDD/2 | 30.85 ns after the 4096th edge starts |
+| bits 2 to 13 after 4,100 edges | 4 |
+| bit 14 from 65.7 us to the end (lowest) | 0.79999 V |
+| ovf_ok | 1 |
+
+The waveform was read across the overflow. Bit 13 rose once (32.88 us) and fell once
+(65.648 us, 28 ns after the 4096th edge), and bit 14 rose 2.4 ns later and never fell. Bit 2
+toggled on every one of the 4,100 edges (2,050 rises) and bit 3 on every second (1,025), both
+before and after the wrap. The run does not cover other corners or the extracted counter.
 
 ## 3. Both rings together against each alone (make coupling)
 

@@ -9,10 +9,12 @@ function stays out of reach at the four other corners.
 
 ## 1. Best figures
 
-The whole bench has finished only in hand runs (`signoff sim`, one thread, every core busy).
+The whole bench has finished in CI at tt (run G of the README) and in hand runs (`signoff sim`,
+one thread, other cores busy).
 
 | corner | code_err | run time | design | source |
 |---|---|---|---|---|
+| tt | 0.652 | 58 min | present design | extracted ms_osc, run G (CI, nice -15) |
 | tt | 0.652 | 57 min | present design | extracted ms_osc, hand run of 2026-12-25 |
 | tt | 0.333 | 51 min | six-stage stop delay | extracted ms_osc, hand run |
 | ff_hot | 0.263 | 47 min | six-stage stop delay | extracted ms_osc, hand run |
@@ -68,7 +70,8 @@ stay out of reach: ss_cold alone needs about two hours of a core.
    tt, the one corner at 0.8 V, at nice -15, which keeps a core for it among 67 runs, and the
    other corners at nice 19, which leaves them only cores that no other run wants. The runs
    are cut at 75 minutes, a fifth over the hand run. The figures do not depend on the
-   priority. The CI figure is in the README's results table.
+   priority. In run G (clean-clone CI, 2026-12-25) tt read the same 0.652 code in 3,493 s, and
+   the other four corners were cut at 75 minutes (15 to 17 s of processor time each at 60 minutes).
 
 ## 4. What would close the row function
 
