@@ -25,13 +25,13 @@ form. Figures are in the README's results table with the run that made them.
        or time-out); RUN waits for a 0 to 1 of eoc
      - tb/seq_smoke_tb.sv (``make seq-smoke``); benches/whole.sp (two conversions back to back,
        the first from an unreset counter)
-     - open with the function rows: the first conversions of run C (ff_cold, sf_cold) counted 64 reference edges; both conversions with EOC held in hand runs at tt, ff_hot and ss_cold
+     - done at tt in CI (run G, both conversions, 64 reference edges each, EOC held) and in hand runs of the present design at the other four corners (2026-12-25 and earlier); open in CI at those four with the row function
    * - R2
      - COUNT captured before the sensing ripple settles
      - A
      - SETTLE of 32 host cycles, then two reads one cycle apart that must agree
      - tb/seq_smoke_tb.sv (a 0x0FFF to 0x1000 carry with a late last edge); whole bench at 50 MHz
-     - done in the smoke bench; whole bench in hand runs at tt and ff_hot
+     - done in the smoke bench; whole bench at tt in CI (run G) and in hand runs at every corner
    * - R3
      - EOC not held, so the rings could restart
      - A
@@ -206,7 +206,7 @@ form. Figures are in the README's results table with the run that made them.
      - B
      - the sequencer subtracts 1 from the settled count
      - tb/seq_smoke_tb.sv; whole bench at every corner
-     - done where measured: first conversions within 0.55 code at ff_cold and sf_cold (run C), both within 0.34 code at tt and ff_hot (hand runs, six-stage delay) and 0.46 code at ss_cold (hand run, present design)
+     - done: within 0.69 code at every corner in hand runs of the present design (tt 0.652 also in CI, run G; ss_cold 0.459, sf_cold 0.112, ff_cold 0.682, ff_hot 0.158)
    * - C2
      - no bench runs the 1024-cycle path on transistors
      - B

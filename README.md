@@ -74,7 +74,7 @@ starts at once ..."), 8 cores, empty HOME, started 04:09 on 2026-12-25, wall tim
 (100 minutes). ms_osc is its **extracted layout** (Magic, capacitance only) in every bench that
 holds it; the other blocks are schematics with junction areas and estimated wire loads. Run G's
 verdicts: `signoff/marten.toml` **SIGNOFF OPEN** (everything that failed is in `signoff/pending`),
-`signoff/marten_osc.toml` **SIGNOFF PASS**. The commit after it changes the overflow record's
+`signoff/marten_osc.toml` **SIGNOFF PASS**. The commits after it change the overflow record's
 deck (not run in CI), `signoff/pending` (keys and reasons) and documents.
 
 | row | limit | worst figure | where | source | state |
@@ -87,7 +87,7 @@ deck (not run in CI), `signoff/pending` (keys and reasons) and documents.
 | power_conv | <= 40 uW | 28.6 uW | tt | schematic with extracted ms_osc | met |
 | idle_current | <= 1 uA | 0.711 uA | ff_hot | schematic with extracted ms_osc | met |
 | function_tt | within +-1 code | 0.652 code (d1 = d2 = 335 against 64 f1/f2 = 335.65), 58 minutes | tt | schematic with extracted ms_osc | met |
-| function | within +-1 code | tt 0.652 code; the other four corners cut at 75 minutes (hand runs: 0.459 code at ss_cold in 129 minutes, 0.263 at ff_hot) | every corner | schematic with extracted ms_osc | **not met in CI's time**, pending (doc/attempts/function.md) |
+| function | within +-1 code | tt 0.652 code; the other four corners cut at 75 minutes (hand runs of the present design: ss_cold 0.459, sf_cold 0.112, ff_cold 0.682, ff_hot 0.158 code) | every corner | schematic with extracted ms_osc | **not met in CI's time**, pending (doc/attempts/function.md) |
 | ring_start (marten.toml) | <= 3 cycles | 1 cycle | every corner | schematic with extracted ms_osc | met |
 | ring_start, DRC, LVS, extraction, faults (marten_osc.toml) | | 1 cycle at every corner; no violation; 356 devices match; tie_pitch and ref_ring_even caught | | extracted ms_osc (layout) | met (SIGNOFF PASS) |
 | model_agreement | <= 1 % | 0.41 % (model 247, transistors 246) | ss_cold (0 % at the other four) | model against schematic with extracted ms_osc | met |

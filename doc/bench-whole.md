@@ -223,7 +223,14 @@ A hand run at tt of the present design (2026-12-25, four-stage stop delay, 0.2 n
 four to six other runs on the machine) took 57 minutes (3,396 s) and completed: d1 = d2 = 335
 against 64 r = 335.65 and 335.64 (code_err 0.652), 64 reference edges in each conversion,
 eoc_held 1, first edges 1.095 (sensing) and 1.016 (reference), dfs 0.496 and 0.496, f1 69.83 MHz
-and f2 13.32 MHz.
+and f2 13.32 MHz. Hand runs at the other corners the same day (same deck, one thread each, three
+runs side by side on an otherwise idle machine) also completed:
+
+| corner | d1, d2 | 64 r1, 64 r2 | code_err | nref | eoc_held | f1, f2 MHz | run time |
+|---|---|---|---|---|---|---|---|
+| sf_cold | 266, 266 | 266.11, 266.11 | 0.112 | 64, 64 | 1 | 42.09, 10.12 | 53 min |
+| ff_cold | 351, 351 | 351.68, 351.66 | 0.682 | 64, 64 | 1 | 131.00, 23.84 | 35 min |
+| ff_hot | 475, 475 | 474.99, 475.16 | 0.158 | 64, 64 | 1 | 141.66, 19.09 | 42 min |
 
 The deck is back at 0.2 ns at every corner, the bound with which every completed run was made.
 In CI every run of the main configuration starts at once; the deck raises tt's priority (nice

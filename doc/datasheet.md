@@ -327,7 +327,7 @@ The rows below stand in `signoff/pending`, each with its reason as recorded ther
 | Row | Reason |
 |---|---|
 | trim_error | out of reach for this topology and trim, kept at its best figure: 11.07 C at ss_cold, 0.9 V (tsweep on the extracted ms_osc, run G; tt 0.7, 0.8, 0.9 V: 4.13, 0.45, 3.08 C); the ratio's slope moves with process and supply by more than a one-point trim at 27 C and one typical correction can remove (error budget in doc/datasheet.md, section 7: process 8.5 C, supply 4.5 C), and in this kit no longer reference device has the higher threshold that would null it; analysis and three attempts in doc/attempts/trim_error.md; the switched load-capacitor trim of later work flattens only the supply part |
-| function | out of reach in CI's time at four of five corners, kept at its best figures: tt 0.652 code in CI (run G, 58 minutes at raised priority, row function_tt met), ss_cold 0.459 code in a hand run of 129 minutes, ff_hot 0.263 code in a hand run of 47 minutes (six-stage stop delay), and first conversions within 0.55 code at ff_cold and sf_cold in run C, whose second conversions stopped with 'timestep too small' at clr_h (cause not found); two conversions cost about 72,000 time points of 4 Newton iterations over 1,650 PSP devices at tt and 27 us of simulated time at ss_cold, so in CI the other corners run at the lowest priority and are cut at 75 minutes; analysis and attempts in doc/attempts/function.md |
+| function | out of reach in CI's time at four of five corners, kept at its best figures: tt 0.652 code in CI (run G, 58 minutes at raised priority, row function_tt met); hand runs of the present design, one thread each: ss_cold 0.459 code in 129 minutes, sf_cold 0.112 in 53, ff_cold 0.682 in 35 and ff_hot 0.158 in 42 (2026-12-25); ss_cold alone needs more than CI's cut-off, and the other three another 35 to 53 minutes of a core each beside the 85 minutes of the rows, so in CI they run at the lowest priority and are cut at 75 minutes; analysis and attempts in doc/attempts/function.md |
 
 The parts and records below are open, as recorded in `signoff/pending`.
 

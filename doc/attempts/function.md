@@ -16,10 +16,18 @@ one thread, other cores busy).
 |---|---|---|---|---|
 | tt | 0.652 | 58 min | present design | extracted ms_osc, run G (CI, nice -15) |
 | tt | 0.652 | 57 min | present design | extracted ms_osc, hand run of 2026-12-25 |
+| ss_cold | 0.459 | 129 min | present design | extracted ms_osc, hand run |
+| sf_cold | 0.112 | 53 min | present design | extracted ms_osc, hand run of 2026-12-25 |
+| ff_cold | 0.682 | 35 min | present design | extracted ms_osc, hand run of 2026-12-25 |
+| ff_hot | 0.158 | 42 min | present design | extracted ms_osc, hand run of 2026-12-25 |
 | tt | 0.333 | 51 min | six-stage stop delay | extracted ms_osc, hand run |
 | ff_hot | 0.263 | 47 min | six-stage stop delay | extracted ms_osc, hand run |
-| ss_cold | 0.459 | 129 min | present design | extracted ms_osc, hand run |
-| ff_cold, sf_cold | first conversion within 0.55 | stopped | present design | run C |
+| ff_cold, sf_cold | first conversion within 0.55 | stopped | present design, 0.4 ns step | run C |
+
+The hand runs of 2026-12-25 at sf_cold, ff_cold and ff_hot ran side by side on an otherwise idle
+machine, one thread each, with the deck of run G (0.2 ns step bound): both conversions ended at
+every corner, with 64 reference edges each and EOC held, so the present design meets the row's
+limit at all five corners outside CI.
 
 ## 2. Analysis
 
@@ -75,8 +83,9 @@ stay out of reach: ss_cold alone needs about two hours of a core.
 
 ## 4. What would close the row function
 
-At ss_cold two conversions last 27 us, 129 minutes of a core, and ff_cold and sf_cold have
-stopped with 'timestep too small' at clr_h in their second conversions. A whole circuit that
+At ss_cold two conversions last 27 us, 129 minutes of a core, more than CI's cut-off, and the
+other three corners need 35 to 53 minutes of a core each beside the 85 minutes of the rows. A
+whole circuit that
 costs less per time point, a higher step bound once the cause of the host-side 'timestep too
 small' is found, or a CI with more time would close it. None of these is a change to the IP, so
 the row is held in signoff/pending with the figures above.
