@@ -77,25 +77,25 @@ verdicts: `signoff/marten.toml` **SIGNOFF OPEN** (everything that failed is in `
 `signoff/marten_osc.toml` **SIGNOFF PASS**. The commits after it change the overflow record's
 deck (not run in CI), `signoff/pending` (keys and reasons) and documents.
 
-| row | limit | worst figure | where | source | state |
-|---|---|---|---|---|---|
-| ratio_slope | >= 0.05 %/C | 0.126 %/C | ss_cold, 0.8 V (greatest 0.170 at sf_cold, 0.7 V) | extracted ms_osc | met at all twelve points |
-| trim_error | within +-5 C | 11.07 C | ss_cold, 0.9 V (tt 0.7 / 0.8 / 0.9 V: 4.13, 0.45, 3.08 C) | extracted ms_osc | **not met**, pending, out of reach (doc/attempts/trim_error.md) |
-| mismatch_cold | mean +- 3 sigma within +-2.5 C | +2.26 C (mean +0.48, sigma 0.59) | tt, 30 samples | extracted ms_osc | met |
-| mismatch_hot | mean +- 3 sigma within +-2.5 C | -2.06 C (mean -0.42, sigma 0.54) | tt, 30 samples | extracted ms_osc | met |
-| conv_time | <= 400 us | 258.9 us (60 host cycles of latency) | ss_cold | extracted ms_osc + RTL in Icarus | met |
-| power_conv | <= 40 uW | 28.6 uW | tt | schematic with extracted ms_osc | met |
-| idle_current | <= 1 uA | 0.711 uA | ff_hot | schematic with extracted ms_osc | met |
-| function_tt | within +-1 code | 0.652 code (d1 = d2 = 335 against 64 f1/f2 = 335.65), 58 minutes | tt | schematic with extracted ms_osc | met |
-| function | within +-1 code | tt 0.652 code; the other four corners cut at 75 minutes (hand runs of the present design: ss_cold 0.459, sf_cold 0.112, ff_cold 0.682, ff_hot 0.158 code) | every corner | schematic with extracted ms_osc | **not met in CI's time**, pending (doc/attempts/function.md) |
-| ring_start (marten.toml) | <= 3 cycles | 1 cycle | every corner | schematic with extracted ms_osc | met |
-| ring_start, DRC, LVS, extraction, faults (marten_osc.toml) | | 1 cycle at every corner; no violation; 356 devices match; tie_pitch and ref_ring_even caught | | extracted ms_osc (layout) | met (SIGNOFF PASS) |
-| model_agreement | <= 1 % | 0.41 % (model 247, transistors 246) | ss_cold (0 % at the other four) | model against schematic with extracted ms_osc | met |
-| seq_bench, seq_checks, seq_reset | 0 / >= 100 / 0 | 0 failures, 501 checks, 0 unknown bits | | RTL and model in Icarus | met |
-| flow_routed, flow_slack_slow, flow_slack_fast, flow_derate | 0 / >= 0 / >= 0 / >= 5 % | 0 violations, 0.297 ns, 0.095 ns (hold), 5 % | kit slow and fast Liberty | RTL through OpenROAD | met |
-| faults (marten.toml) | caught | tcd_tap_moved caught by model_agreement, seq_no_scale by seq_bench | | as their rows | met |
-| supply_sensitivity (stretch) | <= 0.2 C/mV | 0.63 C/mV | tt, 27 C | extracted ms_osc | not met (gates nothing) |
-| quant_step (stretch) | <= 0.25 C | 0.200 C | ss_cold | model (table from extracted ms_osc) | met |
+| row | limit | worst figure | where | source | state | run |
+|---|---|---|---|---|---|---|
+| ratio_slope | >= 0.05 %/C | 0.126 %/C | ss_cold, 0.8 V (greatest 0.170 at sf_cold, 0.7 V) | extracted ms_osc | met at all twelve points | G |
+| trim_error | within +-5 C | 11.07 C | ss_cold, 0.9 V (tt 0.7 / 0.8 / 0.9 V: 4.13, 0.45, 3.08 C) | extracted ms_osc | **not met**, pending, out of reach (doc/attempts/trim_error.md) | G |
+| mismatch_cold | mean +- 3 sigma within +-2.5 C | +2.26 C (mean +0.48, sigma 0.59) | tt, 30 samples | extracted ms_osc | met | G |
+| mismatch_hot | mean +- 3 sigma within +-2.5 C | -2.06 C (mean -0.42, sigma 0.54) | tt, 30 samples | extracted ms_osc | met | G |
+| conv_time | <= 400 us | 258.9 us (60 host cycles of latency) | ss_cold | extracted ms_osc + RTL in Icarus | met | G |
+| power_conv | <= 40 uW | 28.6 uW | tt | schematic with extracted ms_osc | met | G |
+| idle_current | <= 1 uA | 0.711 uA | ff_hot | schematic with extracted ms_osc | met | G |
+| function_tt | within +-1 code | 0.652 code (d1 = d2 = 335 against 64 f1/f2 = 335.65), 58 minutes | tt | schematic with extracted ms_osc | met | G |
+| function | within +-1 code | tt 0.652 code; the other four corners cut at 75 minutes (hand runs of the present design: ss_cold 0.459, sf_cold 0.112, ff_cold 0.682, ff_hot 0.158 code) | every corner | schematic with extracted ms_osc | **not met in CI's time**, pending (doc/attempts/function.md) | G (tt); hand runs (other corners; ss_cold before 2026-12-25) |
+| ring_start (marten.toml) | <= 3 cycles | 1 cycle | every corner | schematic with extracted ms_osc | met | G |
+| ring_start, DRC, LVS, extraction, faults (marten_osc.toml) | | 1 cycle at every corner; no violation; 356 devices match; tie_pitch and ref_ring_even caught | | extracted ms_osc (layout) | met (SIGNOFF PASS) | G |
+| model_agreement | <= 1 % | 0.41 % (model 247, transistors 246) | ss_cold (0 % at the other four) | model against schematic with extracted ms_osc | met | G |
+| seq_bench, seq_checks, seq_reset | 0 / >= 100 / 0 | 0 failures, 501 checks, 0 unknown bits | | RTL and model in Icarus | met | G |
+| flow_routed, flow_slack_slow, flow_slack_fast, flow_derate | 0 / >= 0 / >= 0 / >= 5 % | 0 violations, 0.297 ns, 0.095 ns (hold), 5 % | kit slow and fast Liberty | RTL through OpenROAD | met | G |
+| faults (marten.toml) | caught | tcd_tap_moved caught by model_agreement, seq_no_scale by seq_bench | | as their rows | met | G |
+| supply_sensitivity (stretch) | <= 0.2 C/mV | 0.63 C/mV | tt, 27 C | extracted ms_osc | not met (gates nothing) | G |
+| quant_step (stretch) | <= 0.25 C | 0.200 C | ss_cold | model (table from extracted ms_osc) | met | G |
 
 Other figures of run G (tsweep, extracted ms_osc): R = f1/f2 from 3.84 (ss_cold, 0.7 V, -40 C) to
 7.58 (ff_hot, 0.9 V, 125 C); f2 at least 5.15 MHz (ss_cold, 0.7 V). The correction

@@ -232,6 +232,14 @@ runs side by side on an otherwise idle machine) also completed:
 | ff_cold | 351, 351 | 351.68, 351.66 | 0.682 | 64, 64 | 1 | 131.00, 23.84 | 35 min |
 | ff_hot | 475, 475 | 474.99, 475.16 | 0.158 | 64, 64 | 1 | 141.66, 19.09 | 42 min |
 
+The waveform of run G's tt run (whole.raw, the README's clean-clone CI) was read from RUN's
+edges. After the PRE pulse (30 to 119 ns) RUN rises at 0.515 and 6.195 us and falls at 5.329 and
+11.010 us; in each conversion ROUT rises 64 times, the first 1.02 periods after RUN, with a
+steady period of 75.10 ns (0.09 % from shortest to longest), the sensing clock rises 336 times
+with a period of 14.32 ns (0.7 % cycle to cycle at this deck's step bound and reltol), R = 5.2444
+in both, and VDD holds 0.800 V. The hand runs at the other corners were judged from the deck's
+measures only; their waveforms were not read.
+
 The deck is back at 0.2 ns at every corner, the bound with which every completed run was made.
 In CI every run of the main configuration starts at once; the deck raises tt's priority (nice
 -15), so that it keeps a core, and lowers the other corners' to nice 19, and its `minutes` is 75,
