@@ -3,6 +3,7 @@
 #   make setup       install what the project uses (apt and pip packages)
 #   make run         the main job: build, then both sign-off configurations (signoff run)
 #   make test        pytest of the measurement code, then the whole sign-off
+#   make cost        core-minutes of each bench in the last sign-off
 #   make tables      sizing tables in ngspice (threshold against length, gm/ID, inverter delay)
 #   make sizing      the design sweep (twelve process-supply points) and the chosen ring pair
 #   make rings       type out the ring netlists from spice/gen_rings.py
@@ -27,7 +28,7 @@ OSC_CONFIG := signoff/marten_osc.toml
 BUILD := build
 VVP := $(BUILD)/cosim/marten_seq_cosim.vvp
 
-.PHONY: setup run test build cosim tables sizing rings correction seq-smoke conv1024 signoff pytest clean
+.PHONY: setup run test build cosim tables sizing rings correction seq-smoke conv1024 signoff cost pytest clean
 
 setup:
 	bash .ci/setup
@@ -44,21 +45,27 @@ $(VVP): rtl/marten_seq.sv tb/marten_seq_cosim.sv
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run side by side. The main one starts all 67 of its runs at once (-j 72),
-# so that no long run waits behind the temperature sweeps and every core stays busy to the end.
-# The drawn core's run (DRC, LVS, extraction, ring_start, two faults) is one stream of one
-# thread, raised in priority so that it keeps a core. Each planted fault of the main run re-runs
-# its row in a copy on a share of the main run's threads. Both verdicts are printed.
-MAIN_JOBS ?= 72
+# Both configurations run side by side. signoff starts the main one's runs in the order of the
+# locked rows, longest first, on as many threads as the machine has cores, so the whole bench
+# at every corner gets a core of its own from the start and the short runs fill the rest. The
+# drawn core's run (DRC, LVS, extraction, ring_start, two faults) is one stream of one thread,
+# raised in priority so that it keeps a core. Both verdicts are printed, with each
+# configuration's processor time.
+MAIN_JOBS ?= $(shell nproc)
+TIMED = /usr/bin/time -f '%C: %e s wall, %U s user, %S s system'
 OSC_NICE ?= -15
 
 signoff: build
 	mkdir -p $(BUILD)
 	rm -rf $(BUILD)/signoff/marten $(BUILD)/signoff/marten_osc
-	nice -n $(OSC_NICE) $(SIGNOFF) run -j 1 $(OSC_CONFIG) > $(BUILD)/marten_osc.log 2>&1 & osc=$$!; \
-	status=0; $(SIGNOFF) run -j $(MAIN_JOBS) $(CONFIG) || status=1; \
+	nice -n $(OSC_NICE) $(TIMED) $(SIGNOFF) run -j 1 $(OSC_CONFIG) > $(BUILD)/marten_osc.log 2>&1 & osc=$$!; \
+	status=0; $(TIMED) $(SIGNOFF) run -j $(MAIN_JOBS) $(CONFIG) || status=1; \
 	wait $$osc || status=1; \
 	echo; cat $(BUILD)/marten_osc.log; exit $$status
+
+# processor time of each bench in the last sign-off, summed over its runs
+cost:
+	$(PYTHON) -m marten.cost $(BUILD)/signoff/marten $(BUILD)/signoff/marten_osc
 
 test: pytest signoff
 

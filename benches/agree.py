@@ -25,6 +25,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ringsim  # noqa: E402
+from marten.cost import process_seconds  # noqa: E402
 from marten.errors import MeasurementError  # noqa: E402
 from marten.waveform import read_wrdata, rising_edges  # noqa: E402
 
@@ -32,8 +33,6 @@ sys.path.insert(0, str(ringsim.ROOT / "model"))
 import make_table  # noqa: E402
 
 TEMPS = (-40.0, -25.0, 27.0, 125.0)   # R is flattest at the cold end, so 15 C there for step_c
-RATIO_GUESS = 4.0      # first reference period in sensing periods; the ring bench's loop follows
-NEXT_GUESS = 0.9       # next guess a tenth below the period found
 MODEL = ringsim.ROOT / "model" / "marten_model.sv"
 
 # --- the transistor conversion ---------------------------------------------------------------
@@ -262,25 +261,6 @@ def transistor_conversion(folder, supply, f1, f2):
     return conversion(t, run, rout, qs0, eoc, supply / 2)
 
 
-# --- rings alone ------------------------------------------------------------------------------
-def reference_rings(temps, f1, supply):
-    """The reference ring alone at each temperature, as ringsim.run runs it, but with the
-    first window sized from the sensing period: a fixed first guess cost two runs more at
-    ss_cold, where the reference period is about 190 ns."""
-    started = time.time()
-    result = []
-    guess = RATIO_GUESS / f1[0]
-    for temp in temps:
-        f, period = ringsim.measure("reference", temp, supply, "agree", guess)
-        guess = NEXT_GUESS * period
-        result.append(float(f))
-        ringsim.spreads.append(f.spread)
-        print(f"# agree reference {temp:g} C: f = {1e-6 * f:.5f} MHz, half-window spread "
-              f"{100 * f.spread:.4f} %", flush=True)
-    print(f"# agree reference: {len(temps)} temperatures in {time.time() - started:.1f} s", flush=True)
-    return result
-
-
 # --- bench -----------------------------------------------------------------------------------
 def main():
     started = time.time()
@@ -290,8 +270,8 @@ def main():
     temps = sorted(set(TEMPS) | {temp})
 
     # rings alone
-    f1 = ringsim.run("sensing", temps, tag="agree")
-    f2 = reference_rings(temps, f1, supply)
+    f1 = ringsim.run("sensing", temps, supply, tag="agree")
+    f2 = ringsim.run("reference", temps, supply, tag="agree")
     here = temps.index(temp)
 
     # transistors
@@ -301,6 +281,7 @@ def main():
         print(f"# the transistor conversion did not end: {error}")
         print("count_err_pct = 100")
         print(f"agree_runtime_s = {time.time() - started:.1f}")
+        print(f"cpu_s = {process_seconds():.1f}")
         return
     delta_f1 = result.delta_s * f1[here]
     print(f"# transistors: count {result.count}, {result.reference_edges} reference edges to EOC, "
@@ -326,6 +307,7 @@ def main():
     print(f"step_c = {coarsest_step(temps, codes):.5f}")
     print(f"spread_max_pct = {100 * max(ringsim.spreads):.4f}")
     print(f"agree_runtime_s = {time.time() - started:.1f}")
+    print(f"cpu_s = {process_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ringsim  # noqa: E402
+from marten.cost import process_seconds  # noqa: E402
 
 F_CLK = 1e6
 
@@ -38,6 +39,7 @@ def main():
     print(f"# f2 = {f2 / 1e6:.4f} MHz at {temp:g} C, sequencer latency {cycles} cycles at 1 MHz")
     print(f"t_conv_us = {(1024 / f2 + cycles / F_CLK) * 1e6:.3f}")
     print(f"convtime_runtime_s = {time.time() - started:.1f}")
+    print(f"cpu_s = {process_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -42,4 +42,12 @@ XLE lE eoc_h vhost 0 sg13g2_inv_1
 .meas tran i_done avg i(Vdd) from=0.8u to=1.2u
 .meas tran i_clear avg i(Vdd) from=1.6u to=2.0u
 .meas tran i_off_ua param='max(-i_done, -i_clear)*1e6'
+
+.control
+set dol = "$"
+run
+* cost of the run
+rusage all > rusage.txt
+shell sh $ROOT/benches/run_cost.sh $dol{PPID}
+.endc
 .end

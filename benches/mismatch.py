@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ringsim  # noqa: E402
+from marten.cost import process_seconds  # noqa: E402
 from marten import transfer  # noqa: E402
 from marten.correction import load_correction  # noqa: E402
 
@@ -29,6 +30,7 @@ def main():
     print(f"err_hot_c = {errors[2]:.4f}")
     print(f"spread_max_pct = {100 * max(ringsim.spreads):.4f}")
     print(f"mismatch_runtime_s = {time.time() - started:.1f}")
+    print(f"cpu_s = {process_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -39,4 +39,12 @@ XLE lE eoc_h vhost 0 sg13g2_inv_1
 .meas tran i_conv avg i(Vdd) from=0.2u to=0.6u
 .meas tran run_high min v(xcore.run) from=0.2u to=0.6u
 .meas tran p_conv_uw param='-i_conv*vdd*1e6'
+
+.control
+set dol = "$"
+run
+* cost of the run
+rusage all > rusage.txt
+shell sh $ROOT/benches/run_cost.sh $dol{PPID}
+.endc
 .end

@@ -28,20 +28,30 @@ from marten.waveform import read_wrdata, rising_edges, ring_frequency  # noqa: E
 # --- the window ------------------------------------------------------------------------------
 # Each transient starts from zero (uic) with the supply on: the kit's models stopped the
 # operating point of ms_osc at ss, 0.8 and 0.9 V. The rings settle to idle within half a ring
-# period while CLR is held; RUN rises after one ring period, through 1 kOhm with a 100 ps edge.
-LEAD = 1.0             # ring periods from t = 0 to RUN
+# period while CLR is held; RUN rises after half a ring period, through 1 kOhm with a 100 ps edge.
+# A quarter period is too short, so the ring still had an edge in flight at RUN (ss_cold).
+# The first edge after RUN comes about one period later, and its period is already steady,
+# so two periods from the first edge read both rings within 0.003 % of four periods after a
+# settling of two (doc/sizing.md, section 6).
+LEAD = 0.5             # ring periods from t = 0 to RUN
 LEAD_MIN = 10e-9
-SETTLE = 2.0           # ring periods skipped after RUN
-PERIODS = 4            # ring periods measured
+SETTLE = 0.5           # ring periods skipped after RUN
+PERIODS = 2            # ring periods measured
+SPARE = 1.0            # ring periods for the first edge's delay after RUN
 MARGIN = 1.1           # window beyond the periods needed
 TOLERANCE = 2e-3       # measured periods must agree within this
 ATTEMPTS = 6
-# First guesses a tenth below the periods at tt (14.2 and 75 ns at 27 C), and each next
+
+# First guesses a tenth below the periods at tt, -40 C (15.4 and 73 ns), and each next
 # temperature's guess a tenth below the period just found: a run whose period lies within
-# about -10 % and +25 % of its guess needs no second run, and a guess below the period only
-# makes the step finer. Other corners take one or two more runs to find their ring.
-FIRST_GUESS = {"sensing": 13e-9, "reference": 66e-9}   # ring period, s; the loop follows the ring
+# about -10 % and +20 % of its guess needs no second run, and a guess below the period only
+# makes the step finer. Where the bench has timed the sensing ring at the reference ring's
+# first temperature and RATIO_GUESS sensing periods are longer than the first guess, the
+# reference ring starts from those: from tt to ss_cold at -40 C, R falls from 4.76 to 3.84
+# while the periods grow 3.3 and 2.7 times. At 27 C R is 5.29, too far from the ratio.
+FIRST_GUESS = {"sensing": 14e-9, "reference": 66e-9}   # ring period, s; the loop follows the ring
 NEXT_GUESS = 0.9
+RATIO_GUESS = 4.0      # first reference guess in sensing periods
 
 # The frequency converges with the largest time step, not with the error control: at a
 # twentieth of a stage delay both rings read within 0.02 % of a step twice as fine, while a
@@ -62,6 +72,7 @@ STAGES = {"sensing": RINGS["ms_ring_s"][2] + 1, "reference": RINGS["ms_ring_r"][
 LEVELS = ["ms_ring_s", "ms_ring_r", "ms_osc"]          # levels above the listed leaves
 
 spreads = []           # half-window spread of every measurement of this run
+sensing_periods = {}   # (temp, supply) -> sensing period found by this run
 
 
 class BenchError(RuntimeError):
@@ -137,7 +148,7 @@ def measure(ring, temp, supply, tag, guess, minutes=HUNG):
     holds SETTLE + PERIODS periods after RUN."""
     folder = Path(env("SIGNOFF_DIR"))
     level = supply / 2
-    span = SETTLE + PERIODS + 1
+    span = SETTLE + PERIODS + SPARE
     for attempt in range(ATTEMPTS):
         start = max(LEAD * guess, LEAD_MIN)
         tstop = start + span * guess * MARGIN
@@ -151,16 +162,28 @@ def measure(ring, temp, supply, tag, guess, minutes=HUNG):
             raise BenchError(f"{name}: RUN crosses {level} V upwards {starts.size} times")
         edges = rising_edges(t, q, level)
         edges = edges[edges > starts[0]]
+
+        # Too slow for the window. The guess only grows here: a lead far below the period
+        # leaves the ring an edge in flight at RUN, which a period taken from the edges
+        # that were seen would follow down.
         if edges.size < 3:
+            print(f"# {name}: {edges.size} edges with a guess of {1e9 * guess:.2f} ns, run again",
+                  flush=True)
             guess *= 3
             continue
+
+        # step too coarse, or window too short
         period = float(np.median(np.diff(edges)))
         if period * 1.1 < guess:
+            print(f"# {name}: period {1e9 * period:.2f} ns under its guess, run again", flush=True)
             guess = period
             continue
         if np.count_nonzero(edges >= starts[0] + SETTLE * period) < PERIODS + 1:
+            print(f"# {name}: period {1e9 * period:.2f} ns too long for the window, run again",
+                  flush=True)
             guess, span = max(guess, period), span + 1
             continue
+
         try:
             f = ring_frequency(t, q, level, starts[0], PERIODS, SETTLE, TOLERANCE)
         except MeasurementError as error:
@@ -178,10 +201,14 @@ def run(ring, temps, supply=None, tag="run"):
     supply = vdd() if supply is None else supply
     started = time.time()
     guess = FIRST_GUESS[ring]
+    if ring == "reference" and (temps[0], supply) in sensing_periods:
+        guess = max(guess, RATIO_GUESS * sensing_periods[temps[0], supply])
     result = []
     for temp in temps:
         f, period = measure(ring, temp, supply, tag, guess)
         guess = NEXT_GUESS * period
+        if ring == "sensing":
+            sensing_periods[temp, supply] = period
         result.append(float(f))
         spreads.append(f.spread)
         print(f"# {tag} {ring} {temp:g} C: f = {1e-6 * f:.5f} MHz, half-window spread "

@@ -131,5 +131,10 @@ let settle_cycles = worst
 let ripple_pct = 100*ripple
 print settle_cycles
 print ripple_pct
+
+* cost of the run
+rusage all > rusage.txt
+set dol = "$"
+shell sh $ROOT/benches/run_cost.sh $dol{PPID}
 .endc
 .end

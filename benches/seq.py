@@ -10,6 +10,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from marten.cost import process_seconds  # noqa: E402
 RTL = ROOT / "rtl" / "marten_seq.sv"
 MODEL = ROOT / "model" / "marten_model.sv"
 TABLE = ROOT / "model" / "table_tt.txt"
@@ -65,6 +67,7 @@ def main():
     print(f"checks = {bench['checks']}")
     print(f"reset_x = {reset['reset_x']}")
     print(f"seq_runtime_s = {time.time() - started:.1f}")
+    print(f"cpu_s = {process_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ringsim  # noqa: E402
+from marten.cost import process_seconds  # noqa: E402
 from marten import transfer  # noqa: E402
 from marten.correction import load_correction  # noqa: E402
 
@@ -34,6 +35,7 @@ def main():
     print(f"sens_c_per_mv = {abs(temps[0.81] - temps[0.79]) / 20:.4f}")
     print(f"spread_max_pct = {100 * max(ringsim.spreads):.4f}")
     print(f"supply_runtime_s = {time.time() - started:.1f}")
+    print(f"cpu_s = {process_seconds():.1f}")
 
 
 if __name__ == "__main__":

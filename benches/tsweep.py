@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ringsim  # noqa: E402
+from marten.cost import process_seconds  # noqa: E402
 from marten import transfer  # noqa: E402
 from marten.correction import load_correction  # noqa: E402
 
@@ -48,6 +49,7 @@ def main():
     print(f"err_abs_c = {transfer.err_abs(errors):.4f}")
     print(f"spread_max_pct = {100 * max(ringsim.spreads):.4f}")
     print(f"tsweep_runtime_s = {time.time() - started:.1f}")
+    print(f"cpu_s = {process_seconds():.1f}")
 
 
 if __name__ == "__main__":

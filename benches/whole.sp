@@ -11,9 +11,9 @@ whole: ms_core with marten_seq cosimulated, two 64-cycle conversions back to bac
 * host's bridges left CLR low and the latches unreset.
 Vdd   vdd   0 pwl(0 0 2n {vdd})
 Vhost vhost 0 pwl(0 0 2n {vhost})
-Vclk  clk_s 0 pulse(0 {vhost} {0.25e-6/fclk_mhz} 100p 100p {0.5e-6/fclk_mhz-100p} {1e-6/fclk_mhz})
-XCK0  clk_r clk_s vhost 0 sg13g2_buf_1
-XCK1  clk_h clk_r vhost 0 sg13g2_buf_1
+* The host clock reaches the sequencer alone and runs inside the cosimulated host. This source
+* gives it the period: one pulse a quarter period wide, whose fall is the first rising edge.
+Vclkq clkq_s 0 pwl(0 0 10p {vhost} {0.25e-6/fclk_mhz} {vhost} {0.25e-6/fclk_mhz+10p} 0)
 
 * ========================================================= host: rst_n, REQ, PRE, MODE, TRIM
 * mode = 0 (64 cycles), trim = 16384 (1.0). PRE runs the rings from 20 ns to 5.5 host cycles
@@ -25,8 +25,8 @@ Vpre   pre_s   0 pwl(0 0 20n 0 20.1n {vhost} {5.5e-6/fclk_mhz} {vhost} {5.5e-6/f
 Vnboot nboot_s 0 pwl(0 0 20n 0 20.1n {vhost})
 Vlo    lo_s    0 0
 Vhi    hi_s    0 {vhost}
-Ahost [clk_h rst_s req_s pre_s nboot_s lo_s lo_s hi_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s]
-+ [clk_d rst_d reqs_d pre_d nboot_d mode_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d
+Ahost [clkq_s rst_s req_s pre_s nboot_s lo_s lo_s hi_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s]
++ [clkq_d rst_d reqs_d pre_d nboot_d mode_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d
 + t2_d t1_d t0_d] abr
 * req = REQ or valid, so the second conversion starts from DONE at once (R1). clr is forced
 * high until 20 ns (BOOT), since d_cosim drives every output 0 until its first event, then
@@ -39,7 +39,7 @@ Aclrb [clr_d boot_d] clrb_d dor
 Aclr [clrb_d npre_d] clrx_d dand
 
 * ===================================================================== sequencer, cosimulated
-Aseq [clk_d rst_d req_d mode_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d
+Aseq [clkq_d rst_d req_d mode_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d
 + t1_d t0_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d eoc_d]
 + [go_d clr_d modeo_d busy_d valid_d err_d ovf_d rd15_d rd14_d rd13_d rd12_d rd11_d rd10_d rd9_d rd8_d
 + rd7_d rd6_d rd5_d rd4_d rd3_d rd2_d rd1_d rd0_d] seq
@@ -104,31 +104,22 @@ Astop [v2_d] [stop2] dacm
 + v(err_m) v(stop2) v(rd0_m) v(rd1_m) v(rd2_m) v(rd3_m) v(rd4_m) v(rd5_m) v(rd6_m) v(rd7_m) v(rd8_m)
 + v(rd9_m) v(rd10_m) v(rd11_m) v(rd12_m) v(rd13_m) v(rd14_m) v(rd15_m)
 
-* the corner's sensor supply, read by the control block for the run's priority
-.csparam corner_vdd={vdd}
+* Largest time step, from the corner's edges. Above it the step control accepts steps that
+* cross whole edges and the point after them has no solution ('timestep too small'); at 0.7 V
+* the edges are slow enough for twice the step of 0.9 V (doc/bench-whole.md, section 5).
+.csparam tstep_max={vdd < 0.85 ? 0.4e-9 : 0.2e-9}
 
 .control
 set dol = "$"
-* Two conversions take about an hour of a core at tt and two or more at the other corners. tt,
-* the one corner at 0.8 V, runs at raised priority so that it ends inside CI's time beside every
-* other run; the other corners run at the lowest, on cores that no other run wants, until
-* signoff cuts them (doc/attempts/function.md). Circuit and figures are the same at any priority.
-if corner_vdd = 0.8
-  shell renice -n -15 -p $dol{PPID} > /dev/null
-else
-  shell renice -n 19 -p $dol{PPID} > /dev/null
-end
-shell ps -o nice -p $dol{PPID} | tail -n 1 | xargs echo run_nice =
 * The run stops a few ns after the second valid, or at once if the sequencer raises err; a
 * missing valid then fails the measures below. 50 us holds two conversions with f2 down to 3 MHz.
 stop when v(stop2) > 0.5
 stop when v(err_m) > 0.5
 
-* XSPICE devices make ngspice lower trtol to 1 for the whole circuit; 20 with the largest step
-* at 0.2 ns cost 30 % fewer Newton iterations than 7 with 1 ns. Larger steps end the run with
-* 'timestep too small' at host-side nodes (doc/design-notes.md, note 30).
+* XSPICE devices make ngspice lower trtol to 1 for the whole circuit; 20 with a bounded step
+* cost 30 % fewer Newton iterations than 7.
 set xtrtol=20
-tran 0.1n 50u 0 0.2n
+tran 0.1n 50u 0 $&tstep_max
 rusage all > rusage.txt
 write whole.raw
 
@@ -259,7 +250,10 @@ let tsq = tv2 + 1n
 meas tran seq_err find v(err_m) at=$&tsq
 print d1 d2 r1 r2 nref1 nref2 eoc_w1_ns eoc_held t1s_cyc1 t1r_cyc1 dfs1 dfs2 f1_mhz f2_mhz
 print code_err
-* wall-clock seconds of this ngspice process, whose pid is the shell's parent
-shell ps -o etimes -p $dol{PPID} | tail -n 1 | xargs echo run_time_s =
+* cost of the run: points, Newton iterations, load time, and this ngspice process's wall and
+* processor seconds (its pid is the shell's parent)
+let tstep_max_ns = tstep_max/1n
+print tstep_max_ns
+shell sh $ROOT/benches/run_cost.sh $dol{PPID}
 .endc
 .end

@@ -3,7 +3,8 @@ Design review: findings and their tests
 
 Every finding of the plan's design review (R1 to R13), of the review of the first landing (S1 to
 S16), of the second reading of the plan (cases C1 to C9) and of the review of the model, the logic
-and the datasheet (V1 to V5) and of CI's schedule in run E (W1, W2) is listed below with its severity,
+and the datasheet (V1 to V5) of CI's schedule in run E (W1, W2) and of the landing of the drawn core, the model and the
+logic (T1 to T11) is listed below with its severity,
 the fix or the reason for none, the test or run that covers it, and its state. Severity is the
 review's own: A stops the design from meeting a row, B makes a figure wrong or unproven, C is
 form. Figures are in the README's results table with the run that made them.
@@ -329,3 +330,88 @@ form. Figures are in the README's results table with the run that made them.
      - hand runs at tt, 2026-12-25: 339 against 339 in 1258 s; the fault 170 against 339 in
        795 s (doc/model.md, sections 4 and 5)
      - done
+   * - T1
+     - the stopped sensing ring does not always finish its cycle in flight: in run G's tt
+       waveform RUN fell 0.13 sensing periods after the 336th edge, the counter held 336 and the
+       reading was 335 against 64 f1/f2 = 335.65; over all stop phases the band is about two codes
+     - A
+     - a stop whose last counted edge does not depend on the phase, and a bench that sweeps the
+       phase (16 or more) at tt and ss_cold
+     - not built yet
+     - open (signoff/pending, stop-race)
+   * - T2
+     - the row function was called out of reach though hand runs meet it at every corner (0.11
+       to 0.68 code); the deck lowered four corners to nice 19, which left them 15 to 17 s of
+       processor time in 60 minutes
+     - A
+     - the pending reason says "not measured in CI's time"; CI measures it (T3)
+     - the clean-clone CI run of the README's results table
+     - see T3
+   * - T3
+     - CI's work exceeds its time: run H (clean clone of 4c7bcd8, a shared machine) did not end
+       inside 120 minutes; about 1,000 core-minutes with the whole circuit at five corners
+     - A
+     - rows longest first and ``signoff run -j`` at the cores, no renice in any deck; the host
+       clock generated inside the cosimulated host; the whole bench's step bound set by the
+       corner's supply from runs at two bounds; the model's circuit fault moved to conv_time;
+       ring benches with fewer periods; each bench's core-minutes printed
+     - hand runs of the whole bench at two bounds (The whole-circuit bench, section 12); the
+       clean-clone CI run of the README's results table
+     - STATE_T3
+   * - T4
+     - flow_derate is printed from the flow script's constant and reads 5 % with the derate lines
+       removed
+     - B
+     - read the derate back from OpenSTA, or fail when slack with and without it agree
+     - not built yet
+     - open (signoff/pending, honest-figures)
+   * - T5
+     - the whole bench's per-conversion vectors start at 0 and 1, so a sensing ring dead in the
+       first conversion reads an error of 0
+     - B
+     - vectors start at zero; a conversion with 8 or fewer sensing edges fails the run
+     - not built yet
+     - open (signoff/pending, honest-figures)
+   * - T6
+     - the passives crossing was skipped on the premise that the design holds no kit passive,
+       but every wire load is the kit's cparasitic, scaled 0.9 and 1.1 by the capacitor corners
+     - B
+     - run slow transistors with light wires and fast with heavy; correct the text
+     - not run yet
+     - open (signoff/pending, honest-figures)
+   * - T7
+     - agree.py prints count_err_pct = 100 without EOC; power.sp and idle.sp print figures that
+       nothing depends on; seven tests skip without Icarus
+     - B
+     - exit non-zero, void the figure, fail the test
+     - not built yet
+     - open (signoff/pending, honest-figures)
+   * - T8
+     - documents disagree (CLEAR 12 or 20 cycles, the whole bench's minutes 45, 65 or 75, run E
+       or G) and sources cite documents by file name
+     - C
+     - present documents apart from past ones, each figure once, citations by title and section
+     - not done yet
+     - open (signoff/pending, documents)
+   * - T9
+     - trim_error's three attempts ran on five-stage sizing rings, which predicted 3.3 C where
+       the product reads 9.4 C
+     - B
+     - sensitivities of the product's rings over the kit's corner parameters and three attempts
+       on product rings
+     - not run yet
+     - open (signoff/pending, trim_error)
+   * - T10
+     - no estimated wire load on qs2..qs14, qr2..qr9 or ms_osc's port nets in ms_core
+     - C
+     - loads at about 0.1 fF/um of estimated route
+     - not built yet
+     - open (signoff/pending, honest-figures)
+   * - T11
+     - the mismatch rows hold by the draw: another seed of the same tree reads +2.84 and
+       -2.64 C at -40 and 125 C against +2.26 and -2.06 C at signoff's own seed
+     - A
+     - find what the prediction misses on the extracted core; size for a predicted
+       abs(mean) + 3 sigma of 2.2 C or less, or record why not
+     - not run yet
+     - open (signoff/pending, mismatch-margin)

@@ -11,6 +11,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from marten.cost import process_seconds  # noqa: E402
 FLOW = ROOT / "flow"
 DERATE_PCT = 5
 CONFIG_FILES = ["config.mk", "marten_seq.sdc", "tracks.tcl", "fastroute.tcl", "sta.tcl"]
@@ -99,6 +101,7 @@ def main():
     print(f"slack_fast_ns = {slack['fast']:.4f}")
     print(f"derate_pct = {DERATE_PCT}")
     print(f"flow_runtime_s = {time.time() - started:.1f}")
+    print(f"cpu_s = {process_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ between ms_core's blocks; the XSPICE gates act on host signals only.
 |---|---|
 | go, clr, mode_o | sequencer output, dac_bridge (0 to VHOST, 100 ps edges), kit `sg13g2_buf_1` on VHOST, GO_H, CLR_H, MODE_H |
 | CNT_H0..14, EOC_H | ms_lsh output, one kit `sg13g2_buf_4` input on VHOST as load, adc_bridge at VHOST/2, sequencer |
-| host clock | 50 MHz pulse with 100 ps edges, two kit `sg13g2_buf_1`, adc_bridge, sequencer |
+| host clock | generated inside the cosimulated host (tb/marten_seq_cosim.sv) from one pulse a quarter period wide, through an adc_bridge; it reaches no analog block |
 | rst_n, REQ, PRE, BOOT | sources through adc_bridges; req = REQ or valid |
 
 The `sg13g2_buf_4` input (3.3 to 4.0 fF in the kit's typical 1.2 V Liberty) is heavier than the
@@ -63,7 +63,8 @@ run is void rather than a small number.
 
 ## 5. Simulator settings
 
-The deck runs with gear, KLU, reltol 1e-3, trtol 20 and a largest step of 0.2 ns. Its own
+The deck runs with gear, KLU, reltol 1e-3, trtol 20 and a largest step set by the corner's
+sensor supply (section 12). Its own
 `.options` line follows the one that signoff writes (gear, reltol 1e-4) and overrides it: the
 option listing of the deck that `signoff sim` wrote for tt reads GEAR, KLU, reltol 0.001 and
 trtol 20, and the log says "Override trtol to 20 for xspice 'A' devices".

@@ -282,3 +282,11 @@ minutes (0.459 code), so the deck keeps 0.2 ns everywhere. Open: the cause is no
    went from 40 to 62.5 MHz (bit 2 switches 3.5 ns after an edge, within the 8 ns high phase) to
    keep the 4,100 edges near an hour. The record then ran to the end (Recorded runs outside CI,
    section 2).
+37. **The ring bench followed an edge of the power-up down (tsweep, ss_cold, shorter window).**
+   The first version of the shorter window (doc/sizing.md, section 6) took a new guess from the
+   edges that a run too short for the ring had seen. At ss_cold, 0.7 V, -40 C the sensing ring's
+   first run (guess 14 ns, period 50.6 ns) had RUN at 10 ns, a fifth of a period, when the ring
+   was not yet idle, and its one edge came 7.2 ns after RUN. The guess fell to 6.49 ns, every
+   further run saw the same edge, and the bench stopped after six runs with "no steady period"
+   (exit 1). Fix (benches/ringsim.py): a run with fewer than three edges triples the guess, as
+   before, so the guess only grows there; the second run then finds the ring.

@@ -239,3 +239,141 @@ With the schematic's correction the extracted core read 5.06 C of trimmed error 
 the refitted one leaves its own residual, 0.36 C. The mismatch figures of section 4 were taken
 with the schematic's correction on the schematic; run C of the README repeats them on the
 extracted core with the refitted one.
+
+## 6. The ring benches' window
+
+Every command bench that times a ring (tsweep, mismatch, supply, convtime and the rings alone
+of agree) runs benches/ringsim.py, one ngspice transient a ring and temperature on the extracted
+ms_osc. The largest step is a twentieth of a stage delay of the guessed period, so a run costs
+about 40 N points a guessed period (N = 7 and 21 stages) whatever the corner, and nearly all of
+its CPU time goes into evaluating the kit's PSP devices. The window sets the cost. It holds a
+lead from the zero start to RUN, the settling after RUN, the measured periods, one spare period
+for the first edge's delay, and a 10 % margin on the guess. The window is now less than half as
+long, as the following table shows.
+
+| setting | before | now |
+|---|---|---|
+| lead, t = 0 to RUN (LEAD) | 1 period | 0.5 period |
+| periods skipped after RUN (SETTLE) | 2 | 0.5 |
+| periods measured (PERIODS) | 4 | 2 |
+| spare for the first edge (SPARE) | 1 period | 1 period |
+| window after RUN | 7.7 guesses | 3.85 guesses |
+| points of a sensing run at tt, 27 C | 2,476 | 1,340 |
+
+### 6.1 Frequency against the window
+
+The first rising edge after RUN comes 1.01 to 1.15 periods after RUN (sensing ring 1.07 at tt
+and 1.15 at ss_cold, reference ring 1.01 and 1.05). The period that it starts differs from the
+later ones by no more than they differ from each other (within 60 ppm), so the settling of two
+periods bought nothing. A settle of half a period skips only an edge that the power-up left in
+flight at RUN, and it takes the first edge otherwise (the same as 0 and 1 in every run below).
+A lead of a quarter period is too short: the sensing ring at ss_cold then had an edge 0.12
+periods after RUN and a first period 11.7 % long, which a settle of 0 would measure and the
+0.2 % check would fail. Half a period is the time the rings need to settle to idle from the
+zero start, and it is kept.
+
+Each ring was run at tt (0.8 V, 27 C) and at ss (0.7 V, -40 C, the corner ss_cold) for about
+12.6 periods after RUN and read at every settle and period count. The table gives each setting's
+frequency against the former window (lead 1, settle 2, four periods) of the same ring and corner.
+The largest step came from a guess a tenth below the period, as in a sweep. "Now, as run" is the
+new window run as it stands, against the former window run as it stood.
+
+| ring, corner | settle 2, 2 periods | settle 0.5, 4 periods | settle 0.5, 3 periods | settle 0.5, 2 periods | lead 0.5, settle 0.5, 2 periods | now, as run |
+|---|---|---|---|---|---|---|
+| sensing, tt | +0.0014 % | +0.0001 % | +0.0001 % | -0.0011 % | -0.0019 % | -0.0019 % |
+| reference, tt | +0.0007 % | -0.0007 % | -0.0003 % | +0.0009 % | -0.0002 % | -0.0002 % |
+| sensing, ss_cold | +0.0022 % | -0.0009 % | -0.0000 % | -0.0001 % | +0.0002 % | +0.0002 % |
+| reference, ss_cold | +0.0002 % | +0.0003 % | +0.0010 % | +0.0004 % | +0.0005 % | +0.0005 % |
+
+Every setting stays within 0.003 % of the former window, against the 0.02 % that the ring
+benches must repeat. Two periods are the fewest that ring_frequency accepts, because it
+compares the periods of the window with each other (TOLERANCE).
+
+The whole temperature sweep agrees as well. tsweep with the new window reads every f1 and f2 of
+the thirteen temperatures within 0.0034 % of the former window at tt, 0.8 V and within 0.0029 %
+at ss_cold, 0.7 V, and within 0.003 % of the typical table model/table_tt.txt (former window,
+same extracted core). At ss_cold every trimmed error is the same (err_abs_c 6.3047 C) and the
+least slope reads 0.12612 against 0.12623 %/C. At tt the code at 80 C lies on a boundary of the
+1024-cycle count: R reads 5.80117 with the new window, 5.80132 with the former one and 5.80123
+in the typical table, so err_abs_c reads 0.360 C now, 0.453 C with the former window rerun here
+(run G: 0.45 C) and 0.360 C from the table. The former window itself reads either side of that
+code. A mismatch bench at tt without a mismatch draw gives the same err_cold_c and err_hot_c
+(+-0.3596 C) with both windows, its six frequencies within 0.0034 %.
+
+### 6.2 Run time
+
+The CPU time of one ring run is given in the next table, the former window against the new,
+each run as it stands from the same guess. Six other ngspice runs shared the eight cores, so
+the CPU time of a point moves from run to run. The reference ring at tt, run again once the
+machine was quieter, took 70.1 and 38.1 s (46 % saved) for 24,450 and 12,603 Newton
+iterations, 89 % of it in loading the devices.
+
+| ring, corner | points before | CPU before | points now | CPU now | saved |
+|---|---|---|---|---|---|
+| sensing, tt | 2,476 | 35.6 s | 1,340 | 21.9 s | 38 % |
+| reference, tt | 7,361 | 81.9 s | 3,708 | 51.5 s | 37 % |
+| sensing, ss_cold | 2,484 | 34.3 s | 1,266 | 17.6 s | 49 % |
+| reference, ss_cold | 7,359 | 79.0 s | 3,705 | 42.3 s | 46 % |
+
+The benches were run outside signoff with its environment set by hand (header and extracted
+netlist of the runs below), with the former ringsim.py beside the new one. The agree corner is
+estimated from the ring runs above (four temperatures of each ring, and the repeated runs of
+section 6.3); its 64-cycle conversion on transistors is not changed and costs far more.
+
+| bench | before | now | how |
+|---|---|---|---|
+| tsweep point, tt, 0.8 V | 1,531 s | 816 s | measured |
+| tsweep point, ss_cold, 0.7 V | 1,697 s | 840 s | measured |
+| mismatch sample, tt | 330 s | 192 s | measured |
+| convtime corner, tt | 66 s | 48 s | measured (signoff sim, wall time) |
+| convtime corner, ss_cold | 132 s | 91 s | measured (signoff sim, wall time) |
+| agree corner, rings alone, tt | 470 s | 294 s | estimated |
+| agree corner, rings alone, ss_cold | 522 s | 257 s | estimated |
+
+KLU in place of ngspice's sparse solver left the CPU time of a run the same (21.9 s for the
+sensing ring at tt, 17.0 against 17.6 s at ss_cold), as for the schematic core (design notes,
+note 12).
+
+### 6.3 First guesses
+
+A run whose guess was off is repeated at the full cost of a run, because the step follows the
+guess. With the former window and first guesses the sensing ring at ss_cold took three runs at
+-40 C (13, 39 and 50.6 ns for a period of 50.6 ns) and the reference ring two, while tt needed
+none. The sensing guess is now 14 ns, a tenth below the period at tt, -40 C, and a guess that
+finds too few edges is tripled, so the short window catches the ring at ss_cold on the second
+run. The reference ring starts from four sensing periods at its first temperature where that is
+longer than 66 ns. The counts are given in the next table.
+
+| bench, corner | runs before (repeated) | runs now (repeated) |
+|---|---|---|
+| tsweep, tt, 0.8 V | 26 (0) | 26 (0) |
+| tsweep, ss_cold, 0.7 V | 29 (3) | 27 (1) |
+| mismatch, tt | 6 (0) | 6 (0) |
+| convtime, tt | 1 (0) | 1 (0) |
+| convtime, ss_cold | 2 (1) | 2 (1) |
+
+The fast corners were not run here. At ff, 0.9 V, -40 C the periods of section 3 (8.9 and
+46 ns on the schematic) lie more than a tenth below both first guesses, so the first run of each
+ring will be repeated there with either window.
+
+### 6.4 One ngspice process a bench
+
+Starting ngspice and reading the kit's models and the extracted netlist costs 1.7 s of CPU
+(three runs of 20 steps: 1.77, 1.68 and 1.67 s). Three temperatures of the sensing ring at tt in
+one process, in a `.control` loop with `option temp` and one `tran` and `wrdata` each, took
+57.1 s against 54.5 s for three processes (51.3 s in a first try that wrote no data). The two
+starts that it saves (3.4 s) lie within the scatter of the CPU time. A tsweep point would save
+24 starts, about 41 s of 816 s (5 %), and a mismatch sample four, about 7 s of 192 s (4 %),
+while the loop would have to compute each temperature's window from the last in ngspice's
+control language. It is not done.
+
+### 6.5 Runs
+
+The figures of this section come from runs on 2026-12-25, all on the extracted ms_osc (Magic,
+capacitance only) and one thread each. The header and netlist came from `signoff sim
+signoff/marten.toml convtime --corner tt` and `--corner ss_cold` with `--out
+build/scratch_ring_tt` and `build/scratch_ring_ss`. The single ring runs used ringsim.py's own
+deck with the window set by hand, and the benches ran benches/tsweep.py and benches/mismatch.py
+with the former and the new ringsim.py. The convtime figures are `signoff sim
+signoff/marten.toml convtime --corner tt,ss_cold -j 1` with each window (t_conv_us 136.86 and
+258.87 us with both).
