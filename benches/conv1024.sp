@@ -10,9 +10,8 @@ conv1024: one 1024-cycle conversion of ms_core with marten_seq cosimulated
 * trivial, and CLR is held by BOOT until the sequencer's first event.
 Vdd   vdd   0 pwl(0 0 2n {vdd})
 Vhost vhost 0 pwl(0 0 2n {vhost})
-Vclk  clk_s 0 pulse(0 {vhost} {0.25e-6/fclk_mhz} 100p 100p {0.5e-6/fclk_mhz-100p} {1e-6/fclk_mhz})
-XCK0  clk_r clk_s vhost 0 sg13g2_buf_1
-XCK1  clk_h clk_r vhost 0 sg13g2_buf_1
+* The host clock runs inside the cosimulated host; this pulse, a quarter period wide, sets it.
+Vclkq clkq_s 0 pwl(0 0 10p {vhost} {0.25e-6/fclk_mhz} {vhost} {0.25e-6/fclk_mhz+10p} 0)
 
 * =============================================================== host: rst_n, REQ, MODE, TRIM
 * mode = 1 (1024 cycles), trim = 16384 (1.0)
@@ -22,15 +21,15 @@ Vreq   req_s   0 pwl(0 0 {4.75e-6/fclk_mhz} 0 {4.75e-6/fclk_mhz+100p} {vhost} {7
 Vnboot nboot_s 0 pwl(0 0 20n 0 20.1n {vhost})
 Vlo    lo_s    0 0
 Vhi    hi_s    0 {vhost}
-Ahost [clk_h rst_s req_s nboot_s hi_s lo_s hi_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s]
-+ [clk_d rst_d req_d nboot_d mode_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d
+Ahost [clkq_s rst_s req_s nboot_s hi_s lo_s hi_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s]
++ [clkq_d rst_d req_d nboot_d mode_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d
 + t2_d t1_d t0_d] abr
 * clr forced high until 20 ns: d_cosim drives every output 0 until its first event
 Aboot nboot_d boot_d dinv
 Aclrb [clr_d boot_d] clrx_d dor
 
 * ===================================================================== sequencer, cosimulated
-Aseq [clk_d rst_d req_d mode_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d
+Aseq [clkq_d rst_d req_d mode_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d
 + t1_d t0_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d eoc_d]
 + [go_d clr_d modeo_d busy_d valid_d err_d ovf_d rd15_d rd14_d rd13_d rd12_d rd11_d rd10_d rd9_d rd8_d
 + rd7_d rd6_d rd5_d rd4_d rd3_d rd2_d rd1_d rd0_d] seq

@@ -104,10 +104,11 @@ Astop [v2_d] [stop2] dacm
 + v(err_m) v(stop2) v(rd0_m) v(rd1_m) v(rd2_m) v(rd3_m) v(rd4_m) v(rd5_m) v(rd6_m) v(rd7_m) v(rd8_m)
 + v(rd9_m) v(rd10_m) v(rd11_m) v(rd12_m) v(rd13_m) v(rd14_m) v(rd15_m)
 
-* Largest time step, from the corner's edges. Above it the step control accepts steps that
-* cross whole edges and the point after them has no solution ('timestep too small'); at 0.7 V
-* the edges are slow enough for twice the step of 0.9 V (doc/bench-whole.md, section 5).
-.csparam tstep_max={vdd < 0.85 ? 0.4e-9 : 0.2e-9}
+* Largest time step. Above it the step control accepts steps that cross whole edges and the
+* point after them has no solution ('timestep too small'). A larger bound at the slower corners
+* moved the count: 0.3 ns at tt read 332 against 335, 0.4 ns at sf_cold 264 against 266 (The
+* whole-circuit bench, section 12). So every corner keeps 0.2 ns.
+.csparam tstep_max=0.2e-9
 
 .control
 set dol = "$"

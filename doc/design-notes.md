@@ -290,3 +290,11 @@ minutes (0.459 code), so the deck keeps 0.2 ns everywhere. Open: the cause is no
    further run saw the same edge, and the bench stopped after six runs with "no steady period"
    (exit 1). Fix (benches/ringsim.py): a run with fewer than three edges triples the guess, as
    before, so the guess only grows there; the second run then finds the ring.
+
+38. **The host clock inside the cosimulated host read a zero period (whole bench, 2026-12-25).**
+   The first wrapper took the quarter-period pulse from the first fall of its input. d_cosim
+   sets every input from x at t = 0, which Verilog sees as a falling edge, so the wrapper read
+   a period of zero at t = 0, printed its message and ended the sequencer; six runs went on
+   with GO held low for an hour each until their logs were read and they were stopped. Fix: the
+   wrapper waits for the pulse's rise, then its fall. A 0.7 us run at tt checks GO's first rise
+   (505 ns, as with the clock source before) before any long run.
