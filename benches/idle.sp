@@ -49,5 +49,7 @@ run
 * cost of the run
 rusage all > rusage.txt
 shell sh $ROOT/benches/run_cost.sh $dol{PPID}
+* batch mode would run the analysis again after this block, and fail its measures
+quit
 .endc
 .end

@@ -105,8 +105,9 @@ Astop [v2_d] [stop2] dacm
 + v(rd9_m) v(rd10_m) v(rd11_m) v(rd12_m) v(rd13_m) v(rd14_m) v(rd15_m)
 
 * Largest time step. Above it the step control accepts steps that cross whole edges and the
-* point after them has no solution ('timestep too small'). A larger bound at the slower corners
-* moved the count: 0.3 ns at tt read 332 against 335, 0.4 ns at sf_cold 264 against 266 (The
+* point after them has no solution ('timestep too small'). At the slower corners a larger bound
+* ran but moved the ring frequencies by more than a percent and the count with them (0.3 ns at
+* tt read 332 against 335), and 0.4 ns left the first reading unknown at 0.7 V (The
 * whole-circuit bench, section 12). So every corner keeps 0.2 ns.
 .csparam tstep_max=0.2e-9
 

@@ -41,10 +41,12 @@ signed-off design**: see the results and `signoff/pending`.
     make setup && make run      # the main job: build, then both sign-off configurations
     make setup && make test     # the tests: pytest, then both sign-off configurations (what CI runs)
 
-`.ci/run` runs `make setup`, `make test` and prints `signoff/pending` and its wall time; it works
-with an empty HOME. `make signoff` runs the two configurations side by side, the drawn core's on
-one thread at raised priority and the main one with all of its 67 runs started at once
-(`MAIN_JOBS`, 72), and prints both verdicts.
+`.ci/run` runs `make setup` and `make test`, then prints `signoff/pending`, each bench's
+core-minutes (`make cost`: the sum of its runs' processor time) and its wall time; it works with
+an empty HOME. `make signoff` runs the two configurations side by side, the drawn core's on one
+thread at raised priority and the main one on as many threads as the machine has cores
+(`MAIN_JOBS`, from `nproc`), where signoff starts the locked rows' runs longest first, and prints
+both verdicts with each configuration's processor time.
 
 The project needs **signoff** (on PATH on this machine), the project's
 sign-off tool. `signoff run signoff/marten.toml` judges every locked row of the specification

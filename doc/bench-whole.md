@@ -267,9 +267,9 @@ took ROUT from 0.06 to 0.71 V), and the point after such a step has no solution:
 the step is cut down to 5e-22 s and the run stops. Bridges, solvers and the extracted coupling
 capacitors only move the failure (the architecture's decisions after the model and logic
 landed). The bound is therefore an accuracy bound that follows the corner's edges. Edges are
-slowest at 0.7 V and fastest at 0.9 V, so the deck sets it from the sensor supply
-(`tstep_max`): 0.4 ns at 0.7 V (ss_cold, sf_cold) and 0.2 ns at 0.8 and 0.9 V (tt, ff_cold,
-ff_hot).
+slowest at 0.7 V and fastest at 0.9 V, so larger bounds were tried at the slower corners: the
+deck's `tstep_max` holds the bound, and each run prints it with its points, Newton iterations,
+load time and processor time (benches/run_cost.sh).
 
 **Runs.** Each run below is the deck that `signoff sim` writes for the corner, run by hand with
 ngspice on one thread with the bound set in its `.csparam` line, all eight runs side by side with
@@ -284,6 +284,35 @@ core against 8.3 ms with the machine otherwise idle, so the times compare with e
 | ff_cold | 0.2 ns | 351, 351 | 350.86, 350.78 | 0.219 | 130.72, 23.84 | 41,902 | 223,720 | 58.1 min | 67.4 min |
 | ff_hot | 0.2 ns | 475, 475 | 475.46, 475.67 | 0.668 | 141.77, 19.08 | 49,594 | 270,582 | 69.7 min | 78.6 min |
 | sf_cold | 0.4 ns | 0 (X), 264 | 263.65, 263.65 | 263.6 | 41.53, 10.08 | 41,444 | 243,620 | 63.9 min | 73.0 min |
-SS_ROWS
+| sf_cold | 0.2 ns | 266, 266 | 266.04, 266.04 | 0.036 | 42.08, 10.12 | 76,727 | 325,564 | 82.6 min | 91.8 min |
+| ss_cold | 0.4 ns | 0 (X), 244 | 244.50, 244.50 | 244.5 | 19.67, 5.15 | 69,014 | 307,045 | 78.3 min | 87.6 min |
+| ss_cold | 0.2 ns | stopped at 15.9 us of about 27 after 93 minutes, for the CI run | | | | | | | |
 
-SETTINGS_TEXT
+A run at half a bound is the check on it: each conversion's count must be the same, and
+code_err must move by less than 0.05 code. No larger bound passed it.
+
+- At tt, 0.3 ns ran in 19 % less processor time than 0.2 ns, but f1 fell by 1.1 % and both
+  counts by three codes (332 against 335).
+- At sf_cold, 0.4 ns ran in 23 % less processor time than 0.2 ns, but f1 fell by 1.3 %, the
+  second count read 264 against 266, and the first conversion's reading came out unknown: every
+  reading bit of the cosimulated sequencer was X from the first valid until the second, so d1
+  reads 0. ss_cold at 0.4 ns gave the same X in its first conversion (its second read 244
+  against 244.50, where the deck before the host clock moved read 245 against 245.46 at 0.2 ns).
+  The X comes only with the 0.4 ns bound, which is longer than d_cosim's output delay of
+  0.2 ns; d_cosim then truncates the analog step after a sequencer output, and its code drops
+  the input events queued in that step. That this loses an input of the sequencer is the likely
+  cause, not a shown one.
+- At 0.9 V, 0.4 ns stops ff_hot with 'timestep too small' (the architecture's record), and no
+  run at 0.1 ns was made.
+
+So every corner keeps 0.2 ns, as before. The host clock's saving stays (17 % of processor time
+at tt). The frequencies move with the bound by more than a code because reltol 1e-3 does not
+control them (section 5); code_err itself stays small at every bound that ran, since the count
+and 64 f1/f2 come from the same waveforms.
+
+**In CI.** With every core busy a run takes 67 to 92 minutes, and ss_cold about 160 at 0.2 ns (from the
+stopped run's progress), more than CI's cut-off of 120. The bench's `minutes` is 95, which leaves tt (function_tt) about
+15 % in hand and cuts ss_cold, so the row function is judged at four corners at most and stays
+pending for CI's time at ss_cold. The bench no longer sets its own priority; signoff starts the
+five corners first, on a core each. Each bench's core-minutes in the clean-clone CI run are in
+the README.

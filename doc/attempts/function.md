@@ -4,8 +4,9 @@ Rows: `function_tt` and `function` (whole.code_err), limit 1 code: the worse of 
 conversions back to back of ms_core with marten_seq cosimulated, against 64·f1/f2 from the same
 run, at tt and at every corner. The circuit converts within the limit wherever the bench has
 finished. What was out of reach is the bench's run time inside CI, where both rows are judged.
-Since the fourth attempt below, tt runs at raised priority in CI and function_tt is judged there;
-function stays out of reach at the four other corners.
+Since the fifth attempt below, the five corners start first in CI on a core each; ss_cold
+alone needs more than CI's time, so function is not measured there in CI (it is not out of
+reach: the design meets it by hand).
 
 ## 1. Best figures
 
@@ -14,6 +15,10 @@ one thread, other cores busy).
 
 | corner | code_err | run time | design | source |
 |---|---|---|---|---|
+| tt | 0.246 | 81 min | present design, host clock inside the host | extracted ms_osc, hand run of 2026-12-25, every core busy |
+| sf_cold | 0.036 | 92 min | present design, host clock inside the host | extracted ms_osc, hand run of 2026-12-25, every core busy |
+| ff_cold | 0.219 | 67 min | present design, host clock inside the host | extracted ms_osc, hand run of 2026-12-25, every core busy |
+| ff_hot | 0.668 | 79 min | present design, host clock inside the host | extracted ms_osc, hand run of 2026-12-25, every core busy |
 | tt | 0.652 | 58 min | present design | extracted ms_osc, run G (CI, nice -15) |
 | tt | 0.652 | 57 min | present design | extracted ms_osc, hand run of 2026-12-25 |
 | ss_cold | 0.459 | 129 min | present design | extracted ms_osc, hand run |
@@ -81,11 +86,23 @@ stay out of reach: ss_cold alone needs about two hours of a core.
    priority. In run G (clean-clone CI, 2026-12-25) tt read the same 0.652 code in 3,493 s, and
    the other four corners were cut at 75 minutes (15 to 17 s of processor time each at 60 minutes).
 
+5. **CI's time: schedule, host clock, step bound (2026-12-25).** The rows are locked longest
+   first and signoff runs the main configuration on as many threads as there are cores, so the
+   five whole-bench corners start first on a core each; the deck no longer renices itself. The
+   host clock runs inside the cosimulated host, which saved 17 % of processor time on a 0.7 us
+   window at tt. Larger step bounds were run at tt (0.3 ns) and at ss_cold and sf_cold (0.4 ns)
+   against 0.2 ns: each moved the count by one to three codes, and at 0.4 ns the first
+   conversion's reading came out unknown (X) at both 0.7 V corners (The whole-circuit bench,
+   section 12). The bound stays 0.2 ns. With every core busy, tt took 81 minutes, ff_hot 79,
+   ff_cold 67 and sf_cold 92, and ss_cold needs about 160, so with `minutes` at 95 CI judges
+   function_tt and function at up to four corners, and function stays pending for ss_cold.
+
 ## 4. What would close the row function
 
-At ss_cold two conversions last 27 us, 129 minutes of a core, more than CI's cut-off, and the
-other three corners need 35 to 53 minutes of a core each beside the 85 minutes of the rows. A
-whole circuit that
-costs less per time point, a higher step bound once the cause of the host-side 'timestep too
-small' is found, or a CI with more time would close it. None of these is a change to the IP, so
+At ss_cold two conversions last 27 us, about 160 minutes of a core at 0.2 ns with every core
+busy, more than CI's cut-off. A step bound that follows the edges without moving the count
+would need a tighter error control than reltol 1e-3, which cost about three times a bound in
+the architecture's runs; a larger bound also needs d_cosim's output delay at least as long as
+the step, or the cause of the unknown reading found. A whole circuit that costs less per time
+point, or a CI with more time, would close it too. None of these is a change to the IP, so
 the row is held in signoff/pending with the figures above.
