@@ -3,8 +3,9 @@ Design review: findings and their tests
 
 Every finding of the plan's design review (R1 to R13), of the review of the first landing (S1 to
 S16), of the second reading of the plan (cases C1 to C9) and of the review of the model, the logic
-and the datasheet (V1 to V5) of CI's schedule in run E (W1, W2) and of the landing of the drawn core, the model and the
-logic (T1 to T11) is listed below with its severity,
+and the datasheet (V1 to V5) of CI's schedule in run E (W1, W2), of the landing of the drawn core, the model and the logic
+(T1 to T11) and of the landing that brings the sign-off toward CI's time (X1 to X4) is listed
+below with its severity,
 the fix or the reason for none, the test or run that covers it, and its state. Severity is the
 review's own: A stops the design from meeting a row, B makes a figure wrong or unproven, C is
 form. Figures are in the README's results table with the run that made them.
@@ -415,3 +416,43 @@ form. Figures are in the README's results table with the run that made them.
        abs(mean) + 3 sigma of 2.2 C or less, or record why not
      - not run yet
      - open (signoff/pending, mismatch-margin)
+   * - X1
+     - the power and idle decks gained a control block with ``run`` beside their ``.tran`` card;
+       batch mode then ran the analysis a second time, whose measures failed, so power_conv
+       (tt) and idle_current read no value in hand runs of 2026-12-25
+     - A
+     - ``quit`` ends the control block after the one analysis
+     - hand runs of power at tt and idle at ff_hot after the fix; the clean-clone CI run of the
+       README's results table
+     - STATE_X1
+   * - X2
+     - with tcd_tap_moved gone, no planted fault is aimed at model_agreement, so the comparison
+       of the model's count with the transistors' is not shown able to fail; ref_stage_length
+       moves the model's f2 and the transistors' together
+     - B
+     - none in this landing: the circuit fault that moves a figure of the model is now
+       ref_stage_length (f2, the model's table and the conversion time), caught on conv_time;
+       a fault on model_agreement costs the agree bench at five corners, about 150
+       core-minutes, which CI's time does not hold
+     - tests/faults/ref_stage_length.patch (conv_time 2978 us at ss_cold by hand)
+     - open: model_agreement has no fault of its own
+   * - X3
+     - the whole bench at ss_cold starts first but needs about 160 minutes against its 95, so
+       it is cut in every CI run, and a cut run prints no cpu_s, so its core-minutes are missing
+       from the cost table's total
+     - B
+     - the row function stays pending for CI's time at ss_cold; the cost table lists such runs
+       as not counted, and the README adds their wall time
+     - the clean-clone CI run of the README's results table
+     - open (signoff/pending, function and ci-time)
+   * - X4
+     - documents and the deck's comment disagreed with the committed step bound (0.4 ns at
+       0.7 V in the text, 0.2 ns in the deck, placeholders in section 12); the notes called
+       d_cosim's "simulated event is in the past" harmless, though its code skips that input;
+       no run at 0.1 ns checks 0.2 ns
+     - C
+     - section 12 and the deck's comment give 0.2 ns at every corner with the runs at larger
+       bounds; the trap's note says the event is skipped and that no loss was seen; section 12
+       says that 0.2 ns is not checked at half its value
+     - The whole-circuit bench, sections 8 and 12
+     - done

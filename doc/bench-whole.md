@@ -167,7 +167,9 @@ ff_hot at 47 ns with 'timestep too small', so one fixed step bound cannot serve 
   file and the run hangs. A run loads the .vvp once at its start, so `make cosim` must follow
   every RTL change before a run.
 - d_cosim prints "simulated event is in the past" at every rejected step after it has advanced
-  (15,000 times at tt, 3 MB of log): harmless.
+  (15,000 times at tt, 3 MB of log). Its code then skips that input event, so it is not shown
+  harmless; every completed run at 0.2 ns read within 0.7 code of its own rings, and no run
+  showed an input lost.
 - SPARSE spent 30 ms a factorisation on ms_cnt_s at ss_cold; KLU 0.1 ms.
 - adc_bridge and dac_bridge take vector ports even for one bit. In `.control`, `$NAME` is
   expanded before `shell` sees it, so the run time uses `$dol{PPID}`.
@@ -243,11 +245,12 @@ measures only; their waveforms were not read.
 
 Until 2026-12-25 the deck ran at 0.2 ns at every corner and set its own priority in CI (tt at
 nice -15, the other corners at nice 19, cut at 75 minutes), so that function_tt alone was judged
-in CI (run G). Section 12 replaces both.
+in CI (run G). Section 12 records what followed.
 
 ## 12. CI's time: host clock inside the host, step bound by corner (2026-12-25)
 
-Two changes bring the bench inside CI's time without dropping a corner or a conversion.
+The host clock moved inside the cosimulated host to cut the bench's cost, and larger step
+bounds were tried, without dropping a corner or a conversion.
 
 **Host clock.** The clock reaches the sequencer alone, so it now runs inside the cosimulated
 host (tb/marten_seq_cosim.sv). The deck sends one pulse a quarter period wide on the input that
@@ -302,17 +305,19 @@ code_err must move by less than 0.05 code. No larger bound passed it.
   0.2 ns; d_cosim then truncates the analog step after a sequencer output, and its code drops
   the input events queued in that step. That this loses an input of the sequencer is the likely
   cause, not a shown one.
-- At 0.9 V, 0.4 ns stops ff_hot with 'timestep too small' (the architecture's record), and no
-  run at 0.1 ns was made.
+- At 0.9 V, 0.4 ns stops ff_hot with 'timestep too small' (the architecture's record). No run
+  at 0.1 ns was made at any corner, so 0.2 ns itself is not checked by this rule.
 
 So every corner keeps 0.2 ns, as before. The host clock's saving stays (17 % of processor time
 at tt). The frequencies move with the bound by more than a code because reltol 1e-3 does not
 control them (section 5); code_err itself stays small at every bound that ran, since the count
 and 64 f1/f2 come from the same waveforms.
 
-**In CI.** With every core busy a run takes 67 to 92 minutes, and ss_cold about 160 at 0.2 ns (from the
-stopped run's progress), more than CI's cut-off of 120. The bench's `minutes` is 95, which leaves tt (function_tt) about
-15 % in hand and cuts ss_cold, so the row function is judged at four corners at most and stays
-pending for CI's time at ss_cold. The bench no longer sets its own priority; signoff starts the
-five corners first, on a core each. Each bench's core-minutes in the clean-clone CI run are in
-the README.
+**In CI.** With every core busy a run takes 67 to 92 minutes, and ss_cold about 160 at 0.2 ns
+(from the stopped run's progress). The five corners together come to about 400 core-minutes,
+and the other rows of the main configuration to about 550, so on 8 cores CI would pass its
+cut-off of 120 minutes; run I, a clean-clone CI run with the bench's `minutes` at 95, had the
+five whole-bench corners and three agree runs on its eight threads for its first 45 minutes and
+no ring bench started. The bench's `minutes` is therefore 20: every corner is cut, and the rows
+function_tt and function stay pending for CI's time with the hand-run figures above. The bench
+no longer sets its own priority. Each bench's core-minutes are in the README.

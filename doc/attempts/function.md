@@ -4,9 +4,9 @@ Rows: `function_tt` and `function` (whole.code_err), limit 1 code: the worse of 
 conversions back to back of ms_core with marten_seq cosimulated, against 64·f1/f2 from the same
 run, at tt and at every corner. The circuit converts within the limit wherever the bench has
 finished. What was out of reach is the bench's run time inside CI, where both rows are judged.
-Since the fifth attempt below, the five corners start first in CI on a core each; ss_cold
-alone needs more than CI's time, so function is not measured there in CI (it is not out of
-reach: the design meets it by hand).
+Since the fifth attempt below, the five corners have equal shares in CI and are cut at 20
+minutes, since together they need more than CI's time; neither row is measured in CI (neither
+is out of reach: the design meets both by hand).
 
 ## 1. Best figures
 
@@ -94,8 +94,12 @@ stay out of reach: ss_cold alone needs about two hours of a core.
    against 0.2 ns: each moved the count by one to three codes, and at 0.4 ns the first
    conversion's reading came out unknown (X) at both 0.7 V corners (The whole-circuit bench,
    section 12). The bound stays 0.2 ns. With every core busy, tt took 81 minutes, ff_hot 79,
-   ff_cold 67 and sf_cold 92, and ss_cold needs about 160, so with `minutes` at 95 CI judges
-   function_tt and function at up to four corners, and function stays pending for ss_cold.
+   ff_cold 67 and sf_cold 92, and ss_cold needs about 160: about 400 core-minutes for the five
+   corners, beside about 550 for the other rows, which CI's 120 minutes on 8 cores can't hold.
+   Run I (clean-clone CI with `minutes` at 95) confirmed the schedule: its first 45 minutes held
+   the five corners and three agree runs, and no ring bench. The bench is now cut at 20
+   minutes at every corner, and both rows are pending for CI's time. function_tt, met in run G
+   only by starving the other corners, is pending again.
 
 ## 4. What would close the row function
 
