@@ -347,7 +347,7 @@ form. Figures are in the README's results table with the run that made them.
      - A
      - the pending reason says "not measured in CI's time"; CI measures it (T3)
      - the clean-clone CI run of the README's results table
-     - see T3
+     - open: the reason now says "not measured in CI's time" for function and function_tt (T3)
    * - T3
      - CI's work exceeds its time: run H (clean clone of 4c7bcd8, a shared machine) did not end
        inside 120 minutes; about 1,000 core-minutes with the whole circuit at five corners
@@ -358,7 +358,10 @@ form. Figures are in the README's results table with the run that made them.
        ring benches with fewer periods; each bench's core-minutes printed
      - hand runs of the whole bench at two bounds (The whole-circuit bench, section 12); the
        clean-clone CI run of the README's results table
-     - STATE_T3
+     - open: the five corners of the whole bench need about 400 core-minutes beside about 550 for
+       the other rows, so CI cuts the whole bench at 20 minutes and both whole-circuit rows are
+       pending for CI's time; run I (clean clone of 82cdf9f) was stopped after 95 minutes, on course
+       to pass the cut-off with the bench at 95 minutes (ci-time in signoff/pending)
    * - T4
      - flow_derate is printed from the flow script's constant and reads 5 % with the derate lines
        removed
@@ -424,7 +427,8 @@ form. Figures are in the README's results table with the run that made them.
      - ``quit`` ends the control block after the one analysis
      - hand runs of power at tt and idle at ff_hot after the fix; the clean-clone CI run of the
        README's results table
-     - STATE_X1
+     - done: one analysis each, 28.57 uW at tt and 0.711 uA at ff_hot by hand; not yet in a
+       finished CI run
    * - X2
      - with tcd_tap_moved gone, no planted fault is aimed at model_agreement, so the comparison
        of the model's count with the transistors' is not shown able to fail; ref_stage_length
