@@ -298,3 +298,19 @@ minutes (0.459 code), so the deck keeps 0.2 ns everywhere. Open: the cause is no
    with GO held low for an hour each until their logs were read and they were stopped. Fix: the
    wrapper waits for the pulse's rise, then its fall. A 0.7 us run at tt checks GO's first rise
    (505 ns, as with the clock source before) before any long run.
+
+39. **The power and idle rows read no value after their decks gained a control block
+   (2026-12-25).** A control block with `run`, added to print each run's processor time, sat
+   beside the decks' `.tran` card; ngspice in batch mode then ran the analysis a second time
+   after the block, and that run's measures failed (power at tt: 'timestep too small' in its
+   operating point; idle: `i_off_ua` failed), so signoff took neither figure. Fix: `quit` ends
+   the block after the one analysis. Hand runs after the fix: one analysis each, 28.57 uW at tt
+   and 0.711 uA at ff_hot.
+
+40. **A 0.4 ns step bound left the first reading unknown at 0.7 V (whole bench, 2026-12-25).**
+   At ss_cold and sf_cold every bit of the cosimulated sequencer's reading was X from the first
+   valid until the second, so d1 read 0 and code_err about 250; the second conversion read
+   right. 0.2 ns gave no X at any corner. The likely cause is d_cosim's step truncation, which
+   only steps longer than its 0.2 ns output delay reach and which drops the input events queued
+   in the truncated step; it is not shown. The bound stays 0.2 ns (The whole-circuit bench,
+   section 12).
