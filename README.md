@@ -105,7 +105,8 @@ minutes on one thread); `signoff/marten.toml` did not end.
 
 The whole circuit's figures are hand runs of the present deck (2026-12-25, one thread each,
 every core busy): tt 0.246 code in 81 minutes, sf_cold 0.036 in 92, ff_cold 0.219 in 67,
-ff_hot 0.668 in 79; ss_cold needs about 160 (The whole-circuit bench, section 12). Run I's
+ff_hot 0.668 in 79; ss_cold needs about 160 (The whole-circuit bench, section 12). They are
+judged from the deck's own measures; their waveforms were not read. Run I's
 ff_cold run read the same figure as the hand run, to every digit.
 
 Core-minutes (processor time summed over a bench's runs) in run I, as far as it went, and the

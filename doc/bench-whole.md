@@ -291,6 +291,10 @@ core against 8.3 ms with the machine otherwise idle, so the times compare with e
 | ss_cold | 0.4 ns | 0 (X), 244 | 244.50, 244.50 | 244.5 | 19.67, 5.15 | 69,014 | 307,045 | 78.3 min | 87.6 min |
 | ss_cold | 0.2 ns | stopped at 15.9 us of about 27 after 93 minutes, for the CI run | | | | | | | |
 
+Of these runs only the sf_cold run at 0.4 ns had its waveform read (the reading bits around
+both valids, which showed the X); the others are judged from the deck's own measures, which time
+every edge from RUN.
+
 A run at half a bound is the check on it: each conversion's count must be the same, and
 code_err must move by less than 0.05 code. No larger bound passed it.
 
