@@ -133,8 +133,8 @@ layout-plot: $(BUILD)/layout/ms_osc.gds
 
 # Each block's shortest bench at the corner crossings, outside CI; results in doc/crossings.md.
 # Benches that hold a shifter run at both ends of VHOST, the others at 1.32 V only.
-CROSS_HIGH := ss_cold_h,ff_hot_low_h,fs_cold_high_h,fs_hot_low_h,sf_hot_high_h
-CROSS_BOTH := $(CROSS_HIGH),ss_cold_l,ff_hot_low_l,fs_cold_high_l,fs_hot_low_l,sf_hot_high_l
+CROSS_HIGH := ss_cold_h,ff_hot_low_h,fs_cold_high_h,fs_hot_low_h,sf_hot_high_h,ss_cold_bcs_h,ff_hot_wcs_h
+CROSS_BOTH := $(CROSS_HIGH),ss_cold_l,ff_hot_low_l,fs_cold_high_l,fs_hot_low_l,sf_hot_high_l,ss_cold_bcs_l,ff_hot_wcs_l
 CROSS_JOBS ?= 8
 
 crossings: build

@@ -278,11 +278,10 @@ def main():
     try:
         result = transistor_conversion(folder, supply, f1[here], f2[here])
     except Unfinished as error:
-        print(f"# the transistor conversion did not end: {error}")
-        print("count_err_pct = 100")
+        # no count to compare: the run prints no count_err_pct and ends non-zero
         print(f"agree_runtime_s = {time.time() - started:.1f}")
         print(f"cpu_s = {process_seconds():.1f}")
-        return
+        sys.exit(f"agree: the transistor conversion did not end: {error}")
     delta_f1 = result.delta_s * f1[here]
     print(f"# transistors: count {result.count}, {result.reference_edges} reference edges to EOC, "
           f"delta {1e9 * result.delta_s:.3f} ns (delta f1 {delta_f1:.3f}), EOC at {1e6 * result.t_eoc:.4f} us")

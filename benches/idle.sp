@@ -36,16 +36,27 @@ XL13 l13 c13 vhost 0 sg13g2_inv_1
 XL14 l14 c14 vhost 0 sg13g2_inv_1
 XLE lE eoc_h vhost 0 sg13g2_inv_1
 .options method=gear reltol=1e-4
-.save i(Vdd) v(xcore.run)
+.save i(Vdd) v(vdd) v(xcore.run)
 .tran 2n 2u
-.meas tran run_at_stop find v(xcore.run) at=0.6u
-.meas tran i_done avg i(Vdd) from=0.8u to=1.2u
-.meas tran i_clear avg i(Vdd) from=1.6u to=2.0u
-.meas tran i_off_ua param='max(-i_done, -i_clear)*1e6'
 
 .control
 set dol = "$"
 run
+* The currents stand for a stopped core only if RUN is low by 0.6 us, after GO fell; else the
+* run prints no i_off_ua and fails the row.
+meas tran vddv find v(vdd) at=0.6u
+meas tran run_at_stop find v(xcore.run) at=0.6u
+meas tran i_done avg i(Vdd) from=0.8u to=1.2u
+meas tran i_clear avg i(Vdd) from=1.6u to=2.0u
+if run_at_stop < vddv/2
+  let i_off_ua = -i_done*1e6
+  if -i_clear > -i_done
+    let i_off_ua = -i_clear*1e6
+  end
+  print i_off_ua
+else
+  echo "idle: RUN still at $&run_at_stop V after GO fell: no i_off_ua"
+end
 * cost of the run
 rusage all > rusage.txt
 shell sh $ROOT/benches/run_cost.sh $dol{PPID}

@@ -34,15 +34,23 @@ XL13 l13 c13 vhost 0 sg13g2_inv_1
 XL14 l14 c14 vhost 0 sg13g2_inv_1
 XLE lE eoc_h vhost 0 sg13g2_inv_1
 .options method=gear reltol=1e-4
-.save i(Vdd) v(xcore.run)
+.save i(Vdd) v(vdd) v(xcore.run)
 .tran 1n 0.6u
-.meas tran i_conv avg i(Vdd) from=0.2u to=0.6u
-.meas tran run_high min v(xcore.run) from=0.2u to=0.6u
-.meas tran p_conv_uw param='-i_conv*vdd*1e6'
 
 .control
 set dol = "$"
 run
+* The average stands for a conversion only while RUN stays high through the whole window; a
+* conversion that ended early or never started prints no p_conv_uw and fails the row.
+meas tran vddv find v(vdd) at=0.2u
+meas tran i_conv avg i(Vdd) from=0.2u to=0.6u
+meas tran run_high min v(xcore.run) from=0.2u to=0.6u
+if run_high > vddv/2
+  let p_conv_uw = -i_conv*vddv*1e6
+  print p_conv_uw
+else
+  echo "power: RUN fell to $&run_high V inside the window: no p_conv_uw"
+end
 * cost of the run
 rusage all > rusage.txt
 shell sh $ROOT/benches/run_cost.sh $dol{PPID}

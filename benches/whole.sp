@@ -155,16 +155,20 @@ let tvs[1] = tv2
 let tnx = vector(2)
 let tnx[0] = tcl2
 let tnx[1] = tend
-let dv = vector(2)
-let rv = vector(2)
-let errv = vector(2)
-let nrv = vector(2)
-let dfv = vector(2)
-let f1v = vector(2)
-let f2v = vector(2)
-let t1sv = vector(2)
-let t1rv = vector(2)
+let dv = vector(2) * 0
+let rv = vector(2) * 0
+let errv = vector(2) * 0
+let nrv = vector(2) * 0
+let dfv = vector(2) * 0
+let f1v = vector(2) * 0
+let f2v = vector(2) * 0
+let t1sv = vector(2) * 0
+let t1rv = vector(2) * 0
 let held = 1
+* ngspice's vector(2) holds 0 and 1: every per-conversion vector above starts from zeros, so a
+* conversion that measures nothing reads nothing. A conversion with 8 or fewer sensing or
+* reference edges inside RUN counts in dead; the run then prints no code_err and fails its rows.
+let dead = 0
 
 * ========================================================================= each conversion
 let k = 0
@@ -203,6 +207,14 @@ while k < 2
   if abs(nrun - 1) > 0.5
     let held = 0
   end
+  if ns < 8.5
+    let dead = dead + 1
+    echo "whole: conversion $&k had $&ns sensing edges inside RUN"
+  end
+  if nr < 8.5
+    let dead = dead + 1
+    echo "whole: conversion $&k had $&nr reference edges inside RUN"
+  end
   if ns > 8
     if nr > 8
       let ms = ns - 1
@@ -222,7 +234,7 @@ while k < 2
       let dfv[k] = (trf - trl) * f1v[k]
     end
   end
-  * a ring that did not run leaves r = 0: the error is then the whole code
+  * a ring that did not run leaves r = 0, and the run fails by dead below
   let errv[k] = abs(dv[k] - 64 * rv[k])
   if k = 0
     let eoc_w1_ns = 0
@@ -251,7 +263,11 @@ let f2_mhz = f2v[0]/1e6
 let tsq = tv2 + 1n
 meas tran seq_err find v(err_m) at=$&tsq
 print d1 d2 r1 r2 nref1 nref2 eoc_w1_ns eoc_held t1s_cyc1 t1r_cyc1 dfs1 dfs2 f1_mhz f2_mhz
-print code_err
+if dead = 0
+  print code_err
+else
+  echo "whole: no code_err, $&dead dead ring counts in the two conversions"
+end
 * cost of the run: points, Newton iterations, load time, and this ngspice process's wall and
 * processor seconds (its pid is the shell's parent)
 let tstep_max_ns = tstep_max/1n

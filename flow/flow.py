@@ -93,13 +93,17 @@ def main():
         print(f"# {corner}: setup {setup:.3f} ns, hold {hold:.3f} ns")
         slack[corner] = min(setup, hold)
     antenna = int(figure(rf"^antenna_nets = {number}\s*$", sta.stdout, "antenna count"))
+    # The derate that OpenSTA applied, read from its arrivals: the smaller of late and early.
+    late = figure(rf"^derate_late_pct = {number}\s*$", sta.stdout, "late derate")
+    early = figure(rf"^derate_early_pct = {number}\s*$", sta.stdout, "early derate")
+    print(f"# derate read back from OpenSTA: late {late:.3f} %, early {early:.3f} %")
 
     # --- figures ---------------------------------------------------------------------------
     print(f"# detailed routing {route_drc} violations, antenna {antenna} nets; ORFS {flow_seconds:.0f} s")
     print(f"violations = {route_drc + antenna}")
     print(f"slack_slow_ns = {slack['slow']:.4f}")
     print(f"slack_fast_ns = {slack['fast']:.4f}")
-    print(f"derate_pct = {DERATE_PCT}")
+    print(f"derate_pct = {min(late, early):.3f}")
     print(f"flow_runtime_s = {time.time() - started:.1f}")
     print(f"cpu_s = {process_seconds():.1f}")
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------
-# sta.tcl  routed sequencer at slow and fast Liberty, 5 % derate
+# sta.tcl  routed sequencer at slow and fast Liberty, with an on-chip-variation derate
 # ------------------------------------------------------------------------------------------
 
 set results $::env(MARTEN_RESULTS)
@@ -20,12 +20,30 @@ read_spef -corner slow $results/6_final.spef
 read_spef -corner fast $results/6_final.spef
 
 # --- on-chip variation ---------------------------------------------------------------------
+# The derate is read back from the timing itself: the arrival at the end of the worst
+# register-to-register path before and after the derate (late paths at the slow corner, early
+# paths at the fast corner). Every cell and net on such a path is derated, its clock root
+# included, so the arrivals' ratio is the derate that the slack below was computed with.
+proc reg_arrival {corner kind} {
+  set ends [find_timing_paths -corner $corner -path_delay $kind \
+              -from [all_registers -clock_pins] -to [all_registers -data_pins]]
+  if {[llength $ends] == 0} { error "no register-to-register path at the $corner corner" }
+  return [get_property [lindex [get_property [lindex $ends 0] points] end] arrival]
+}
+set late_before  [reg_arrival slow max]
+set early_before [reg_arrival fast min]
+
 set early [expr {1.0 - $derate / 100.0}]
 set late  [expr {1.0 + $derate / 100.0}]
 set_timing_derate -early $early -cell_delay
 set_timing_derate -late  $late  -cell_delay
 set_timing_derate -early $early -net_delay
 set_timing_derate -late  $late  -net_delay
+
+set late_pct  [expr {100.0 * ([reg_arrival slow max] / $late_before - 1.0)}]
+set early_pct [expr {100.0 * (1.0 - [reg_arrival fast min] / $early_before)}]
+puts [format "derate_late_pct = %.3f" $late_pct]
+puts [format "derate_early_pct = %.3f" $early_pct]
 
 # --- slack ---------------------------------------------------------------------------------
 foreach corner {slow fast} {

@@ -265,7 +265,7 @@ def drawn_block(osc_run, osc_limits, tag):
     """The drawn core's own configuration: DRC, LVS, extraction, its rows and its faults."""
     path = Path(osc_run) / "report.json"
     if not path.exists():
-        return [f"The drawn core's configuration has no run folder beside {tag} (`{osc_run}`), so its "
+        return [f"The drawn core's configuration has no run folder beside {tag} (`{in_project(osc_run)}`), so its "
                 "checks are not given here."]
     try:
         report = json.loads(path.read_text(encoding="utf-8"))
@@ -307,9 +307,16 @@ def pending_block(entries):
     return lines
 
 
+def in_project(path):
+    """A run folder as the project names it, from its build/ folder on, without the machine's
+    own path to the clone."""
+    parts = Path(path).parts
+    return "/".join(parts[parts.index("build"):]) if "build" in parts else Path(path).name
+
+
 def run_block(run, tag, name, verdict):
     text = (f"The generated tables and curves of this datasheet come from {name} (run folder "
-            f"`{run}`")
+            f"`{in_project(run)}`")
     text += f", verdict SIGNOFF {verdict})." if verdict else ")."
     return [text + f" They are written by `python -m marten.datasheet` and `python -m marten.plots` "
             f"from that folder, and are named {tag} below."]

@@ -37,11 +37,43 @@ XU13 qs13 CNT_H13 VDD VHOST VSS ms_lsh
 XU14 qs14 CNT_H14 VDD VHOST VSS ms_lsh
 XUE eoc EOC_H VDD VHOST VSS ms_lsh
 
-* estimated wire loads outside the drawn core: RUN to both ring enables (~40 um), CLR to 27
-* flip-flops (~150 um)
-XCW1 run VSS cparasitic c=4f
-XCW2 clr VSS cparasitic c=15f
-XCW3 go VSS cparasitic c=2f
-XCW4 mode VSS cparasitic c=2f
-XCW5 rout VSS cparasitic c=2f ; ROUT from ms_osc to the EOC latch, ~20 um
+* Estimated wire loads outside the drawn core, at 0.1 fF/um of route. ms_core is not drawn: the
+* estimate places the sensing counter as a row of 13 flip-flops (16 um each, about 210 um), the
+* reference counter and ms_tcd beside ms_osc (60.6 x 35.6 um), and the 16 up-shifters in a row
+* along the host edge, so a count bit runs about 100 um to its shifter.
+XCW1 run VSS cparasitic c=4f    ; RUN to both ring enables, ~40 um
+XCW2 clr VSS cparasitic c=50f   ; CLR to 27 flip-flop clears along both counters, ~500 um
+XCW3 go VSS cparasitic c=2f     ; ~20 um
+XCW4 mode VSS cparasitic c=2f   ; ~20 um
+XCW5 rout VSS cparasitic c=2f   ; ROUT from ms_osc to the EOC latch, ~20 um
+XCWS0 qs0 VSS cparasitic c=10f  ; ms_osc's count bits to their shifters, ~100 um
+XCWS1 qs1 VSS cparasitic c=10f
+XCWSB qs1b VSS cparasitic c=2f  ; to the sensing counter's first flip-flop, ~20 um
+XCWR0 qr0 VSS cparasitic c=6f   ; ms_osc's reference bits to ms_tcd's AND tree, ~60 um
+XCWR1 qr1 VSS cparasitic c=6f
+XCWRB qr1b VSS cparasitic c=2f  ; to the reference counter's first flip-flop, ~20 um
+XCWE eoc VSS cparasitic c=10f   ; EOC to its shifter, ~100 um
+* sensing count bits Q2..Q14 from their flip-flops to the shifters, ~100 um each
+XCWS2 qs2 VSS cparasitic c=10f
+XCWS3 qs3 VSS cparasitic c=10f
+XCWS4 qs4 VSS cparasitic c=10f
+XCWS5 qs5 VSS cparasitic c=10f
+XCWS6 qs6 VSS cparasitic c=10f
+XCWS7 qs7 VSS cparasitic c=10f
+XCWS8 qs8 VSS cparasitic c=10f
+XCWS9 qs9 VSS cparasitic c=10f
+XCWS10 qs10 VSS cparasitic c=10f
+XCWS11 qs11 VSS cparasitic c=10f
+XCWS12 qs12 VSS cparasitic c=10f
+XCWS13 qs13 VSS cparasitic c=10f
+XCWS14 qs14 VSS cparasitic c=10f
+* reference count bits Q2..Q9 to ms_tcd's AND tree beside the counter, ~60 um each
+XCWR2 qr2 VSS cparasitic c=6f
+XCWR3 qr3 VSS cparasitic c=6f
+XCWR4 qr4 VSS cparasitic c=6f
+XCWR5 qr5 VSS cparasitic c=6f
+XCWR6 qr6 VSS cparasitic c=6f
+XCWR7 qr7 VSS cparasitic c=6f
+XCWR8 qr8 VSS cparasitic c=6f
+XCWR9 qr9 VSS cparasitic c=6f
 .ends ms_core

@@ -32,7 +32,14 @@ KNOWN = f"""# known table for tests
 100  0.9 70.0e6   15.0e6 {DELTA:.9e}
 """
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+@pytest.fixture
+def icarus():
+    """The tests that use it run Icarus: without it they fail, since a check that can't run is no pass."""
+    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
+    assert not missing, f"Icarus is not installed: {', '.join(missing)} not on PATH"
+
+
+needs_icarus = pytest.mark.usefixtures("icarus")
 
 
 def model(tmp_path, table_text, temp, supply, mode):
@@ -245,3 +252,21 @@ def test_model_overflow_is_sticky(tmp_path):
     figures = agree.model_figures(text)
     assert figures["model_expected"] == 40961
     assert figures["model_count"] == 2**14 + 40961 % 2**14
+
+
+def test_unfinished_conversion_ends_the_bench_non_zero(tmp_path, monkeypatch, capsys):
+    """A transistor conversion without EOC gives no count to compare: the bench prints no
+    count_err_pct and exits non-zero, so its rows fail."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.8")
+    monkeypatch.setattr(agree.ringsim, "run", lambda ring, temps, supply, tag: [1e6] * len(temps))
+
+    def no_eoc(*args):
+        raise agree.Unfinished("EOC never rose inside the window")
+
+    monkeypatch.setattr(agree, "transistor_conversion", no_eoc)
+    with pytest.raises(SystemExit) as ended:
+        agree.main()
+    assert ended.value.code not in (None, 0)
+    assert "count_err_pct" not in capsys.readouterr().out

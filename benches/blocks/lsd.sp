@@ -9,7 +9,6 @@
 .include $ROOT/spice/ms_cnt_r.spice
 .include $ROOT/spice/ms_tcd.spice
 .include $ROOT/spice/ms_lsd.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .csparam vh={vdd/2}
 .csparam vhh={vhost/2}

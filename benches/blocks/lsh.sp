@@ -4,7 +4,6 @@
 *-------------------------------------------------------------------------------------------
 .include $ROOT/spice/ms_tffl.spice
 .include $ROOT/spice/ms_lsh.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .csparam vhx={vhost}
 .csparam vh={vdd/2}

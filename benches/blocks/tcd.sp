@@ -7,7 +7,6 @@
 .include $ROOT/spice/ms_cnt_r.spice
 .include $ROOT/spice/ms_tcd.spice
 .include $ROOT/spice/ms_lsh.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param mode=0 npulse=70 off=0 hmode=0 hi6=0 hi9=0
 .csparam vh={vdd/2}

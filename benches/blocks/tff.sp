@@ -5,7 +5,6 @@
 .include $ROOT/spice/ms_tff.spice
 .include $ROOT/spice/ms_tffl.spice
 .include $ROOT/spice/ms_lsh.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param per=50n tr=50p mode=0
 * each mode moves the other mode's source breakpoints beyond the end of its runs

@@ -317,6 +317,26 @@ at tt). The frequencies move with the bound by more than a code because reltol 1
 control them (section 5); code_err itself stays small at every bound that ran, since the count
 and 64 f1/f2 come from the same waveforms.
 
+**Newton tolerances and the count bits' events (2026-12-25, second session).** Each time
+point costs about 4.5 Newton iterations, and the load of the 1,584 PSP devices takes 92 % of a
+run (tt: 4,462 s of 4,858). Whether the tolerances or the count bits' bridge events set the
+iterations was run on a 2 us window at tt with the 0.2 ns bound, five decks side by side with
+nothing else on the machine (build/exp/opt, not committed):
+
+| deck | Newton iterations | points | load time | 50th sensing edge |
+|---|---|---|---|---|
+| as in CI | 47,191 | 10,436 | 538 s | 1.132207 us |
+| abstol 1e-10 | 47,166 | 10,425 | 540 s | 1.132198 us |
+| vntol 1e-5 | 46,913 | 10,440 | 543 s | 1.132206 us |
+| abstol 1e-10, vntol 1e-5 | 46,840 | 10,430 | 538 s | 1.132151 us |
+| count bits' bridge inputs tied low (a probe, not a bench) | 46,947 | 10,440 | 538 s | 1.132206 us |
+
+None moves the cost by 1 %: the iterations a point are the devices' own, not the convergence
+tolerances' and not the events of the fifteen count bits. d_cosim's warning 'simulated event is
+in the past' came 2,767 times in the deck as in CI and 4,381 times with the count bits tied, so
+it is not the count bits' doing either. What is left is the number of points, set by the bound,
+and the devices a point.
+
 **In CI.** With every core busy a run takes 67 to 92 minutes, and ss_cold about 160 at 0.2 ns
 (from the stopped run's progress). The five corners together come to about 400 core-minutes,
 and the other rows of the main configuration to about 550, so on 8 cores CI would pass its

@@ -82,7 +82,7 @@ settle, and a slow tree only helps hold).
 GO, CLR and MODE arrive from kit buffers on VHOST (0 or 1.08 to 1.32 V) and pass two VDD-rail
 inverters. A high input lies above VDD, which only turns the first pmos off harder, so no static
 current flows in either state; thin-oxide gates stand 1.32 V. CLR is the heaviest load: 27
-flip-flop clears (about 0.8 fF each) and some 500 um of wire, about 100 fF. Nothing here is
+flip-flop clears (about 0.8 fF each) and some 500 um of wire, about 50 fF (section 3). Nothing here is
 timing-critical (CLEAR lasts at least four host cycles and waits for EOC to read 0), so edges of
 10 to 20 ns at ss_cold are enough and leakage sets the sizes.
 
@@ -118,5 +118,10 @@ halved x's rise time at ss_cold at no cost at sf_cold.
 
 ms_core instantiates the three input buffers, ms_osc, both ripple counters, ms_tcd and the 16
 up-shifters. RUNS and RUNR of ms_osc are tied to RUN, so both rings start from the same edge.
-Outside the drawn ms_osc the long nets carry estimated wire loads: RUN to both ring enables
-(about 40 um), CLR to 27 flip-flops (about 150 um).
+Outside the drawn ms_osc every net between blocks carries an estimated wire load at 0.1 fF/um
+of route, from a placement with the sensing counter as a row of 13 flip-flops (about 210 um),
+the reference counter and ms_tcd beside ms_osc, and the 16 up-shifters in a row along the host
+edge: CLR to 27 flip-flop clears about 500 um (50 fF), each count bit and EOC about 100 um to
+its shifter (10 fF), the reference bits about 60 um to ms_tcd's AND tree (6 fF), RUN about 40
+um (4 fF), and the short hops to each counter's first flip-flop, GO, MODE and ROUT about 20 um
+(2 fF).

@@ -101,6 +101,12 @@ stay out of reach: ss_cold alone needs about two hours of a core.
    minutes at every corner, and both rows are pending for CI's time. function_tt, met in run G
    only by starving the other corners, is pending again.
 
+6. **Newton tolerances (2026-12-25, second session).** abstol 1e-10, vntol 1e-5, both, and
+   a probe with the count bits' bridge inputs tied low each ran a 2 us window at tt within 1 %
+   of the deck's iterations and load time (The whole-circuit bench, section 12): a time point
+   costs about 4.5 Newton iterations of the 1,584 PSP devices whatever the tolerances, so the
+   run time follows the points alone, and the points follow the bound.
+
 ## 4. What would close the row function
 
 At ss_cold two conversions last 27 us, about 160 minutes of a core at 0.2 ns with every core
