@@ -1,25 +1,6 @@
-# marten-sense: build, sizing, tests and sign-off.
-#
-#   make setup       install what the project uses (apt and pip packages)
-#   make run         the main job: build, then both sign-off configurations (signoff run)
-#   make test        pytest of the measurement code, then the whole sign-off
-#   make cost        core-minutes of each bench in the last sign-off
-#   make tables      sizing tables in ngspice (threshold against length, gm/ID, inverter delay)
-#   make sizing      the design sweep (twelve process-supply points) and the chosen ring pair
-#   make rings       type out the ring netlists from spice/gen_rings.py
-#   make layout      draw the core ms_osc (build/layout/ms_osc.gds)
-#   make layout-plot the layout picture doc/ms_osc_layout.png
-#   make correction  fit model/correction.toml from a typical tsweep (tt, 0.8 V)
-#   make crossings   each block's shortest bench at the corner crossings (not in CI)
-#   make coupling    both rings together against each alone, near whole-number R (not in CI)
-#   make seq-smoke   the sequencer's smoke bench and its latency bench in Icarus
-#   make seq         the sequencer's full bench around the model and its reset test
-#   make flow        marten_seq through the stock OpenROAD flow; doc/seq_layout.png
-#   make budget      the error budget from a run folder (RUN=..., build/budget.md)
-#   make datasheet-plots  the datasheet's curves and run tables from a run folder (RUN=...)
-#   make conv1024    one 1024-cycle conversion of ms_core at tt, and ms_cnt_s past overflow
-#                    (hours on one core; recorded in doc/bench-whole.md, not run in CI)
-# Long sweeps are make targets, not CI; their results are recorded in doc/.
+# -------------------------------------------------------------------------------------------
+# Makefile  build, sizing, tests and sign-off of marten-sense
+# -------------------------------------------------------------------------------------------
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -131,7 +112,7 @@ $(BUILD)/layout/ms_osc.gds: layout/ms_osc.py $(LAYOUT_CELLS:%=spice/%.spice)
 layout-plot: $(BUILD)/layout/ms_osc.gds
 	$(PYTHON) layout/plot_layout.py $< doc/ms_osc_layout.png
 
-# Each block's shortest bench at the corner crossings, outside CI; results in doc/crossings.md.
+# Each block's shortest bench at the corner crossings, outside CI.
 # Benches that hold a shifter run at both ends of VHOST, the others at 1.32 V only.
 CROSS_HIGH := ss_cold_h,ff_hot_low_h,fs_cold_high_h,fs_hot_low_h,sf_hot_high_h,ss_cold_bcs_h,ff_hot_wcs_h
 CROSS_BOTH := $(CROSS_HIGH),ss_cold_l,ff_hot_low_l,fs_cold_high_l,fs_hot_low_l,sf_hot_high_l,ss_cold_bcs_l,ff_hot_wcs_l
@@ -152,7 +133,7 @@ crossings: build
 	done; \
 	exit $$status
 
-# Both rings together in the extracted core, against each alone; results in doc/records.md.
+# Both rings together in the extracted core, against each alone.
 coupling: build
 	mkdir -p $(BUILD)/records
 	$(SIGNOFF) sim benches/records.toml coupling --corner tt | tee $(BUILD)/records/coupling.txt

@@ -1,18 +1,6 @@
 # ------------------------------------------------------------------------------------------
 # agree.py  the model's 64-cycle count against the transistors
 # ------------------------------------------------------------------------------------------
-"""Rows model_agreement and quant_step at the corner that signoff sets.
-
-Both rings of ms_osc run alone (benches/ringsim.py) at the corner's process and supply at
--40, -25, 27 and 125 C, which holds the corner's own temperature. Their frequencies make the model's
-table in $SIGNOFF_DIR, and model/marten_model.sv counts one 64-cycle conversion in Icarus at
-the corner's temperature. The transistors count the same conversion in ms_osc, ms_tcd and
-ms_cnt_r: the sensing count is the number of QS0 toggles after RUN rises. The stop delay is the
-one parameter that the model takes from that run (delta f1 moves the count by under one code),
-held at the same share of a sensing period at every temperature of the table.
-
-step_c is one 1024-cycle code in C, the coarsest between neighbouring temperatures of the
-table, from the model's 1024-cycle counts."""
 
 import re
 import subprocess

@@ -1,10 +1,6 @@
 # ------------------------------------------------------------------------------------------
 # convtime.py  1024-cycle conversion time at the slowest host clock
 # ------------------------------------------------------------------------------------------
-"""Row conv_time: t_conv_us = 1024 / f2 + latency_cycles / f_clk at f_clk = 1 MHz. f2 is the
-reference ring's frequency on transistors at this corner (ms_osc, the reference ring alone);
-latency_cycles is every host cycle that the sequencer adds, counted by running
-rtl/marten_seq.sv in Icarus (tb/latency_tb.sv) at 1 MHz in 1024-cycle mode."""
 
 import re
 import subprocess

@@ -1,13 +1,6 @@
 # ------------------------------------------------------------------------------------------
 # coupling.py  both rings together against each alone
 # ------------------------------------------------------------------------------------------
-"""Both rings of ms_osc run together from one RUN, as in ms_core, for a 64-cycle conversion's
-window, with the sensor rail fed through a supply impedance and each output loaded by its next
-stages. R measured so is compared with R from each ring alone (benches/ringsim.py) at the same
-temperature, and the difference is turned into degrees by the local slope of ln R. The
-temperatures are 27 C, where the trim is taken, and those of a sweep where R lies nearest a
-whole number, where the two rings would pull towards each other. coupling_err_c is the largest
-change of that shift from its value at 27 C: what the trimmed error gains."""
 
 import sys
 import time

@@ -1,10 +1,6 @@
 # ------------------------------------------------------------------------------------------
-# crossings_table.py  tables of the crossings run for doc/crossings.md
+# crossings_table.py  tables of the block benches at the corner crossings
 # ------------------------------------------------------------------------------------------
-"""Reads build/crossings/BENCH.txt, as `make crossings` leaves them, and BENCH_rest.txt where
-corners were run again, and prints one Markdown table a bench with the figures below; a corner
-whose run gave no value is printed as such. signoff sim prints about 30 figures a line, so a
-figure beyond them is read from the run's own log."""
 
 import re
 import sys

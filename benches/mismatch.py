@@ -1,10 +1,6 @@
 # ------------------------------------------------------------------------------------------
 # mismatch.py  trimmed error of one mismatch sample
 # ------------------------------------------------------------------------------------------
-"""Rows mismatch_cold and mismatch_hot. signoff runs this once a sample, with the kit's
-mismatch models and the sample's seed in $SIGNOFF_HEADER. Each ring alone in ms_osc at 27,
--40 and 125 C; the sample is trimmed at 27 C from its own count and read through the typical
-correction, codes quantised at 1024."""
 
 import sys
 import time

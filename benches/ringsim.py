@@ -1,15 +1,6 @@
 # ------------------------------------------------------------------------------------------
 # ringsim.py  one ring of ms_osc alone, on transistors
 # ------------------------------------------------------------------------------------------
-"""Frequency of one ring of ms_osc at a list of temperatures, for the command benches
-tsweep, mismatch, supply and convtime.
-
-One ring runs while the other is held off; it drives its buffer and its first two counter
-stages inside ms_osc, as in ms_core. The frequency is that of the buffered ring output, the
-first counter stage's clock (cks inside ms_osc, or ROUT), timed from the ring's own RUN edge by
-marten.waveform.ring_frequency. The counter stage's own delay moves over its first toggles
-after a clear, so its output is no steady measure of the ring's period.
-"""
 
 import os
 import re
@@ -32,7 +23,7 @@ from marten.waveform import read_wrdata, rising_edges, ring_frequency  # noqa: E
 # A quarter period is too short, so the ring still had an edge in flight at RUN (ss_cold).
 # The first edge after RUN comes about one period later, and its period is already steady,
 # so two periods from the first edge read both rings within 0.003 % of four periods after a
-# settling of two (doc/sizing.md, section 6).
+# settling of two (Design description, section 8.1).
 LEAD = 0.5             # ring periods from t = 0 to RUN
 LEAD_MIN = 10e-9
 SETTLE = 0.5           # ring periods skipped after RUN

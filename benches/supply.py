@@ -1,9 +1,6 @@
 # ------------------------------------------------------------------------------------------
 # supply.py  trimmed reading against the sensor rail at 27 C
 # ------------------------------------------------------------------------------------------
-"""Stretch row supply_sensitivity. Each ring alone in ms_osc at 27 C at 0.79, 0.80 and
-0.81 V. The part is trimmed at 0.80 V; the same TRIM word then reads the codes at 0.79 and
-0.81 V through the typical correction, and sens_c_per_mv = |T(0.81 V) - T(0.79 V)| / 20 mV."""
 
 import sys
 import time

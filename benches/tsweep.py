@@ -1,10 +1,6 @@
 # ------------------------------------------------------------------------------------------
 # tsweep.py  temperature transfer of both rings, trimmed error
 # ------------------------------------------------------------------------------------------
-"""Rows ratio_slope and trim_error: each ring alone in ms_osc from -40 to 125 C in 15 C steps
-and at 27 C, at the corner's process and the supply that signoff sets. Also writes
-tsweep.csv (temp_c,f1_hz,f2_hz) in $SIGNOFF_DIR, which `make correction` reads from a
-typical run."""
 
 import sys
 import time

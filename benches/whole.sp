@@ -17,7 +17,7 @@ Vclkq clkq_s 0 pwl(0 0 10p {vhost} {0.25e-6/fclk_mhz} {vhost} {0.25e-6/fclk_mhz+
 
 * ========================================================= host: rst_n, REQ, PRE, MODE, TRIM
 * mode = 0 (64 cycles), trim = 16384 (1.0). PRE runs the rings from 20 ns to 5.5 host cycles
-* with CLR low, so the first conversion starts from an unreset counter (R1).
+* with CLR low, so the first conversion starts from an unreset counter.
 Vrst   rst_s   0 pwl(0 0 {2e-6/fclk_mhz} 0 {2e-6/fclk_mhz+100p} {vhost})
 Vreq   req_s   0 pwl(0 0 {4.75e-6/fclk_mhz} 0 {4.75e-6/fclk_mhz+100p} {vhost} {7.75e-6/fclk_mhz} {vhost}
 + {7.75e-6/fclk_mhz+100p} 0)
@@ -28,7 +28,7 @@ Vhi    hi_s    0 {vhost}
 Ahost [clkq_s rst_s req_s pre_s nboot_s lo_s lo_s hi_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s lo_s]
 + [clkq_d rst_d reqs_d pre_d nboot_d mode_d t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d
 + t2_d t1_d t0_d] abr
-* req = REQ or valid, so the second conversion starts from DONE at once (R1). clr is forced
+* req = REQ or valid, so the second conversion starts from DONE at once. clr is forced
 * high until 20 ns (BOOT), since d_cosim drives every output 0 until its first event, then
 * forced low with go high during PRE.
 Areq [reqs_d valid_d] req_d dor
@@ -57,7 +57,7 @@ Xcore go_h clr_h mode_h cnt_h0 cnt_h1 cnt_h2 cnt_h3 cnt_h4 cnt_h5 cnt_h6 cnt_h7 
 
 * ====================================================== ms_core outputs: host loads, sequencer
 * sg13g2_buf_4's input (3.3-4.0 fF) is heavier than the host flip-flop's D pin on both edges,
-* with 4 devices instead of 34 (S14)
+* with 4 devices instead of 34
 XL0  ld0  cnt_h0  vhost 0 sg13g2_buf_4
 XL1  ld1  cnt_h1  vhost 0 sg13g2_buf_4
 XL2  ld2  cnt_h2  vhost 0 sg13g2_buf_4
@@ -107,8 +107,8 @@ Astop [v2_d] [stop2] dacm
 * Largest time step. Above it the step control accepts steps that cross whole edges and the
 * point after them has no solution ('timestep too small'). At the slower corners a larger bound
 * ran but moved the ring frequencies by more than a percent and the count with them (0.3 ns at
-* tt read 332 against 335), and 0.4 ns left the first reading unknown at 0.7 V (The
-* whole-circuit bench, section 12). So every corner keeps 0.2 ns.
+* tt read 332 against 335), and 0.4 ns left the first reading unknown at 0.7 V (Design
+* description, section 8.2). So every corner keeps 0.2 ns.
 .csparam tstep_max=0.2e-9
 
 .control
@@ -197,8 +197,8 @@ while k < 2
   let nr = mean(er * win) * length(win)
   let nref = mean(er * (tm gt trr) * (tm lt ter)) * length(win)
   let nrv[k] = nref
-  * R3: EOC never falls before the next CLR, RUN rises once in the conversion. A count from
-  * mean times length is a whole number only to rounding, so it is compared with a margin.
+  * EOC held: it never falls before the next CLR, and RUN rises once in the conversion. A count
+  * from mean times length is a whole number only to rounding, so it is compared with a margin.
   let nfall = mean(fe * (tm gt ter) * (tm lt tn)) * length(win)
   let nrun = mean(eu * (tm gt tg) * (tm lt tv)) * length(win)
   if nfall > 0.5

@@ -367,15 +367,21 @@ form. Figures are in the README's results table with the run that made them.
        removed
      - B
      - read the derate back from OpenSTA, or fail when slack with and without it agree
-     - not built yet
-     - open (signoff/pending, honest-figures)
+     - flow/sta.tcl times the worst register-to-register path before and after the derate (late
+       at the slow corner, early at the fast) and flow.py prints the smaller ratio as derate_pct;
+       sta.tcl on run I's routed design by hand (2026-12-25, second session): 5.000 % late and
+       early; a copy with the four set_timing_derate lines removed: 0.000 %, which fails the
+       row's minimum of 5 %
+     - done
    * - T5
      - the whole bench's per-conversion vectors start at 0 and 1, so a sensing ring dead in the
        first conversion reads an error of 0
      - B
      - vectors start at zero; a conversion with 8 or fewer sensing edges fails the run
-     - not built yet
-     - open (signoff/pending, honest-figures)
+     - the deck's control block on the saved waveform of the tt hand run (2026-12-25, second
+       session): the same 0.2459 code as the run; with the first conversion's sensing edges taken
+       out of the count, it prints no code_err, so both rows fail
+     - done
    * - T6
      - the passives crossing was skipped on the premise that the design holds no kit passive,
        but every wire load is the kit's cparasitic, scaled 0.9 and 1.1 by the capacitor corners
@@ -388,15 +394,21 @@ form. Figures are in the README's results table with the run that made them.
        nothing depends on; seven tests skip without Icarus
      - B
      - exit non-zero, void the figure, fail the test
-     - not built yet
-     - open (signoff/pending, honest-figures)
+     - tests/test_agree.py (a conversion without EOC ends agree.py non-zero with no
+       count_err_pct); power.sp by hand at tt with GO falling at 0.4 us: no p_conv_uw, and as
+       built 28.57 uW; idle.sp at ff_hot as built: 0.7105 uA (its failing path not run); the
+       Icarus tests with no Icarus on PATH: 16 errors, none skipped
+     - done
    * - T8
      - documents disagree (CLEAR 12 or 20 cycles, the whole bench's minutes 45, 65 or 75, run E
        or G) and sources cite documents by file name
      - C
      - present documents apart from past ones, each figure once, citations by title and section
-     - not done yet
-     - open (signoff/pending, documents)
+     - doc/design.md and doc/datasheet.md present, doc/history/ past; ten conflicting values
+       resolved from the sources (CLEAR_MIN_LONG 20, the whole bench's minutes 20, CLR's load
+       50 fF, among others); no source cites a document by file name
+     - done for the documents and citations; the one shared D-input cell for ms_ovf and the EOC
+       latch is not built (signoff/pending, documents)
    * - T9
      - trim_error's three attempts ran on five-stage sizing rings, which predicted 3.3 C where
        the product reads 9.4 C
@@ -409,8 +421,9 @@ form. Figures are in the README's results table with the run that made them.
      - no estimated wire load on qs2..qs14, qr2..qr9 or ms_osc's port nets in ms_core
      - C
      - loads at about 0.1 fF/um of estimated route
-     - not built yet
-     - open (signoff/pending, honest-figures)
+     - ms_core carries a load on every net between blocks from an estimated placement (Design
+       description, section 5); its figures come from the clean-clone CI run of the README
+     - done
    * - T11
      - the mismatch rows hold by the draw: another seed of the same tree reads +2.84 and
        -2.64 C at -40 and 125 C against +2.26 and -2.06 C at signoff's own seed

@@ -1,23 +1,7 @@
 # ------------------------------------------------------------------------------------------
 # ms_osc.py  gdstk layout of the drawn core ms_osc
 # ------------------------------------------------------------------------------------------
-"""Draws ms_osc (both rings, their buffers and first counter stages) on IHP SG13G2 and
-writes build/layout/ms_osc.gds.
-
-Devices, sizes, stack depths and stage counts are read from the schematics in spice/, so a
-re-sized stage or a longer ring is drawn again by running this script. Every coordinate is
-an integer number of nanometres on the 5 nm grid.
-
-The core is built of four rows: the reference flip-flops, two ring rows and the sensing
-buffer and flip-flops. A row holds, from its VSS rail up: the nmos band, a routing channel of
-Metal2 tracks, the pmos band and the VDD rail; odd rows are mirrored so that neighbours share
-a rail and the pmos of two rows share one NWell. A block is a run of gate columns over one
-nmos and one pmos active strip, its actives at the channel side of their bands. A terminal
-that stays in its row rises or falls on a Metal1 lane to a Metal2 track of the channel. A
-ring node that would pass the other ring's blocks runs on Metal3 over a rail instead, and
-the flip-flops' nmos-side nets on Metal3 tracks beyond the core's outer rails; Metal3
-risers join rows for the static nets and ROUT.
-"""
+"""Draws ms_osc on IHP SG13G2 into build/layout/ms_osc.gds."""
 
 import math
 import random

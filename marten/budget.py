@@ -1,9 +1,6 @@
 # ------------------------------------------------------------------------------------------
 # budget.py  error budget of the trimmed reading
 # ------------------------------------------------------------------------------------------
-"""Error budget of the trimmed reading from one signoff run folder and the committed
-correction: quantisation, mismatch, supply, process and the typical residual, per
-temperature, against the limit of the row trim_error."""
 
 import argparse
 import csv

@@ -1,15 +1,6 @@
 # ------------------------------------------------------------------------------------------
 # cost.py  core-minutes of each bench in a sign-off run
 # ------------------------------------------------------------------------------------------
-"""Each run of a bench prints `cpu_s = N`, the processor seconds of its own process and the
-simulators it waited for. This sums them per bench over every run folder that signoff left
-(`spec/BENCH/POINT/`, whose log is run.log for a deck and command.log for a command bench, for
-the rows and for each planted fault) and prints a table of
-runs, core-minutes and the longest run. A run whose log holds no cpu_s is listed as not
-counted, never as zero.
-
-    python3 -m marten.cost build/signoff/marten build/signoff/marten_osc
-"""
 
 import re
 import resource

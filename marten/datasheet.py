@@ -1,9 +1,6 @@
 # ------------------------------------------------------------------------------------------
 # datasheet.py  the datasheet's tables from a run folder
 # ------------------------------------------------------------------------------------------
-"""The datasheet's tables from one signoff run folder: the locked rows with their worst
-figures, the correction, the error budget, the curves' captions and the open items.
-Prints every block; --write replaces the generated blocks of a datasheet in place."""
 
 import argparse
 import hashlib

@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------------------------------
 # plots.py  the datasheet's curves from a run folder
 # ------------------------------------------------------------------------------------------
-"""The datasheet's curves from one signoff run folder: R and the trimmed error against
-temperature at the twelve process-supply points, and the mismatch spread at -40 and 125 C."""
 
 import argparse
 import io

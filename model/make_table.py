@@ -2,14 +2,6 @@
 # ------------------------------------------------------------------------------------------
 # make_table.py  frequency table of the conversion model
 # ------------------------------------------------------------------------------------------
-"""Writes and reads the table of model/marten_model.sv: one row a point,
-`temp_c vdd_v f1_hz f2_hz delta_s`, after one '#' line that names its source.
-
-    python3 model/make_table.py TSWEEP.csv VDD DELTA_F1 OUT.txt
-
-makes the table of one supply from a tsweep (temp_c,f1_hz,f2_hz). The stop delay is given as
-delta f1 in sensing periods and held at that fraction over temperature, because the stop
-delay's stages are the sensing ring's own."""
 
 import hashlib
 import math

@@ -80,9 +80,10 @@ CHOSEN = ("n130_p130_k2_w100_30_s4", "n500_p130_k2_w100_50_s4")
 STAGES = (7, 21)  # sizing rings have 5; the product's rings have NAND + 6 and NAND + 20
 
 
-def report(path=ROOT / "build/sizing/periods.csv", out=ROOT / "doc/sizing-sweep.md"):
-    """Writes doc/sizing-sweep.md: every pair's worst trimmed error, least slope and S, and the
-    chosen pair's twelve points, R range and frequencies scaled to the product's stage counts."""
+def report(path=ROOT / "build/sizing/periods.csv", out=ROOT / "doc/history/sizing-sweep.md"):
+    """Writes doc/history/sizing-sweep.md: every pair's worst trimmed error, least slope and S,
+    and the chosen pair's twelve points, R range and frequencies scaled to the product's stage
+    counts."""
     table, meta = load(path)
     sensing = [tag for tag in table if float(meta[tag]["ln"]) == 0.13 and float(meta[tag]["lp"]) == 0.13]
     rows = []

@@ -1,17 +1,12 @@
 # ------------------------------------------------------------------------------------------
 # gen_rings.py  types out the two ring netlists
 # ------------------------------------------------------------------------------------------
-"""Writes spice/ms_ring_s.spice and spice/ms_ring_r.spice, each an enable NAND and an even
-number of stages in a loop. Run `make rings` after changing a stage count; the outputs are
-committed beside this script and say that they are generated. The stage and NAND blocks are
-hand-written.
-
-The stage counts keep R = f1/f2 between 2.5 and 8 at every corner and f2 at ss_cold above
-3.3 MHz, and stay few because every ring bench's cost grows with them (doc/sizing.md). Area for
-mismatch comes from the stack and the widths, not from stages.
-"""
 
 from pathlib import Path
+
+# The stage counts keep R = f1/f2 between 2.5 and 8 at every corner and f2 at ss_cold above
+# 3.3 MHz, and stay few because every ring bench's cost grows with them (Design description,
+# section 1.2). Area for mismatch comes from the stack and the widths, not from stages.
 
 RINGS = {
     "ms_ring_s": ("ms_nand_s", "ms_stage_s", 6, "sensing ring, frequency rising with temperature"),

@@ -7,7 +7,7 @@
 * temperature while the sensing ring speeds up. Lp = 0.13 um: of the references swept, the
 * long-nmos, short-pmos one gave the least worst trimmed error and the narrowest R spread.
 * Stack k = 4 as in the sensing stage (the same flavour); widths 2.5x those of k = 2 at
-* Wn:Wp = 1:0.5. The pmos carries nearly all of this ring's mismatch (doc/sizing.md, section 4).
+* Wn:Wp = 1:0.5. The pmos carries nearly all of this ring's mismatch (Design description, section 1.3).
 
 * pull-down
 XMN1 Y A n1 VSS sg13_lv_nmos w=2.5u l=0.5u ad=0.85p as=0.475p pd=5.68u ps=2.88u ; sensitivity flat in temperature

@@ -4,7 +4,7 @@
 .subckt ms_stage_s A Y VDD VSS
 * L = 0.13 um on both sides: the kit's highest threshold (nmos 452 mV, pmos 449 mV at 27 C,
 * tt; make tables), so the ring runs near threshold and speeds up with temperature.
-* Stack k = 4: the mismatch study (doc/sizing.md, section 4) found the pmos threshold and
+* Stack k = 4: the mismatch study (Design description, section 1.3) found the pmos threshold and
 * length draws dominant, and the length draw's sigma is fixed, so only more devices lower it.
 * Four in series double the devices of k = 2 and halve the frequency at the same stage count,
 * which lets each device be 2.5x wider for 1.25x the power.

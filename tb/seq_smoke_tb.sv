@@ -197,7 +197,7 @@ module seq_smoke_tb;
     convert(1, 17000);
     expect_ok("first, stale eoc", 40.000, 159.980, 1, 17000);
     expect_no_retry("first, stale eoc");
-    check(last_clear > 12, "first: CLEAR held until eoc low (R1)");
+    check(last_clear > 12, "first: CLEAR held until eoc low");
 
     // Back to back at 50 MHz, 1024 cycles, clear path 45 ns (over one host period).
     core.t_eoc_clr = 45.0;
@@ -241,7 +241,7 @@ module seq_smoke_tb;
     convert(1, 16384);
     expect_ok("1024 cycles same ratio", 37.000, 151.234, 1, 16384);
     r1024 = reading;
-    check((r64 > r1024 ? r64 - r1024 : r1024 - r64) <= 16, "64 and 1024 within 16 codes (R5)");
+    check((r64 > r1024 ? r64 - r1024 : r1024 - r64) <= 16, "64 and 1024 within 16 codes");
 
     // req while busy is ignored; a mode change while busy does not reach the core.
     gos = n_go; busys = n_busy; valids = n_valid;

@@ -126,7 +126,7 @@ module seq_tb;
   always @(posedge valid) n_valid++;
 
   // --- expected reading from the model's count -----------------------------------------
-  // The raw count carries the edge in flight at the stop; the architecture takes one off,
+  // The raw count carries the edge in flight at the stop; the sequencer takes one off,
   // and a 64-cycle count is scaled by 16.
   function automatic int expected_reading(input longint count, input bit m, input int tr);
     longint d, x;

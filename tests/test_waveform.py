@@ -206,7 +206,7 @@ def test_ring_frequency_half_rate_is_half():
 
 
 def test_ring_frequency_ignores_a_glitch_before_the_enable():
-    """A power-up glitch through VDD/2 at 4.3 ns and 7.5 ns (review S1) is no edge."""
+    """A power-up glitch through VDD/2 at 4.3 ns and 7.5 ns is no edge."""
     v = enabled(T, F2, 0.5 / F2)
     glitch = (T > 4.3e-9) & (T < 7.5e-9)
     v = np.where(glitch, 0.6, v)

@@ -1,16 +1,20 @@
 # Design notes: failures met, their causes and fixes
 
-Each entry: what failed, why, and what was done. Newest last.
+Each note records a design failure, its cause and its fix, newest last, under the date on
+which it was written. The design as it stands is given in the design description.
+
+## 2026-12-24
 
 1. **The sizing rings' first window was too short (sizing).** At ff, 0.9 V the stacked sizing
    ring's probe transient ended before its tenth rising edge, so the measure failed. Cause: the
    rough period estimate scaled the fast corners down too far. Fix: the probe window is four
    times longer (sizing/rings.py `_rough`).
-2. **The first ring pairs missed the trimmed-error row by 8x (sizing, round 1).** Worst 42-48 C
-   for equal long reference lengths, 27.6 C at best. Cause: the ratio's slope moves with supply
+2. **The first ring pairs missed the trimmed-error row by 8x (sizing, round 1).** Worst 42-48 C for
+   equal long reference lengths, 27.6 C at best. Cause: the ratio's slope moves with supply
    (threshold term alpha tc/(V - Vth)), and in this kit the longer device has the lower threshold,
    so the reference can't follow the sensing ring. Fix attempts: nmos-dominant rings, long-nmos /
-   short-pmos reference (11.8 C for the chosen pair). Still out of reach: doc/attempts/trim_error.md.
+   short-pmos reference (11.8 C for the chosen pair). Still out of reach (history document
+   "trim_error: three recorded attempts").
 3. **'Timestep too small' at the operating point (sizing, ss, 0.9 V, k = 3).** The kit's MOS
    models stopped the operating point of a three-high stack. Fix in the sizing runs only: a retry
    with rshunt = 1e13 (sizing/rings.py); no shunt is in any product bench.
@@ -138,8 +142,8 @@ Each entry: what failed, why, and what was done. Newest last.
    (layout/ms_osc.py): ring nodes that pass the other ring's blocks run on Metal3 over the rails
    with their loads' gates contacted between band and rail, actives sit at the channel side of
    their bands, each channel's track count and order are chosen for the least estimated wiring,
-   and the flip-flops' nmos-side nets run on tracks beyond the core's edge (doc/layout.md,
-   section 4).
+   and the flip-flops' nmos-side nets run on tracks beyond the core's edge (design description,
+   section 2.4).
 22. **The sensing ring turned backwards over its own rail (layout script, rail routing).** With
    the ring rows split only for equal widths, the sensing ring's first block in row 2 lay left of
    its last block in row 1, so its turning node ran back over row 1's last sensing node on the
@@ -166,15 +170,15 @@ Each entry: what failed, why, and what was done. Newest last.
    side in every clocked column (0.95 fF between them). Open: a cell with the transmission
    gates and keepers as split-gate columns and its internal nets on Metal1, about half as wide.
 26. **The mismatch rows were missed by the spread, not the mean (first cut, k = 2).** With the
-   refitted correction and the ring bench of note 12, the mismatch bench (30 samples, tt,
-   schematic) gave mean +0.20 and -0.30 C and sigma 0.97 and 1.05 C at -40 and 125 C, so 3.12
-   and -3.44 C against +-2.5 C. The +2.45 C mean of CI run A came from the stale correction and
-   the time-step error; the draws themselves move the mean by under 0.05 C. Cause: the pmos of
-   both rings, the narrow and slow side, whose 7.9 and 8.6 mV of sigma(Vth) meet the
-   sensitivity that changes most with temperature, and its length draw, whose fixed 2 nm no
-   width lowers (doc/sizing.md, section 4). Fix: both rings stacked four high with 2.5 times the
-   widths at the same ratios and stage counts. Mean +0.39 and -0.43 C, sigma 0.37 and 0.34 C,
-   worst 1.49 C; 26.7 uW.
+    refitted correction and the ring bench of note 12, the mismatch bench (30 samples, tt,
+    schematic) gave mean +0.20 and -0.30 C and sigma 0.97 and 1.05 C at -40 and 125 C, so 3.12 and
+    -3.44 C against +-2.5 C. The +2.45 C mean of CI run A came from the stale correction and the
+    time-step error; the draws themselves move the mean by under 0.05 C. Cause: the pmos of both
+    rings, the narrow and slow side, whose 7.9 and 8.6 mV of sigma(Vth) meet the sensitivity that
+    changes most with temperature, and its length draw, whose fixed 2 nm no width lowers ("Ring
+    sizing: record of the studies", section 3). Fix: both rings stacked four high with 2.5 times the
+    widths at the same ratios and stage counts. Mean +0.39 and -0.43 C, sigma 0.37 and 0.34 C, worst
+    1.49 C; 26.7 uW.
 27. **The sensitivity decks stopped on the kit's model card (sizing/mismatch_sens.py).** A
    device wrapper that passes the draws as instance parameters must also define pre_layout,
    rfmode, z1, z2, wmin, trise and swsoa, which the kit's model card reads from its own
@@ -199,52 +203,52 @@ Each entry: what failed, why, and what was done. Newest last.
    failed and the deck divided by a zero steady period. Fix: the threshold is taken again in
    the second run's plot, the probe's measures start from zero so that a ring that never starts
    keeps the probe's window, and a zero steady period gives settle_cycles = 99.
-30. **The whole bench stops with 'timestep too small' and runs past CI's time (stacked rings,
-   drawn core).** With rings stacked four high the reference period is 75 ns at tt and about
-   210 ns at ss_cold, so two 64-cycle conversions last 11.6 us at tt and about 27 us at ss_cold.
-   At a 0.2 ns step bound tt took 51 minutes and ff_hot 47 minutes on one thread with all cores
-   busy (hand runs, six-stage stop delay). Larger bounds failed with 'timestep too small' at
-   host-side nodes: 0.4 ns at ff_hot (108 ns, clr_h) and at tt (363 ns, the CLR buffer), 0.5 ns
-   at tt and ff_hot, also with a d_cosim delay of 1 ns, with the count and eoc registered on the
-   host clock before the sequencer, and with rshunt = 1e12, and 0.6 ns at sf_cold (43 ns, clr_h)
-   and at ss_cold after 25 us of 27. In run C even the 0.2 ns bound stopped at ff_cold 9 ns
-   after the second conversion's GO (clr_h), and 0.4 ns at sf_cold 11.3 us into the run, each
-   after a first conversion within 0.55 code; a hand run at ss_cold with 0.2 ns completed in 129
-minutes (0.459 code), so the deck keeps 0.2 ns everywhere. Open: the cause is not found; the whole circuit
-   costs about 5 Newton iterations of all 1,650 PSP devices a time point, and the bench's time
-   (up to 60 minutes at tt under CI's load, two hours at ss_cold) no longer fits CI's 120-minute
-   cut-off after 50 minutes of tsweep and mismatch runs, so `minutes` is 45 and the function
-   rows are pending. The cure is a cheaper whole circuit per time point or faster rings, not a
-   coarser step.
+30. **The whole bench stops with 'timestep too small' and runs past CI's time (stacked rings, drawn
+    core).** With rings stacked four high the reference period is 75 ns at tt and about 210 ns at
+    ss_cold, so two 64-cycle conversions last 11.6 us at tt and about 27 us at ss_cold. At a 0.2 ns
+    step bound tt took 51 minutes and ff_hot 47 minutes on one thread with all cores busy (hand
+    runs, six-stage stop delay). Larger bounds failed with 'timestep too small' at host-side nodes:
+    0.4 ns at ff_hot (108 ns, clr_h) and at tt (363 ns, the CLR buffer), 0.5 ns at tt and ff_hot,
+    also with a d_cosim delay of 1 ns, with the count and eoc registered on the host clock before
+    the sequencer, and with rshunt = 1e12, and 0.6 ns at sf_cold (43 ns, clr_h) and at ss_cold after
+    25 us of 27. In run C even the 0.2 ns bound stopped at ff_cold 9 ns after the second
+    conversion's GO (clr_h), and 0.4 ns at sf_cold 11.3 us into the run, each after a first
+    conversion within 0.55 code; a hand run at ss_cold with 0.2 ns completed in 129 minutes (0.459
+    code), so the deck keeps 0.2 ns everywhere. Open: the cause is not found; the whole circuit
+    costs about 5 Newton iterations of all 1,650 PSP devices a time point, and the bench's time (up
+    to 60 minutes at tt under CI's load, two hours at ss_cold) no longer fits CI's 120-minute
+    cut-off after 50 minutes of tsweep and mismatch runs, so `minutes` is 45 and the function rows
+    are pending. The cure is a cheaper whole circuit per time point or faster rings, not a coarser
+    step.
 31. **The drawn core's configuration timed out at a lower priority (run C).** CI ran
-   signoff/marten_osc.toml beside the main configuration at nice 10; with eight busy threads
-   ahead of it every ringstart run was still in its probe at 20 minutes. Its long probe (1.2 us)
-   also took 8.5 minutes alone at ff_cold and ff_hot under load, so the main configuration's
-   ringstart (10 minutes) timed out there too. Fix: the deck probes 500 ns first and runs the
-   long probe only when the reference ring gave its first edge there but not its third, a ring
-   with no edge keeps a 490 ns window (the planted even ring then costs two short runs), its
-   step is a hundredth of the sensing period, the bench's minutes are 25, and the drawn core's configuration starts at
-   normal priority on two cores once the main one has reached its whole-circuit runs. ringstart
-   then took 5.4, 5.3 and 6.9 minutes at tt, ss_cold and ff_cold with every core busy.
+    signoff/marten_osc.toml beside the main configuration at nice 10; with eight busy threads ahead
+    of it every ringstart run was still in its probe at 20 minutes. Its long probe (1.2 us) also
+    took 8.5 minutes alone at ff_cold and ff_hot under load, so the main configuration's ringstart
+    (10 minutes) timed out there too. Fix: the deck probes 500 ns first and runs the long probe only
+    when the reference ring gave its first edge there but not its third, a ring with no edge keeps a
+    490 ns window (the planted even ring then costs two short runs), its step is a hundredth of the
+    sensing period, the bench's minutes are 25, and the drawn core's configuration starts at normal
+    priority on two cores once the main one has reached its whole-circuit runs. ringstart then took
+    5.4, 5.3 and 6.9 minutes at tt, ss_cold and ff_cold with every core busy.
 32. **The correction fitted on the schematic missed by 5 C on the drawn core.** The extracted
    ms_osc runs its rings 9 to 17 % faster than the schematic and not equally, so R at 27 C rose
    from 4.97 to 5.29 and the tsweep at tt, 0.8 V read 5.06 C of trimmed error with the
    schematic's correction (review C6). Cause: the schematic's junction areas of the stacks'
    inner nodes are about twice the drawn ones. Fix: `make correction` on the extracted core
-   (1/x, least worst error, D27 5415, residual 0.36 C; doc/sizing.md, section 5). Open: the
+   (1/x, least worst error, D27 5415, residual 0.36 C; design description, section 1.4). Open: the
    schematic's junction areas still differ from the layout's.
 33. **The model's transistor conversion ran past 25 minutes at tt.** The agree bench's 64-cycle
-   conversion (ms_osc, ms_tcd and ms_cnt_r, about 850 PSP devices) first took the ring benches'
-   largest step, a twentieth of a sensing stage delay (51 ps at tt), over its whole 5.1 us window,
-   and was stopped at the bench's 25-minute limit. Each Newton iteration costs about 6 ms, with
-   about four an accepted point. The whole bench's settings (gear, reltol 1e-3) with a coarser
-   step saved 8 % but ran the sensing ring 0.5 % slow and counted 338 against 339. Fix: the
-   largest step is a hundredth of a sensing period (a two-hundredth of QS0's, the bound of review
-   S15) with the ring benches' trap at reltol 1e-4, which counted 339 at tt, and the reference
-   ring's first window is sized from the sensing period. A bound twice as coarse gave as many
-   points (38,700 against 37,400), because the ring edges set the step. Open: the bench still
-   takes 19.7 minutes at ss_cold and 27.5 at ff_hot on one thread (doc/model.md, section 4),
-   over the 15 aimed at.
+    conversion (ms_osc, ms_tcd and ms_cnt_r, about 850 PSP devices) first took the ring benches'
+    largest step, a twentieth of a sensing stage delay (51 ps at tt), over its whole 5.1 us window,
+    and was stopped at the bench's 25-minute limit. Each Newton iteration costs about 6 ms, with
+    about four an accepted point. The whole bench's settings (gear, reltol 1e-3) with a coarser step
+    saved 8 % but ran the sensing ring 0.5 % slow and counted 338 against 339. Fix: the largest step
+    is a hundredth of a sensing period (a two-hundredth of QS0's, the bound of review S15) with the
+    ring benches' trap at reltol 1e-4, which counted 339 at tt, and the reference ring's first
+    window is sized from the sensing period. A bound twice as coarse gave as many points (38,700
+    against 37,400), because the ring edges set the step. Open: the bench still takes 19.7 minutes
+    at ss_cold and 27.5 at ff_hot on one thread ("Drawn core, model and logic: record of runs",
+    section 2), over the 15 aimed at.
 34. **The long CLEAR after a reset or a time-out had no margin (review V5).** CLEAR_MIN_LONG was
    12 host cycles, 240 ns at 50 MHz, while a ring stopped mid-run completes its cycle in flight
    after the stop delay. The reference period at ss_cold reaches about 210 ns and the stop delay
@@ -255,17 +259,19 @@ minutes (0.459 code), so the deck keeps 0.2 ns everywhere. Open: the cause is no
    sequencer bench runs the short reset at 300 ns over 16 phases. The first conversion after a
    reset now takes 60 host cycles of latency instead of 52 (latency_cycles, used by conv_time),
    8 us more at 1 MHz, where a single cycle of CLEAR would have been enough.
-35. **CI ended with a few cores busy and the whole bench out of its time (run E).** signoff hands
-   a configuration's runs to its threads in row order, so with ten threads the agree bench's five
-   runs started after about 55 minutes of tsweep and mismatch and ran on five cores for the last
-   12 minutes of the rows, and its planted fault then ran five more on five cores for 20 minutes,
-   while the whole bench, cut at 3 minutes, never measured function_tt. Fix: the main
-   configuration starts its 67 runs at once (-j 72) and the drawn core's stream runs at nice -15,
-   so that every core stays busy to the end of the rows; the whole deck runs tt at nice -15 and
-   the other corners at nice 19 (doc/attempts/function.md); the agree bench's transient ends four
-   sensing periods after EOC, which halves the planted fault's conversions (32 reference edges);
-   the benches' minutes and the internal time-outs only end runs that hang, since a run now takes
-   several times its time alone.
+## 2026-12-25
+
+35. **CI ended with a few cores busy and the whole bench out of its time (run E).** signoff hands a
+    configuration's runs to its threads in row order, so with ten threads the agree bench's five
+    runs started after about 55 minutes of tsweep and mismatch and ran on five cores for the last 12
+    minutes of the rows, and its planted fault then ran five more on five cores for 20 minutes,
+    while the whole bench, cut at 3 minutes, never measured function_tt. Fix: the main configuration
+    starts its 67 runs at once (-j 72) and the drawn core's stream runs at nice -15, so that every
+    core stays busy to the end of the rows; the whole deck runs tt at nice -15 and the other corners
+    at nice 19 ("function_tt and function: recorded attempts"); the agree bench's transient ends
+    four sensing periods after EOC, which halves the planted fault's conversions (32 reference
+    edges); the benches' minutes and the internal time-outs only end runs that hang, since a run now
+    takes several times its time alone.
 36. **The overflow record stopped with 'timestep too small' at CLR (cnt_ovf, tt).** The run
    stopped at 48.83 us, 7.7 ns after a clock edge and away from every source breakpoint, while bit
    3 toggled. The last step was 6.25e-21 s, an eighth of ngspice's smallest step, so Newton had
@@ -282,14 +288,14 @@ minutes (0.459 code), so the deck keeps 0.2 ns everywhere. Open: the cause is no
    went from 40 to 62.5 MHz (bit 2 switches 3.5 ns after an edge, within the 8 ns high phase) to
    keep the 4,100 edges near an hour. The record then ran to the end (Recorded runs outside CI,
    section 2).
-37. **The ring bench followed an edge of the power-up down (tsweep, ss_cold, shorter window).**
-   The first version of the shorter window (doc/sizing.md, section 6) took a new guess from the
-   edges that a run too short for the ring had seen. At ss_cold, 0.7 V, -40 C the sensing ring's
-   first run (guess 14 ns, period 50.6 ns) had RUN at 10 ns, a fifth of a period, when the ring
-   was not yet idle, and its one edge came 7.2 ns after RUN. The guess fell to 6.49 ns, every
-   further run saw the same edge, and the bench stopped after six runs with "no steady period"
-   (exit 1). Fix (benches/ringsim.py): a run with fewer than three edges triples the guess, as
-   before, so the guess only grows there; the second run then finds the ring.
+37. **The ring bench followed an edge of the power-up down (tsweep, ss_cold, shorter window).** The
+    first version of the shorter window ("Ring sizing: record of the studies", section 5) took a new
+    guess from the edges that a run too short for the ring had seen. At ss_cold, 0.7 V, -40 C the
+    sensing ring's first run (guess 14 ns, period 50.6 ns) had RUN at 10 ns, a fifth of a period,
+    when the ring was not yet idle, and its one edge came 7.2 ns after RUN. The guess fell to 6.49
+    ns, every further run saw the same edge, and the bench stopped after six runs with "no steady
+    period" (exit 1). Fix (benches/ringsim.py): a run with fewer than three edges triples the guess,
+    as before, so the guess only grows there; the second run then finds the ring.
 
 38. **The host clock inside the cosimulated host read a zero period (whole bench, 2026-12-25).**
    The first wrapper took the quarter-period pulse from the first fall of its input. d_cosim
@@ -312,5 +318,5 @@ minutes (0.459 code), so the deck keeps 0.2 ns everywhere. Open: the cause is no
    valid until the second, so d1 read 0 and code_err about 250; the second conversion read
    right. 0.2 ns gave no X at any corner. The likely cause is d_cosim's step truncation, which
    only steps longer than its 0.2 ns output delay reach and which drops the input events queued
-   in the truncated step; it is not shown. The bound stays 0.2 ns (The whole-circuit bench,
-   section 12).
+   in the truncated step; it is not shown. The bound stays 0.2 ns ("Whole-circuit bench: record of
+   runs", section 8).

@@ -21,21 +21,20 @@ transistors does not apply and res, cap and hbt stay at their defaults.
 
 ## 2. Results
 
-The crossings ran in three sessions. On 2026-12-24 they ran beside run C of the README at the
-lowest priority (ms_tff, part of the counters and of ms_tcd), and then alone on two or three
-cores (`signoff sim -j 2` or `-j 3`, 20:55 to 22:49) for ms_lsh, ms_lsd, blk_leak, ringstart and
-the corners of ms_tcd and the counters that had been starved of the processor in the first
-session. The runs of the first session that stopped at their bench's 30-minute limit before they
-simulated anything were run again in the second. The counter bench stopped at that limit in both
-sessions at fs_cold_high_h, fs_hot_low_h and sf_hot_high_h. These three ran on the schematics on
-2026-12-25 from 02:52 to 03:17 UTC, alone on three cores with one run a core (`signoff sim -j 3`)
-and a limit of 60 minutes. Each took 23 to 25 minutes of its core (31,000 to 35,000 time steps
-over the 8 us window with trtol=1), so the default limit of 30 minutes left no room for a shared
+The crossings ran in three sessions. On 2026-12-24 they ran beside run C (clean-clone CI of commit
+c2c50dc) at the lowest priority (ms_tff, part of the counters and of ms_tcd), and then alone on two
+or three cores (`signoff sim -j 2` or `-j 3`, 20:55 to 22:49) for ms_lsh, ms_lsd, blk_leak,
+ringstart and the corners of ms_tcd and the counters that had been starved of the processor in the
+first session. The runs of the first session that stopped at their bench's 30-minute limit before
+they simulated anything were run again in the second. The counter bench stopped at that limit in
+both sessions at fs_cold_high_h, fs_hot_low_h and sf_hot_high_h. These three ran on the schematics
+on 2026-12-25 from 02:52 to 03:17 UTC, alone on three cores with one run a core (`signoff sim -j 3`)
+and a limit of 60 minutes. Each took 23 to 25 minutes of its core (31,000 to 35,000 time steps over
+the 8 us window with trtol=1), so the default limit of 30 minutes left no room for a shared
 processor. Copies of the three decks that also wrote their waveforms (03:22 to 03:45 UTC, same
 cores) gave the same counts. In them both counters advance by one on every clock edge, and the
 slowest carry of the three crossings (fs_hot_low_h, 255 to 256) reaches bit 8 26.7 ns after its
-clock edge, about 3.5 ns a stage, well inside the sequencer's SETTLE (32 cycles, 640 ns at
-50 MHz).
+clock edge, about 3.5 ns a stage, well inside the sequencer's SETTLE (32 cycles, 640 ns at 50 MHz).
 
 Every run met its checks. ms_tff toggled up to 143 MHz at ss_cold (the sensing ring runs at about
 18 MHz there) and cleared and held at every crossing. Both counters counted exactly 300 and 200

@@ -1,62 +1,35 @@
-# Sizing of the rings
+# Ring sizing: record of the studies
 
-How the two rings were sized: the tables, the design sweep over twelve process-supply points,
-the chosen lengths, stack and stage counts, and the measured mismatch sensitivities. Every
-figure names its run. "Sizing ring" figures come from five-stage rings on the schematic (no wire
-load); "product" figures from the product's blocks (schematic, with junction areas and
-estimated wire loads).
+This record keeps the studies that set the rings' sizes and the ring benches' window, with their
+runs, from 2026-12-24 and 2026-12-25. The present sizes, the mismatch method and the window's
+present settings are given in the design description, sections 1 and 8.1. "Sizing ring" figures
+come from five-stage rings on the schematic (no wire load), and "product" figures from the
+product's blocks (schematic, with junction areas and estimated wire loads) unless marked as
+extracted.
 
-## 1. Threshold against length: the technique (`make tables`)
+## 1. The design sweep (2026-12-24)
 
-![threshold against length](vth_vs_length.png)
-
-sizing/tables.py, ngspice, constant-current threshold (100 nA W/L at |Vds| = 50 mV). In SG13G2
-the sg13_lv threshold FALLS with length (the halo implant raises it in short devices):
-
-| device | L (um) | Vth at 27 C, tt (mV) | ss | ff | dVth/dT, tt (mV/K) |
-|---|---|---|---|---|---|
-| nmos | 0.13 | 452 | 513 | 391 | -0.68 |
-| nmos | 0.5 | 262 | 318 | 209 | -0.82 |
-| nmos | 2.0 | 202 | 249 | 157 | -0.83 |
-| pmos | 0.13 | 449 | | | -0.78 |
-| pmos | 0.5 | 378 | | | -0.64 |
-| pmos | 2.0 | 355 | | | -0.62 |
-
-So a minimum-length ring runs near threshold at 0.7-0.9 V and speeds up with temperature, while
-a ring with a longer nmos has 190 mV more overdrive, is mobility-limited and slows down with
-temperature. The ratio R = f1/f2 of the two rises with temperature. The tables also hold gm/ID
-(build/tables/gmid.csv) and the stage delay of every sizing ring (build/tables/inverter_delay.csv).
-
-## 2. The design sweep (`make sizing`)
-
-sizing/sweep.py runs every sizing-ring flavour at tt, ss, sf, ff x 0.7, 0.8, 0.9 V and 13
+sizing/sweep.py ran every sizing-ring flavour at tt, ss, sf, ff x 0.7, 0.8, 0.9 V and 13
 temperatures, and with every device shifted by +1 mV of |Vth| at tt, 0.8 V (a DC source in series
-with each gate, in these sizing runs only). sizing/choose.py pairs every sensing flavour with
-every reference flavour and applies the product's own measurement (marten.transfer): the typical
-correction fitted at tt, 0.8 V; at each point a trim at 27 C at its own supply and codes
-quantised at 1024; the worst |error| over the twelve points, the least slope, and
-S_i = d(error at 125 C)/d(mV on ring i). Four rounds, 20 flavours, 70 pairs:
-doc/sizing-sweep.md (generated) lists them all.
+with each gate, in these sizing runs only). sizing/choose.py paired every sensing flavour with
+every reference flavour and applied the product's own measurement (marten.transfer): the typical
+correction fitted at tt, 0.8 V, at each point a trim at 27 C at its own supply and codes
+quantised at 1024, the worst |error| over the twelve points, the least slope, and
+S_i = d(error at 125 C)/d(mV on ring i). Four rounds, 20 flavours and 70 pairs were run, and all
+of them are listed in the history document "Sizing sweep: every ring pair".
 
-The sweep chose the lengths, the width ratios and k = 2 by the worst trimmed error (R10), then the
-slope, and for run time (R11). The mismatch study of section 4 then raised the stack to k = 4 and
-the widths by 2.5 at the same ratios and stage counts:
-
-| | sensing ring (ms_stage_s, ms_nand_s) | reference ring (ms_stage_r, ms_nand_r) |
-|---|---|---|
-| lengths | Ln = Lp = 0.13 um | Ln = 0.5 um, Lp = 0.13 um |
-| stack k | 4 (sweep: 2) | 4 (sweep: 2) |
-| widths | Wn 5.0 um, Wp 1.5 um (sweep: 2.0, 0.6) | Wn 2.5 um, Wp 1.25 um (sweep: 1.0, 0.5) |
-| stages | NAND + 6 | NAND + 20 |
-| gate area (n / p) | 19.5 / 5.7 um^2 | 108 / 13.8 um^2 |
+The sweep chose the lengths, the width ratios and k = 2 by the worst trimmed error, then by the
+slope, and for run time. The mismatch study of section 3 then raised the stack to k = 4 and the
+widths by 2.5 at the same ratios and stage counts (sweep: Wn 2.0 and Wp 0.6 um in the sensing
+ring, Wn 1.0 and Wp 0.5 um in the reference ring).
 
 Why: (1) equal long references gave 42-48 C of worst trimmed error, the long-nmos short-pmos
 reference 27.6 C; (2) nmos-dominant rings (Wn > Wp) cut it to 14.9 C and then 11.0 C;
 (3) k = 2 costs 0.8 C against k = 1 (11.8 against 11.0 C) but each stage is 3.4x slower, so the
-rings need 3x fewer stages and every transient 3x fewer time steps (R11, R12).
+rings need 3x fewer stages and every transient 3x fewer time steps.
 
 Sweep prediction for the chosen pair at k = 2 (sizing rings, trim at each supply, correction at tt
-0.8 V; the product's figures at k = 4 are in section 3):
+0.8 V; the product's figures at k = 4 are in section 2):
 
 | process | 0.7 V | 0.8 V | 0.9 V |
 |---|---|---|---|
@@ -66,10 +39,10 @@ Sweep prediction for the chosen pair at k = 2 (sizing rings, trim at each supply
 | ff | 7.5 C | 2.3 C | 3.0 C |
 
 The worst is 11.8 C against the 5 C limit, and the supply dominates: the row trim_error is out of
-reach for this topology and trim (analysis and attempts: doc/attempts/trim_error.md). Least slope
-0.158 %/C (budget 0.08, limit 0.05).
+reach for this topology and trim (history document "trim_error: three recorded attempts"). Least
+slope 0.158 %/C (budget 0.08, limit 0.05).
 
-## 3. Stage counts, frequencies, R and power
+## 2. Product rings at k = 4 on the schematic (2026-12-24)
 
 The stage counts set R = f1/f2 and stay at NAND + 6 and NAND + 20. The stack of four slows the
 rings three to 3.5 times against k = 2 and leaves R about where it was. Product rings, each alone in
@@ -90,7 +63,7 @@ sequencer's 52 us. The first counter stage's fastest clock is 120 MHz (ff, 0.9 V
 down from about 357 MHz at k = 2.
 
 The worst trimmed error over -40..125 C at each process-supply point (tsweep on the product's
-rings at k = 4, trim at 27 C at each supply, the correction refitted at tt, 0.8 V):
+rings at k = 4, schematic, trim at 27 C at each supply, the correction refitted at tt, 0.8 V):
 
 | process | 0.7 V | 0.8 V | 0.9 V |
 |---|---|---|---|
@@ -100,7 +73,8 @@ rings at k = 4, trim at 27 C at each supply, the correction refitted at tt, 0.8 
 | ff | 9.62 C | 7.07 C | 8.58 C |
 
 The worst is 10.92 C (ss, 0.9 V), against 12.28 C for the first cut at k = 2 (ss, 0.7 V, from the
-earlier ring bench); the row trim_error stays out of reach (doc/attempts/trim_error.md).
+earlier ring bench); the row trim_error stays out of reach (history document "trim_error: three
+recorded attempts").
 
 Power: a ring's power is V^2 f C = V^2 C_stage / (2 t_stage), independent of its stage count at
 a given width. At k = 4 each stage has twice the devices of k = 2 and three to 3.5 times the delay,
@@ -117,31 +91,15 @@ tsweep point takes 12.5 to 13.5 minutes on one core (sensing ring 3.6 minutes, r
 3.4 times longer (f2 at tt 12.07 against 41.6 MHz), and a transient whose largest step is fixed
 in time grows with the conversion's length, not with its transitions.
 
-## 4. Mismatch
+## 3. Mismatch study (2026-12-24)
 
-### 4.1 How the kit draws mismatch
+### 3.1 Measured sensitivities
 
-The kit's mismatch library draws, for every device instance, a threshold shift (delvto) with
-sigma 3.9 mV um / sqrt(W L) for nmos and 2.2 mV um / sqrt(W L) for pmos, a mobility factor
-(factuo) with 0.5 % and 0.33 % um / sqrt(W L), and W and L with a fixed sigma of 4 nm and 2 nm.
-For a group of N like devices in one ring, with a = d ln f / dx for a shift x of all of them
-together and b its second derivative, the trimmed error at T moves by
-
-    mean:   G(T) sigma^2 / 2 [D(T) - D(27)],   D = b - a^2 (1 - 1/N)
-    sigma:  G(T) sigma |a(T) - a(27)| / sqrt(N)
-
-where sigma is one device's own, G = dT/d ln R through the trim and the typical correction
-(about 600 C per unit of ln R), and the reference ring enters with the opposite sign. The mean
-term does not fall with N; the sigma term falls with the group's total area for delvto and
-factuo, and only with N for the fixed W and L draws.
-
-### 4.2 Measured sensitivities
-
-sizing/mismatch_sens.py shifts one draw on every nmos or every pmos of one ring by +h and -h
-(10 mV, 2 %, 8 nm, 4 nm) and times that ring alone in ms_osc with the product's ring bench at
--40, 27 and 125 C (tt, 0.8 V, schematic); sizing/mismatch_predict.py turns the shifts into the
-figures above. The first cut (k = 2, section 2) gave the following sensitivities and
-contributions to sigma of the trimmed error:
+sizing/mismatch_sens.py shifts one draw on every nmos or every pmos of one ring by +h and -h (10 mV,
+2 %, 8 nm, 4 nm) and times that ring alone in ms_osc with the product's ring bench at -40, 27 and
+125 C (tt, 0.8 V, schematic); sizing/mismatch_predict.py turns the shifts into the terms of the
+design description, section 1.3. The first cut (k = 2, section 1) gave the following sensitivities
+and contributions to sigma of the trimmed error:
 
 | ring | device | draw | sigma, one device | d ln f/dx at -40 / 27 / 125 C | sigma of error at -40 / 125 C |
 |---|---|---|---|---|---|
@@ -165,7 +123,7 @@ sensitivity changes most with temperature, and its 0.6 or 0.5 um width gives it 
 sigma. Its length draw (fixed 2 nm) falls only with the number of pmos. The long nmos of the
 reference ring adds almost nothing, since its sensitivity is flat in temperature.
 
-### 4.3 Candidates
+### 3.2 Candidates
 
 Area at a given frequency costs power in proportion (P = V^2 f C), and stages cost run time, so
 the candidates lower the frequency with the stack and buy the area with width. Ring power is
@@ -183,21 +141,19 @@ predicted from each candidate's own shifts (delvto and L), except where marked.
 
 The wider pmos lowers the pmos' share of the delay, but it raises the frequency as well as the
 capacitance, and the sizing sweep found the pmos-heavier sensing ring 4 to 5 C worse in trimmed
-error (section 2). The deeper stack halves the frequency at equal stages and keeps the
+error (section 1). The deeper stack halves the frequency at equal stages and keeps the
 sensitivities of k = 2 per ring, so the width can grow at the same power; k = 4 with 2.5 times
 the widths gives four times the gate area and twice the devices of the first cut for about
 1.2 times its power, at the same stage counts. It is chosen.
 
-### 4.4 The chosen rings
+### 3.3 The chosen rings
 
-Predicted for k = 4 at 2.5 times the widths (its own shifts): mean +0.28 C at -40 C and -0.28 C
-at 125 C (the residual of the refitted correction, +-0.29 C, with -0.01 C from the draws),
-sigma 0.59 and 0.56 C, so |mean| + 3 sigma of 2.05 and 1.97 C against the 2.2 C target. The
-sensing pmos still carries most of it (delvto 0.34 and 0.38 C, L 0.36 and 0.27 C), then the
-reference pmos (delvto 0.27 and 0.28 C).
+The prediction for k = 4 at 2.5 times the widths is given in the design description, section
+1.3. Its mean is the residual of the refitted correction (+-0.29 C) with -0.01 C from the draws,
+and its |mean| + 3 sigma lies within the 2.2 C target.
 
 The product's mismatch bench on these rings (signoff sim mismatch, 30 fixed-seed samples, tt,
-schematic, after `make correction`) gives:
+schematic, after `make correction`, 2026-12-24) gave:
 
 | | -40 C | 125 C |
 |---|---|---|
@@ -213,17 +169,13 @@ taken as independent, the measured spreads of each ring give 0.47 C at both ends
 cut's samples show no such correlation (0.00), so a rerun with other seeds may read nearer the
 prediction, which still meets the target.
 
-Reproduce: `python3 sizing/mismatch_sens.py NAME --cells DIR --draws dvt,dl` (or without
---cells for the product's cells, all four draws), then `python3 sizing/mismatch_predict.py NAME`;
-runs land in build/sens/NAME/.
-
-## 5. The typical correction
+## 4. The typical correction on the drawn core (2026-12-24)
 
 `make correction` runs tsweep at tt, 0.8 V and fits T = c0 + c1 u + c2 u^2, with u one of x,
 ln x and 1/x (x = reading / D27) and the fit by least squares or by the least worst error; the
 candidate with the least worst residual over its own sweep is written to model/correction.toml.
 The table gives each candidate's worst residual, first on the schematic ms_osc (after the
-re-sizing of section 4) and then on the extracted ms_osc, whose R at 27 C is 6.3 % higher
+re-sizing of section 3) and then on the extracted ms_osc, whose R at 27 C is 6.3 % higher
 (D27 5415 against 5094), so the correction was refitted for the drawn core.
 
 | u | fit | schematic ms_osc | extracted ms_osc |
@@ -235,12 +187,12 @@ re-sizing of section 4) and then on the extracted ms_osc, whose R at 27 C is 6.3
 | 1/x | least squares | 0.393 C | 0.460 C |
 | **1/x** | **least worst** | **0.293 C** | **0.360 C** |
 
-With the schematic's correction the extracted core read 5.06 C of trimmed error at tt, 0.8 V;
-the refitted one leaves its own residual, 0.36 C. The mismatch figures of section 4 were taken
-with the schematic's correction on the schematic; run C of the README repeats them on the
-extracted core with the refitted one.
+With the schematic's correction the extracted core read 5.06 C of trimmed error at tt, 0.8 V; the
+refitted one leaves its own residual, 0.36 C. The mismatch figures of section 3 were taken with the
+schematic's correction on the schematic; run C, a clean-clone CI run of commit c2c50dc, repeated
+them on the extracted core with the refitted one.
 
-## 6. The ring benches' window
+## 5. The ring benches' window (2026-12-25)
 
 Every command bench that times a ring (tsweep, mismatch, supply, convtime and the rings alone
 of agree) runs benches/ringsim.py, one ngspice transient a ring and temperature on the extracted
@@ -260,7 +212,7 @@ long, as the following table shows.
 | window after RUN | 7.7 guesses | 3.85 guesses |
 | points of a sensing run at tt, 27 C | 2,476 | 1,340 |
 
-### 6.1 Frequency against the window
+### 5.1 Frequency against the window
 
 The first rising edge after RUN comes 1.01 to 1.15 periods after RUN (sensing ring 1.07 at tt
 and 1.15 at ss_cold, reference ring 1.01 and 1.05). The period that it starts differs from the
@@ -300,7 +252,7 @@ in the typical table, so err_abs_c reads 0.360 C now, 0.453 C with the former wi
 code. A mismatch bench at tt without a mismatch draw gives the same err_cold_c and err_hot_c
 (+-0.3596 C) with both windows, its six frequencies within 0.0034 %.
 
-### 6.2 Run time
+### 5.2 Run time
 
 The CPU time of one ring run is given in the next table, the former window against the new,
 each run as it stands from the same guess. Six other ngspice runs shared the eight cores, so
@@ -318,7 +270,7 @@ iterations, 89 % of it in loading the devices.
 The benches were run outside signoff with its environment set by hand (header and extracted
 netlist of the runs below), with the former ringsim.py beside the new one. The agree corner is
 estimated from the ring runs above (four temperatures of each ring, and the repeated runs of
-section 6.3); its 64-cycle conversion on transistors is not changed and costs far more.
+section 5.3); its 64-cycle conversion on transistors is not changed and costs far more.
 
 | bench | before | now | how |
 |---|---|---|---|
@@ -330,11 +282,11 @@ section 6.3); its 64-cycle conversion on transistors is not changed and costs fa
 | agree corner, rings alone, tt | 470 s | 294 s | estimated |
 | agree corner, rings alone, ss_cold | 522 s | 257 s | estimated |
 
-KLU in place of ngspice's sparse solver left the CPU time of a run the same (21.9 s for the
-sensing ring at tt, 17.0 against 17.6 s at ss_cold), as for the schematic core (design notes,
-note 12).
+KLU in place of ngspice's sparse solver left the CPU time of a run the same (21.9 s for the sensing
+ring at tt, 17.0 against 17.6 s at ss_cold), as for the schematic core (history document "Design
+notes", note 12).
 
-### 6.3 First guesses
+### 5.3 First guesses
 
 A run whose guess was off is repeated at the full cost of a run, because the step follows the
 guess. With the former window and first guesses the sensing ring at ss_cold took three runs at
@@ -352,11 +304,11 @@ longer than 66 ns. The counts are given in the next table.
 | convtime, tt | 1 (0) | 1 (0) |
 | convtime, ss_cold | 2 (1) | 2 (1) |
 
-The fast corners were not run here. At ff, 0.9 V, -40 C the periods of section 3 (8.9 and
+The fast corners were not run here. At ff, 0.9 V, -40 C the periods of section 2 (8.9 and
 46 ns on the schematic) lie more than a tenth below both first guesses, so the first run of each
 ring will be repeated there with either window.
 
-### 6.4 One ngspice process a bench
+### 5.4 One ngspice process a bench
 
 Starting ngspice and reading the kit's models and the extracted netlist costs 1.7 s of CPU
 (three runs of 20 steps: 1.77, 1.68 and 1.67 s). Three temperatures of the sensing ring at tt in
@@ -367,7 +319,7 @@ starts that it saves (3.4 s) lie within the scatter of the CPU time. A tsweep po
 while the loop would have to compute each temperature's window from the last in ngspice's
 control language. It is not done.
 
-### 6.5 Runs
+### 5.5 Runs
 
 The figures of this section come from runs on 2026-12-25, all on the extracted ms_osc (Magic,
 capacitance only) and one thread each. The header and netlist came from `signoff sim

@@ -10,8 +10,8 @@ is out of reach: the design meets both by hand).
 
 ## 1. Best figures
 
-The whole bench has finished in CI at tt (run G of the README) and in hand runs (`signoff sim`,
-one thread, other cores busy).
+The whole bench has finished in CI at tt (run G, clean-clone CI of commit 90c4437) and in hand
+runs (`signoff sim`, one thread, other cores busy).
 
 | corner | code_err | run time | design | source |
 |---|---|---|---|---|
@@ -65,11 +65,11 @@ stay out of reach: ss_cold alone needs about two hours of a core.
 1. **Cheaper circuit and settings (design review S2, S12, S14).** Each shifter output loaded by a
    kit `sg13g2_buf_4` instead of a flip-flop (4 devices against 34), KLU, and reltol 1e-3 in this
    deck only. A 300 ns window at tt fell from 190 s to 71 s (15,700 to 6,800 iterations). The tt
-   run still took 51 minutes by hand (doc/bench-whole.md, sections 5 and 7).
+   run still took 51 minutes by hand ("Whole-circuit bench: record of runs", sections 1 and 3).
 2. **Larger step bound.** 0.4, 0.5 and 0.6 ns, also with a d_cosim delay of 1 ns, with the count
    and eoc registered on the host clock, and with rshunt = 1e12: every one stopped with
    'timestep too small' at host-side nodes (clr_h or the CLR buffer) at one corner or more; even
-   0.2 ns stopped at ff_cold in run C (doc/design-notes.md, note 30). xtrtol = 20 at 0.2 ns is kept
+   0.2 ns stopped at ff_cold in run C ("Design notes", note 30). xtrtol = 20 at 0.2 ns is kept
    (30 % fewer iterations than trtol 7 at 1 ns).
 3. **Looser convergence tolerances (2026-12-24).** vntol = 1e-4 and abstol = 1e-10 on the 600 ns
    window at tt: 14,863 iterations against 15,228 and 132 s against 136 s, so the Newton count is
@@ -86,26 +86,25 @@ stay out of reach: ss_cold alone needs about two hours of a core.
    priority. In run G (clean-clone CI, 2026-12-25) tt read the same 0.652 code in 3,493 s, and
    the other four corners were cut at 75 minutes (15 to 17 s of processor time each at 60 minutes).
 
-5. **CI's time: schedule, host clock, step bound (2026-12-25).** The rows are locked longest
-   first and signoff runs the main configuration on as many threads as there are cores, so the
-   five whole-bench corners start first on a core each; the deck no longer renices itself. The
-   host clock runs inside the cosimulated host, which saved 17 % of processor time on a 0.7 us
-   window at tt. Larger step bounds were run at tt (0.3 ns) and at ss_cold and sf_cold (0.4 ns)
-   against 0.2 ns: each moved the count by one to three codes, and at 0.4 ns the first
-   conversion's reading came out unknown (X) at both 0.7 V corners (The whole-circuit bench,
-   section 12). The bound stays 0.2 ns. With every core busy, tt took 81 minutes, ff_hot 79,
-   ff_cold 67 and sf_cold 92, and ss_cold needs about 160: about 400 core-minutes for the five
-   corners, beside about 550 for the other rows, which CI's 120 minutes on 8 cores can't hold.
-   Run I (clean-clone CI with `minutes` at 95) confirmed the schedule: its first 45 minutes held
-   the five corners and three agree runs, and no ring bench. The bench is now cut at 20
-   minutes at every corner, and both rows are pending for CI's time. function_tt, met in run G
-   only by starving the other corners, is pending again.
+5. **CI's time: schedule, host clock, step bound (2026-12-25).** The rows are locked longest first
+   and signoff runs the main configuration on as many threads as there are cores, so the five
+   whole-bench corners start first on a core each; the deck no longer renices itself. The host clock
+   runs inside the cosimulated host, which saved 17 % of processor time on a 0.7 us window at tt.
+   Larger step bounds were run at tt (0.3 ns) and at ss_cold and sf_cold (0.4 ns) against 0.2 ns:
+   each moved the count by one to three codes, and at 0.4 ns the first conversion's reading came out
+   unknown (X) at both 0.7 V corners ("Whole-circuit bench: record of runs", section 8). The bound
+   stays 0.2 ns. With every core busy, tt took 81 minutes, ff_hot 79, ff_cold 67 and sf_cold 92, and
+   ss_cold needs about 160: about 400 core-minutes for the five corners, beside about 550 for the
+   other rows, which CI's 120 minutes on 8 cores can't hold. Run I (clean-clone CI with `minutes` at
+   95) confirmed the schedule: its first 45 minutes held the five corners and three agree runs, and
+   no ring bench. The bench is now cut at 20 minutes at every corner, and both rows are pending for
+   CI's time. function_tt, met in run G only by starving the other corners, is pending again.
 
-6. **Newton tolerances (2026-12-25, second session).** abstol 1e-10, vntol 1e-5, both, and
-   a probe with the count bits' bridge inputs tied low each ran a 2 us window at tt within 1 %
-   of the deck's iterations and load time (The whole-circuit bench, section 12): a time point
-   costs about 4.5 Newton iterations of the 1,584 PSP devices whatever the tolerances, so the
-   run time follows the points alone, and the points follow the bound.
+6. **Newton tolerances (2026-12-25, second session).** abstol 1e-10, vntol 1e-5, both, and a probe
+   with the count bits' bridge inputs tied low each ran a 2 us window at tt within 1 % of the deck's
+   iterations and load time ("Whole-circuit bench: record of runs", section 8): a time point costs
+   about 4.5 Newton iterations of the 1,584 PSP devices whatever the tolerances, so the run time
+   follows the points alone, and the points follow the bound.
 
 ## 4. What would close the row function
 

@@ -1,73 +1,15 @@
-# The whole-circuit bench
+# Whole-circuit bench: record of runs
 
-## 1. Function
+This record keeps the runs of the whole-circuit bench (`benches/whole.sp`) from 2026-12-24 and
+2026-12-25: the simulator settings tried, the results and run times of each design state, the
+traps met, and the study of CI's time. The bench as it stands, its settings and the present
+figures are given in the design description, section 8.2.
 
-`benches/whole.sp` runs ms_core on transistors with marten_seq cosimulated in Icarus through
-XSPICE d_cosim (`build/cosim/marten_seq_cosim.vvp`, made by `make cosim`), and makes two 64-cycle
-conversions back to back at a 50 MHz host clock. It gives the figure `whole.code_err` of the
-rows function_tt and function (limit 1 code): the worse of the two |d - 64 f1/f2|, where d is the
-sequencer's reading divided by 16 (TRIM = 1.0) and f1, f2 are the mean frequencies of the run's
-own rings. Sections 5 to 9 were measured on the schematic with the rings stacked two high,
-before the mismatch re-sizing and the drawn core; section 11 holds the present design.
+## 1. Simulator settings tried (2026-12-24)
 
-## 2. Interface and loads
-
-The signals cross between the sequencer and ms_core as in the product. Nothing ideal sits in or
-between ms_core's blocks; the XSPICE gates act on host signals only.
-
-| signal | path |
-|---|---|
-| go, clr, mode_o | sequencer output, dac_bridge (0 to VHOST, 100 ps edges), kit `sg13g2_buf_1` on VHOST, GO_H, CLR_H, MODE_H |
-| CNT_H0..14, EOC_H | ms_lsh output, one kit `sg13g2_buf_4` input on VHOST as load, adc_bridge at VHOST/2, sequencer |
-| host clock | generated inside the cosimulated host (tb/marten_seq_cosim.sv) from one pulse a quarter period wide, through an adc_bridge; it reaches no analog block |
-| rst_n, REQ, PRE, BOOT | sources through adc_bridges; req = REQ or valid |
-
-The `sg13g2_buf_4` input (3.3 to 4.0 fF in the kit's typical 1.2 V Liberty) is heavier than the
-D pin of the host's `sg13g2_dfrbp_1` on both edges (review S14), and it has 4 devices against the
-flip-flop's 34. The loads hang on the shifters' VHOST outputs and the rings run from VDD, so they
-cannot move f1 or f2.
-
-## 3. Sequence
-
-The run starts from a power-up ramp (both rails from 0 V in 2 ns), whose operating point is
-trivial. Times are in host cycles T.
-
-| time | event |
-|---|---|
-| 0 to 20 ns | BOOT holds CLR high; sequencer and host in reset |
-| 20 ns to 5.5 T | PRE forces GO high and CLR low: the rings run and the counters take a count, so the first conversion starts from an unreset counter (R1) |
-| 2 T | rst_n rises |
-| 4.75 T | REQ rises; CLEAR from 5.25 T; from 5.5 T go, clr and mode_o are the sequencer's |
-| first valid | req follows valid, so the second conversion starts from DONE with EOC high and the first count held (R1) |
-| 2 ns after the second valid | the run stops (two d_dff count the valids); err stops it at once |
-
-## 4. Figures
-
-Each conversion k is judged inside its own RUN window (ms_core's node `run`); every edge is timed
-from RUN, never counted from t = 0.
-
-| figure | meaning |
-|---|---|
-| d1, d2 | reading / 16, sampled 1 ns after valid |
-| r1, r2 | f1/f2, each from the ring's buffered counted output (`xcore.xosc.cks`, `xcore.rout`), 4th rising edge to the last before RUN falls |
-| code_err | max over k of \|d_k - 64 r_k\| |
-| nref1, nref2 | reference edges from RUN rising to EOC rising (64 is right, R3) |
-| eoc_w1_ns | EOC width at the first conversion, until the second CLEAR clears it |
-| eoc_held | 1 if EOC never fell before the next CLR and RUN rose once per conversion (R3) |
-| t1s_cyc1, t1r_cyc1 | RUN to each ring's first counted edge, in own periods (R4) |
-| dfs1, dfs2 | delta f1: 64th reference edge to RUN falling, times f1 (R4) |
-| f1_mhz, f2_mhz, seq_err, run_time_s | conversion 1's frequencies, the sequencer's err, wall-clock seconds |
-
-A valid that never comes fails the measures `tv1` and `tv2`, on which every figure rests, so the
-run is void rather than a small number.
-
-## 5. Simulator settings
-
-The deck runs with gear, KLU, reltol 1e-3, trtol 20 and a largest step set by the corner's
-sensor supply (section 12). Its own
-`.options` line follows the one that signoff writes (gear, reltol 1e-4) and overrides it: the
-option listing of the deck that `signoff sim` wrote for tt reads GEAR, KLU, reltol 0.001 and
-trtol 20, and the log says "Override trtol to 20 for xspice 'A' devices".
+These runs were made on the schematic with the rings stacked two high, before the mismatch
+re-sizing and the drawn core. The deck then ran with gear, KLU, reltol 1e-3, trtol 20 and a
+largest step of 0.2 ns.
 
 The table gives each setting's measured effect. Windows W are 700 ns at tt on the bench itself
 (the first 350 ns of conversion 1); windows A are 330 ns at tt on a scratch copy with the
@@ -98,12 +40,12 @@ the count and 64 f1/f2 come from the same waveforms, but the frequencies printed
 the rings' own: those come from the ring benches at reltol 1e-4 with a bounded step. gear's
 maxord 3 and itl4 40 changed nothing (identical iteration counts).
 
-## 6. Results
+## 2. Results with the rings stacked two high (2026-12-24)
 
 Runs T (tt, sf_cold, ff_cold) are `signoff sim` of a scratch configuration that holds this deck
 under another bench name, with `--at fclk_mhz=50`. Runs H (ss_cold, ff_hot) are runs by hand of
 the same deck with the header that signoff writes; their eoc_held was read again from their
-waveforms after the fix in section 8.
+waveforms after the fix in section 4.
 
 | corner | run | d1, d2 | 64 r1, 64 r2 | code_err | nref | eoc_w1 ns | eoc_held | first edges s, r | dfs1, dfs2 | f1, f2 MHz |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -113,7 +55,8 @@ waveforms after the fix in section 8.
 | ff_cold | T | 280, 280 | 280.500, 280.217 | 0.500 | 64, 64 | 797 | 1 | 1.078, 1.014 | 0.204, 0.190 | 317.42, 72.42 |
 | ff_hot | H | 377, 377 | 377.792, 377.575 | 0.792 | 64, 64 | 792 | 1 | 0.993, 1.002 | 0.207, 0.209 | 360.35, 61.04 |
 
-Some of these runs may have loaded a .vvp built before the READ fix of review S13 (section 10).
+Some of these runs may have loaded a .vvp built before the READ fix, which multiplies only a
+compared read (section 6).
 In every conversion valid came 38.5 host cycles after EOC, so the first two reads agreed, and
 the fix cannot change these readings.
 
@@ -126,7 +69,7 @@ the second at tt in a run with trtol 7 (d = 268 against 64 R = 268.875, an error
 so the completion depends on the ring's phase at the stop, and with delta f1 near 0.2 rather than
 0.5 the error can come close to 1 code.
 
-## 7. Run time
+## 3. Run time with the rings stacked two high (2026-12-24)
 
 The run time is set by the number of Newton iterations, about 5 a time point, at 8 to 12 ms
 each: device evaluation is 93 % of it (rusage). Every time point evaluates all 1,450 PSP devices,
@@ -147,7 +90,7 @@ the ring edges, sets its points. The budget of 25 minutes at the dearest corner 
 may take. A largest step of 0.4 ns ran ss_cold in 26.4 minutes (code_err 0.275) but stopped
 ff_hot at 47 ns with 'timestep too small', so one fixed step bound cannot serve both corners.
 
-## 8. Traps met
+## 4. Traps met (2026-12-24)
 
 - ngspice lowers trtol to 1 for the whole circuit when an XSPICE device is present; `set xtrtol`
   (a control variable, not an option) sets it.
@@ -174,41 +117,38 @@ ff_hot at 47 ns with 'timestep too small', so one fixed step bound cannot serve 
 - adc_bridge and dac_bridge take vector ports even for one bit. In `.control`, `$NAME` is
   expanded before `shell` sees it, so the run time uses `$dol{PPID}`.
 
-## 9. The 1024-cycle run (make conv1024)
+## 5. The 1024-cycle run, first estimate (2026-12-24)
 
-`benches/conv1024.sp` is the same bench in 1024-cycle mode with one conversion: it checks the
-reading against 1024 f1/f2 from its own rings (conv_ok = 1 for code_err of 1 code or less, 1024
-reference edges, ovf low, err low). `make conv1024` runs it at tt and then
-`benches/blocks/cnt_ovf.sp` (ms_cnt_s clocked alone through 4,100 carries, bit 14 sticky), and
-fails unless both checks read 1. It is not part of CI. The same deck in 64-cycle mode ran end to
-end in 10 minutes at tt (reading 4288 = 16 x 268, 64 reference edges), from which the 1024-cycle
-run was estimated at about 2.5 hours. Its first run, and that of cnt_ovf, were started at tt on
-the rings above (one core each); their results are not recorded yet.
+The 64-cycle deck ran end to end in 10 minutes at tt (reading 4288 = 16 x 268, 64 reference
+edges), from which the 1024-cycle run (`make conv1024`) was estimated at about 2.5 hours. Its
+first run, and that of cnt_ovf, were started at tt on the rings above (one core each). Their
+results are in the history document "Recorded runs outside CI", sections 1 and 2.
 
-## 10. Sequencer latency (tb/latency_tb.sv)
+## 6. Sequencer latency with the short CLEAR (2026-12-24)
 
-marten_seq at 1 MHz in 1024-cycle mode, around a stand-in whose eoc rises 350 host cycles after
-go. The latency is unchanged by the READ fix of review S13: 52 cycles after reset (12 of CLEAR),
-44 from DONE (4 of CLEAR); 1 to take req, 2 of eoc synchroniser and 1 to act on its edge, 32 of
-SETTLE, 3 of READ, 1 of MULTIPLY. `make seq-smoke` runs it after the smoke bench.
+The latency bench (`tb/latency_tb.sv`, marten_seq at 1 MHz in 1024-cycle mode) read 52 cycles
+after reset (12 of CLEAR) and 44 from DONE (4 of CLEAR): 1 to take req, 2 of eoc synchroniser
+and 1 to act on its edge, 32 of SETTLE, 3 of READ and 1 of MULTIPLY. The READ fix, which
+multiplies only a compared read, left them unchanged. The long CLEAR of 20 cycles after a reset
+or ERR, added the same day, raised the first figure to 60 cycles (datasheet, section 4).
 
-## 11. The present design: rings stacked four high, drawn core, stop delay
+## 7. Rings stacked four high, drawn core, stop delay (2026-12-24 and 2026-12-25)
 
-The rings are now stacked four high at 2.5 times the widths (doc/sizing.md, section 4), ms_osc is
-its extracted netlist, and ms_tcd holds RUN back through sensing-ring stages (doc/blocks.md,
-section 1.3). The reference period is 75 ns at tt and about 210 ns at ss_cold, so two conversions
-last 11.6 us at tt. The hand runs below are `signoff sim` of a scratch configuration that holds
-this deck (largest step 0.2 ns) with `.param fclk_mhz = 50`, one thread each, all eight cores
-busy, with the six-stage stop delay that preceded the present four stages.
+The rings were then stacked four high at 2.5 times the widths (design description, section 1.2),
+ms_osc became its extracted netlist, and ms_tcd held RUN back through sensing-ring stages (design
+description, section 3.3). The reference period is 75 ns at tt and about 210 ns at ss_cold, so two
+conversions last 11.6 us at tt. The hand runs below are `signoff sim` of a scratch configuration
+that holds this deck (largest step 0.2 ns) with `.param fclk_mhz = 50`, one thread each, all eight
+cores busy, with the six-stage stop delay that preceded the present four stages.
 
 | corner | d1, d2 | 64 r1, 64 r2 | code_err | nref | eoc_held | first edges s, r | dfs1, dfs2 | f1, f2 MHz | run time |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 336, 336 | 335.67, 335.67 | 0.333 | 64, 64 | 1 | 1.092, 1.015 | 0.691, 0.696 | 69.84, 13.32 | 51 min |
 | ff_hot | 475, 475 | 475.25, 475.26 | 0.263 | 64, 64 | 1 | 1.030, 1.000 | 0.667, 0.666 | 141.72, 19.08 | 47 min |
 
-Larger step bounds failed (doc/design-notes.md, note 30). Run C of the README (four-stage stop
-delay, `minutes` 65, every core busy) took 0.4 ns at 0.7 V, and no corner completed both
-conversions:
+Larger step bounds failed (history document "Design notes", note 30). Run C (clean-clone CI of
+commit c2c50dc, four-stage stop delay, `minutes` 65, every core busy) took 0.4 ns at 0.7 V, and no
+corner completed both conversions:
 
 | corner | outcome | first conversion: d1, 64 r1 | dfs1 | first edges s, r |
 |---|---|---|---|---|
@@ -235,7 +175,7 @@ runs side by side on an otherwise idle machine) also completed:
 | ff_cold | 351, 351 | 351.68, 351.66 | 0.682 | 64, 64 | 1 | 131.00, 23.84 | 35 min |
 | ff_hot | 475, 475 | 474.99, 475.16 | 0.158 | 64, 64 | 1 | 141.66, 19.09 | 42 min |
 
-The waveform of run G's tt run (whole.raw, the README's clean-clone CI) was read from RUN's
+The waveform of run G's tt run (whole.raw, clean-clone CI of commit 90c4437) was read from RUN's
 edges. After the PRE pulse (30 to 119 ns) RUN rises at 0.515 and 6.195 us and falls at 5.329 and
 11.010 us; in each conversion ROUT rises 64 times, the first 1.02 periods after RUN, with a
 steady period of 75.10 ns (0.09 % from shortest to longest), the sensing clock rises 336 times
@@ -245,9 +185,9 @@ measures only; their waveforms were not read.
 
 Until 2026-12-25 the deck ran at 0.2 ns at every corner and set its own priority in CI (tt at
 nice -15, the other corners at nice 19, cut at 75 minutes), so that function_tt alone was judged
-in CI (run G). Section 12 records what followed.
+in CI (run G). Section 8 records what followed.
 
-## 12. CI's time: host clock inside the host, step bound by corner (2026-12-25)
+## 8. CI's time: host clock inside the host, step bound by corner (2026-12-25)
 
 The host clock moved inside the cosimulated host to cut the bench's cost, and larger step
 bounds were tried, without dropping a corner or a conversion.
@@ -262,7 +202,7 @@ by side on a loaded machine) the new deck took 3,645 points and 12,692 Newton it
 4,283 and 15,669, and 213 s of processor time against 256 s: 17 % less. d_cosim sets every input
 from x at t = 0, a falling edge to Verilog, so the wrapper times the pulse from its rise; a first
 version that waited for a fall read a zero period and stopped the sequencer, and six runs of an
-hour were lost to it (design note 38).
+hour were lost to it (history document "Design notes", note 38).
 
 **Cause of 'timestep too small'.** With a larger bound the step control at reltol 1e-3 accepts
 steps that carry a ring output or a clock inverter across a whole edge (at ff_hot a 0.23 ns step
@@ -314,7 +254,7 @@ code_err must move by less than 0.05 code. No larger bound passed it.
 
 So every corner keeps 0.2 ns, as before. The host clock's saving stays (17 % of processor time
 at tt). The frequencies move with the bound by more than a code because reltol 1e-3 does not
-control them (section 5); code_err itself stays small at every bound that ran, since the count
+control them (section 1); code_err itself stays small at every bound that ran, since the count
 and 64 f1/f2 come from the same waveforms.
 
 **Newton tolerances and the count bits' events (2026-12-25, second session).** Each time
@@ -344,4 +284,4 @@ cut-off of 120 minutes; run I, a clean-clone CI run with the bench's `minutes` a
 five whole-bench corners and three agree runs on its eight threads for its first 45 minutes and
 no ring bench started. The bench's `minutes` is therefore 20: every corner is cut, and the rows
 function_tt and function stay pending for CI's time with the hand-run figures above. The bench
-no longer sets its own priority. Each bench's core-minutes are in the README.
+no longer sets its own priority. Each bench's core-minutes in run I are in the README.
