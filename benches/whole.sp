@@ -126,13 +126,23 @@ rusage all > rusage.txt
 write whole.raw
 
 * ============================================================================== sequence times
+* A measure that fails leaves its vector as set before it, so every time starts at -1 and a
+* conversion whose times are missing or out of order is counted as bad, not read as zero.
 meas tran vddv find v(vdd) at=50n
 let half = vddv/2
+let tv1 = -1
+let tv2 = -1
+let tg1 = -1
+let tg2 = -1
+let tcl2 = -1
+let tend = -1
 meas tran tv1 when v(valid_m)=0.5 rise=1
 meas tran tv2 when v(valid_m)=0.5 rise=2
 meas tran tg1 when v(gos_m)=0.5 rise=1
 meas tran tg2 when v(gos_m)=0.5 rise=2
-meas tran tcl2 when v(xcore.clr)=$&half rise=1 td=$&tv1
+if tv1 > 0
+  meas tran tcl2 when v(xcore.clr)=$&half rise=1 td=$&tv1
+end
 meas tran tend when v(stop2)=0.5 rise=1
 
 * ====================================================== edges, sample by sample, for counting
@@ -146,13 +156,14 @@ let du = v(xcore.run) gt half
 let eu = du[1,np-1] * (1 - du[0,np-2])
 let de = v(xcore.eoc) gt half
 let fe = (1 - de[1,np-1]) * de[0,np-2]
-let tgs = vector(2)
+* ngspice's vector(2) holds 0 and 1, so every per-conversion vector starts from zeros
+let tgs = vector(2) * 0
 let tgs[0] = tg1
 let tgs[1] = tg2
-let tvs = vector(2)
+let tvs = vector(2) * 0
 let tvs[0] = tv1
 let tvs[1] = tv2
-let tnx = vector(2)
+let tnx = vector(2) * 0
 let tnx[0] = tcl2
 let tnx[1] = tend
 let dv = vector(2) * 0
@@ -165,10 +176,10 @@ let f2v = vector(2) * 0
 let t1sv = vector(2) * 0
 let t1rv = vector(2) * 0
 let held = 1
-* ngspice's vector(2) holds 0 and 1: every per-conversion vector above starts from zeros, so a
-* conversion that measures nothing reads nothing. A conversion with 8 or fewer sensing or
-* reference edges inside RUN counts in dead; the run then prints no code_err and fails its rows.
-let dead = 0
+let eoc_w1_ns = 0
+* A conversion is good when GO, RUN's rise and fall, EOC and valid came in order and both rings
+* gave more than 8 edges inside RUN; code_err is printed only when both conversions are good.
+let good = 0
 
 * ========================================================================= each conversion
 let k = 0
@@ -176,47 +187,76 @@ while k < 2
   let tg = tgs[k]
   let tv = tvs[k]
   let tn = tnx[k]
-  meas tran trr when v(xcore.run)=$&half rise=1 td=$&tg
-  meas tran trf when v(xcore.run)=$&half fall=1 td=$&trr
-  meas tran ter when v(xcore.eoc)=$&half rise=1 td=$&tg
-  * the reading, a ns after valid
-  let ts = tv + 1n
-  let rdg = 0
-  let w = 1
-  foreach node rd0_m rd1_m rd2_m rd3_m rd4_m rd5_m rd6_m rd7_m rd8_m rd9_m rd10_m rd11_m rd12_m rd13_m rd14_m rd15_m
-    meas tran vb find v($node) at=$&ts
-    if vb > 0.5
-      let rdg = rdg + w
+  let trr = -1
+  let trf = -1
+  let ter = -1
+  let ns = 0
+  let nr = 0
+  let nref = 0
+  let timed = 0
+  if tg > 0
+    meas tran trr when v(xcore.run)=$&half rise=1 td=$&tg
+    meas tran ter when v(xcore.eoc)=$&half rise=1 td=$&tg
+  end
+  if trr > tg
+    meas tran trf when v(xcore.run)=$&half fall=1 td=$&trr
+  end
+  if trf > trr
+    if ter > trr
+      if tv > ter
+        if tn > tv
+          let timed = 1
+        end
+      end
     end
-    let w = 2 * w
   end
-  let dv[k] = rdg/16
-  * edges inside RUN, and reference edges up to EOC
-  let win = (tm gt trr) * (tm lt trf)
-  let ns = mean(es * win) * length(win)
-  let nr = mean(er * win) * length(win)
-  let nref = mean(er * (tm gt trr) * (tm lt ter)) * length(win)
-  let nrv[k] = nref
-  * EOC held: it never falls before the next CLR, and RUN rises once in the conversion. A count
-  * from mean times length is a whole number only to rounding, so it is compared with a margin.
-  let nfall = mean(fe * (tm gt ter) * (tm lt tn)) * length(win)
-  let nrun = mean(eu * (tm gt tg) * (tm lt tv)) * length(win)
-  if nfall > 0.5
-    let held = 0
+  if timed = 0
+    echo "whole: conversion $&k has GO $&tg, RUN $&trr to $&trf, EOC $&ter, valid $&tv, next $&tn: out of order or missing"
   end
-  if abs(nrun - 1) > 0.5
-    let held = 0
+
+  * the reading, a ns after valid
+  if timed = 1
+    let ts = tv + 1n
+    let rdg = 0
+    let w = 1
+    foreach node rd0_m rd1_m rd2_m rd3_m rd4_m rd5_m rd6_m rd7_m rd8_m rd9_m rd10_m rd11_m rd12_m rd13_m rd14_m rd15_m
+      let vb = -1
+      meas tran vb find v($node) at=$&ts
+      if vb > 0.5
+        let rdg = rdg + w
+      end
+      let w = 2 * w
+    end
+    let dv[k] = rdg/16
+
+    * edges inside RUN, and reference edges up to EOC
+    let win = (tm gt trr) * (tm lt trf)
+    let ns = mean(es * win) * length(win)
+    let nr = mean(er * win) * length(win)
+    let nref = mean(er * (tm gt trr) * (tm lt ter)) * length(win)
+    let nrv[k] = nref
+    * EOC held: it never falls before the next CLR, and RUN rises once in the conversion. A count
+    * from mean times length is a whole number only to rounding, so it is compared with a margin.
+    let nfall = mean(fe * (tm gt ter) * (tm lt tn)) * length(win)
+    let nrun = mean(eu * (tm gt tg) * (tm lt tv)) * length(win)
+    if nfall > 0.5
+      let held = 0
+    end
+    if abs(nrun - 1) > 0.5
+      let held = 0
+    end
   end
   if ns < 8.5
-    let dead = dead + 1
     echo "whole: conversion $&k had $&ns sensing edges inside RUN"
   end
   if nr < 8.5
-    let dead = dead + 1
     echo "whole: conversion $&k had $&nr reference edges inside RUN"
   end
-  if ns > 8
-    if nr > 8
+
+  * both rings' frequencies inside RUN, and the stop's timing
+  if ns > 8.5
+    if nr > 8.5
+      let good = good + 1
       let ms = ns - 1
       let mr = nr - 1
       meas tran ts1 when v(xcore.xosc.cks)=$&half rise=1 td=$&trr
@@ -234,12 +274,15 @@ while k < 2
       let dfv[k] = (trf - trl) * f1v[k]
     end
   end
-  * a ring that did not run leaves r = 0, and the run fails by dead below
   let errv[k] = abs(dv[k] - 64 * rv[k])
   if k = 0
-    let eoc_w1_ns = 0
-    meas tran tef when v(xcore.eoc)=$&half fall=1 td=$&ter
-    let eoc_w1_ns = (tef - ter)/1n
+    if timed = 1
+      let tef = -1
+      meas tran tef when v(xcore.eoc)=$&half fall=1 td=$&ter
+      if tef > ter
+        let eoc_w1_ns = (tef - ter)/1n
+      end
+    end
   end
   let k = k + 1
 end
@@ -259,14 +302,16 @@ let dfs1 = dfv[0]
 let dfs2 = dfv[1]
 let f1_mhz = f1v[0]/1e6
 let f2_mhz = f2v[0]/1e6
-* err a ns after the second valid: the stop time itself, rounded, can fall past the last point
-let tsq = tv2 + 1n
-meas tran seq_err find v(err_m) at=$&tsq
 print d1 d2 r1 r2 nref1 nref2 eoc_w1_ns eoc_held t1s_cyc1 t1r_cyc1 dfs1 dfs2 f1_mhz f2_mhz
-if dead = 0
+* err a ns after the second valid: the stop time itself, rounded, can fall past the last point
+if tv2 > 0
+  let tsq = tv2 + 1n
+  meas tran seq_err find v(err_m) at=$&tsq
+end
+if good = 2
   print code_err
 else
-  echo "whole: no code_err, $&dead dead ring counts in the two conversions"
+  echo "whole: no code_err, $&good of two conversions good"
 end
 * cost of the run: points, Newton iterations, load time, and this ngspice process's wall and
 * processor seconds (its pid is the shell's parent)

@@ -4,7 +4,7 @@ Design review: findings and their tests
 Every finding of the plan's design review (R1 to R13), of the review of the first landing (S1 to
 S16), of the second reading of the plan (cases C1 to C9) and of the review of the model, the logic
 and the datasheet (V1 to V5) of CI's schedule in run E (W1, W2), of the landing of the drawn core, the model and the logic
-(T1 to T11) and of the landing that brings the sign-off toward CI's time (X1 to X4) is listed
+(T1 to T11) of the landing that brings the sign-off toward CI's time (X1 to X4) and of the landing of honest figures and present documents (Y1 to Y4) is listed
 below with its severity,
 the fix or the reason for none, the test or run that covers it, and its state. Severity is the
 review's own: A stops the design from meeting a row, B makes a figure wrong or unproven, C is
@@ -23,7 +23,7 @@ form. Figures are in the README's results table with the run that made them.
    * - R1
      - a stale EOC ends the next conversion at once (back to back at 50 MHz, ss_cold)
      - A
-     - CLEAR holds CLR until the synchronised eoc reads 0 (at least 4 cycles, 12 after a reset
+     - CLEAR holds CLR until the synchronised eoc reads 0 (at least 4 cycles, 20 after a reset
        or time-out); RUN waits for a 0 to 1 of eoc
      - tb/seq_smoke_tb.sv (``make seq-smoke``); benches/whole.sp (two conversions back to back,
        the first from an unreset counter)
@@ -39,7 +39,7 @@ form. Figures are in the README's results table with the run that made them.
      - A
      - all-ones AND tree arms a set-only EOC latch set by the next ROUT edge, cleared only by CLR
      - benches/blocks/tcd.sp (both modes); whole bench prints EOC's width and 64 reference edges
-     - done: blk_tcd at tt (64 and 1024 edges, held); eoc_held = 1 in the hand runs; blk_tcd met at all ten crossings (doc/crossings.md)
+     - done: blk_tcd at tt (64 and 1024 edges, held); eoc_held = 1 in the hand runs; blk_tcd met at all ten crossings ("Block benches at the corner crossings")
    * - R4
      - counted edge, start error and complements undefined
      - A
@@ -64,7 +64,7 @@ form. Figures are in the README's results table with the run that made them.
      - B
      - sf_cold is a locked corner; fs runs with the crossings
      - signoff run (sf_cold); ``make crossings`` (fs_cold)
-     - done: sf_cold in CI (run C); fs at the crossings, every block bench met its checks (doc/crossings.md)
+     - done: sf_cold in CI (run C); fs at the crossings, every block bench met its checks ("Block benches at the corner crossings")
    * - R8
      - model agreement of 1 % unreachable at low R
      - B
@@ -75,27 +75,27 @@ form. Figures are in the README's results table with the run that made them.
      - power, mismatch area and conversion time collide
      - B
      - sensitivities per ring measured first, areas sized from them, power from V^2 f C
-     - doc/sizing.md; mismatch and power benches
-     - done: areas from the sensitivities (doc/sizing.md, section 4); mismatch and power rows in run C
+     - "Ring sizing: record of the studies"; mismatch and power benches
+     - done: areas from the sensitivities ("Ring sizing: record of the studies", section 3); mismatch and power rows in run C
    * - R10
      - process is no common threshold shift in this kit
      - B
      - lengths, stack and widths chosen by the worst trimmed error over twelve process-supply
        points
-     - ``make sizing`` (doc/sizing-sweep.md); tsweep at the locked corners
-     - done; trim_error stays pending (doc/attempts/trim_error.md)
+     - ``make sizing`` ("Sizing sweep: every ring pair"); tsweep at the locked corners
+     - done; trim_error stays pending ("trim_error: three recorded attempts")
    * - R11
      - CI time not budgeted
      - B
      - each ring alone in its own bench, stacked stages, each bench prints its run time,
        whole bench cut by the means of the architecture
      - the README's run times; CI wall time
-     - open: CI took 108 minutes in run E, over the 90 aimed at (signoff/pending, ci-time); the whole bench is cut at 3 minutes (doc/attempts/function.md)
+     - open: CI took 108 minutes in run E, over the 90 aimed at (signoff/pending, ci-time); the whole bench is cut at 3 minutes ("function_tt and function: recorded attempts")
    * - R12
      - deep stacks undo the short-channel behaviour
      - B
      - stack depth swept with the reference length, slope and S measured on the stacked stage
-     - doc/sizing-sweep.md
+     - "Sizing sweep: every ring pair"
      - done
    * - R13
      - quantisation budget inconsistent
@@ -132,8 +132,8 @@ form. Figures are in the README's results table with the run that made them.
      - trim_error called out of reach on sizing-ring figures
      - B
      - the row stays pending with the product's figure; attempts recorded with product rings
-     - tsweep in CI; doc/attempts/trim_error.md
-     - open by design: the row stays pending with the product's figure (doc/attempts/trim_error.md)
+     - tsweep in CI; "trim_error: three recorded attempts"
+     - open by design: the row stays pending with the product's figure ("trim_error: three recorded attempts")
    * - S6
      - the results table mixes runs
      - B
@@ -157,7 +157,7 @@ form. Figures are in the README's results table with the run that made them.
      - files open with long summaries
      - C
      - one banner, label comments, sizing reasons beside devices; block descriptions in
-       doc/blocks.md
+       the design description
      - reading
      - done for the sources; documents written as a datasheet come with the datasheet
    * - S10
@@ -165,7 +165,7 @@ form. Figures are in the README's results table with the run that made them.
      - A
      - area by W L (or m, ng) per instance for the mean, by stages for sigma
      - mismatch bench
-     - done: mean from the draws per instance area, sigma per ring area (doc/sizing.md, section 4)
+     - done: mean from the draws per instance area, sigma per ring area ("Ring sizing: record of the studies", section 3)
    * - S11
      - mismatch, power and conversion time do not close at the old residual
      - B
@@ -176,7 +176,7 @@ form. Figures are in the README's results table with the run that made them.
      - ff_hot, not tt, sets the whole bench's run time
      - B
      - tt, ss_cold and ff_hot timed; minutes is 1.5 times the worst
-     - doc/bench-whole.md
+     - "Whole-circuit bench: record of runs"
      - open: tt 51 and ff_hot 47 minutes in hand runs, over 65 under CI's load; minutes 45 (note 30)
    * - S13
      - READ multiplies a sample that was never compared
@@ -194,7 +194,7 @@ form. Figures are in the README's results table with the run that made them.
      - ring frequencies carry about 0.2 % of time-step noise
      - A
      - trapezoidal integration, the largest step a twentieth of a stage delay (the frequency
-       itself moved with the step, doc/design-notes.md note 12)
+       itself moved with the step, design note 12)
      - runs by hand at tt and ss_cold, both rings, step halved and window doubled
      - done
    * - S16
@@ -214,7 +214,7 @@ form. Figures are in the README's results table with the run that made them.
      - B
      - ``make conv1024``: one 1024-cycle ms_core conversion at tt, ms_cnt_s past overflow
      - recorded run
-     - 1024-cycle conversion recorded on the rings stacked two high (doc/records.md); not
+     - 1024-cycle conversion recorded on the rings stacked two high ("Recorded runs outside CI"); not
        repeated on the present rings; ms_cnt_s past overflow at tt (schematic, 2026-12-25): bit
        14 set 31 ns after the 4096th edge and held, the low bits wrapped to 4
    * - C3
@@ -223,11 +223,11 @@ form. Figures are in the README's results table with the run that made them.
      - both rings together in the extracted ms_osc with a real supply impedance near
        whole-number R; the ratio change added to the trimmed error
      - recorded run
-     - recorded on the present core at tt (doc/records.md, section 3): at most 0.032 C after the trim
+     - recorded on the present core at tt ("Recorded runs outside CI", section 3): at most 0.032 C after the trim
    * - C4
      - a reset mid-run can restart the reference ring before it rests
      - B
-     - CLEAR lasts 12 cycles after a reset or time-out
+     - CLEAR lasts at least 12 cycles after a reset or time-out, raised to 20 by V5
      - tb/seq_smoke_tb.sv (rst_n pulsed mid-run)
      - done in the smoke bench; the transistor-level case comes with the full sequencer bench
    * - C5
@@ -255,7 +255,7 @@ form. Figures are in the README's results table with the run that made them.
    * - C8
      - signoff/pending and the trim_error analysis did not follow the present runs
      - B
-     - pending rewritten from one named CI run; doc/attempts/trim_error.md carries the product
+     - pending rewritten from one named CI run; "trim_error: three recorded attempts" carries the product
        figures and names the process spread of the slope, not the supply alone, as the cause
      - README results table, signoff/pending
      - done
@@ -292,14 +292,14 @@ form. Figures are in the README's results table with the run that made them.
      - B
      - the datasheet's tables regenerated from the clean-clone CI run of the committed tree
        (``make datasheet-plots``)
-     - doc/datasheet.md from run E
+     - the datasheet from run E
      - done (later RTL figures named as run F)
    * - V4
      - the datasheet gave no resolution for the 64-cycle mode, whose code is 16 reading codes
        (about 2.2 C at tt and 3.2 C at ss_cold, 0.7 V, at -40 C)
      - B
      - the 64-cycle code step and conversion time stated beside the 1024-cycle ones
-     - doc/datasheet.md, sections 4 and 7
+     - the datasheet, sections 4 and 7
      - done
    * - V5
      - the long CLEAR after a reset or a time-out (12 host cycles, 240 ns at 50 MHz) rested on a
@@ -329,7 +329,7 @@ form. Figures are in the README's results table with the run that made them.
      - the transient ends four sensing periods after EOC (``stop when`` and ``resume``, EOC
        watched from 5 ns after GO)
      - hand runs at tt, 2026-12-25: 339 against 339 in 1258 s; the fault 170 against 339 in
-       795 s (doc/model.md, sections 4 and 5)
+       795 s ("Drawn core, model and logic: record of runs", section 2)
      - done
    * - T1
      - the stopped sensing ring does not always finish its cycle in flight: in run G's tt
@@ -356,7 +356,7 @@ form. Figures are in the README's results table with the run that made them.
        clock generated inside the cosimulated host; the whole bench's step bound set by the
        corner's supply from runs at two bounds; the model's circuit fault moved to conv_time;
        ring benches with fewer periods; each bench's core-minutes printed
-     - hand runs of the whole bench at two bounds (The whole-circuit bench, section 12); the
+     - hand runs of the whole bench at two bounds ("Whole-circuit bench: record of runs", section 8); the
        clean-clone CI run of the README's results table
      - open: the five corners of the whole bench need about 400 core-minutes beside about 550 for
        the other rows, so CI cuts the whole bench at 20 minutes and both whole-circuit rows are
@@ -404,7 +404,7 @@ form. Figures are in the README's results table with the run that made them.
        or G) and sources cite documents by file name
      - C
      - present documents apart from past ones, each figure once, citations by title and section
-     - doc/design.md and doc/datasheet.md present, doc/history/ past; ten conflicting values
+     - the datasheet and the design description present, the records under doc/history/ past; ten conflicting values
        resolved from the sources (CLEAR_MIN_LONG 20, the whole bench's minutes 20, CLR's load
        50 fF, among others); no source cites a document by file name
      - done for the documents and citations; the one shared D-input cell for ms_ovf and the EOC
@@ -471,5 +471,40 @@ form. Figures are in the README's results table with the run that made them.
      - section 12 and the deck's comment give 0.2 ns at every corner with the runs at larger
        bounds; the trap's note says the event is skipped and that no loss was seen; section 12
        says that 0.2 ns is not checked at half its value
-     - The whole-circuit bench, sections 8 and 12
+     - "Whole-circuit bench: record of runs", sections 7 and 8
+     - done
+   * - Y1
+     - the whole bench's dead-ring check missed a conversion whose RUN never rose: the failed
+       measures left no vector, the check on it read false, and the deck printed code_err = 0
+       (a toy circuit with the deck's control block)
+     - B
+     - every time starts at -1 before its measure; a conversion counts as good only when GO,
+       RUN's rise and fall, EOC and valid come in order and both rings give more than 8 edges;
+       code_err is printed only with two good conversions
+     - the control block on the saved tt waveform (2026-12-25, second session): 0.2459 code as
+       built; no code_err with RUN held low, with valid removed, and with the first
+       conversion's sensing edges taken out
+     - done
+   * - Y2
+     - the agree bench's transistor conversion and the counter block bench kept the old wire
+       loads (CLR 15 fF, none on the count bits) after ms_core gained its estimates
+     - B
+     - both carry ms_core's loads on the nets they hold
+     - the agree bench in the clean-clone CI run of the README's results table; the counter
+       bench only at the capacitor crossings
+     - done in the decks; figures from the CI run
+   * - Y3
+     - the datasheet's generated blocks still gave run G's function figures and cited removed
+       documents
+     - C
+     - the generated blocks are written again from the clean-clone CI run of this landing
+     - ``make datasheet-plots`` on that run
+     - open until that run ends (README's results table)
+   * - Y4
+     - the review table and the pending list cited removed documents and gave CLEAR after a
+       reset as 12 cycles; pending still listed T4, T5, T7 and T10 as not built
+     - C
+     - titles and sections in place of paths; CLEAR 20 cycles; the pending keys reduced to what
+       is still open
+     - this table and signoff/pending
      - done

@@ -73,13 +73,34 @@ RRO CKR ROUT 1k
 CRUN RUN 0 20f
 
 *---- wire loads ---------------------------------------------------------------------------
-* count bits, ~20 um each
-XCS0 QS0 VSS cparasitic c=2f
-XCS1 QS1 VSS cparasitic c=2f
-XCR0 QR0 VSS cparasitic c=2f
-XCR1 QR1 VSS cparasitic c=2f
-* driven inputs
-XCI1 CLR VSS cparasitic c=5f
+* as in ms_core: count bits about 100 um to their shifters, reference bits about 60 um to ms_tcd
+XCS0 QS0 VSS cparasitic c=10f
+XCS1 QS1 VSS cparasitic c=10f
+XCR0 QR0 VSS cparasitic c=6f
+XCR1 QR1 VSS cparasitic c=6f
+XCS2 QS2 VSS cparasitic c=10f
+XCS3 QS3 VSS cparasitic c=10f
+XCS4 QS4 VSS cparasitic c=10f
+XCS5 QS5 VSS cparasitic c=10f
+XCS6 QS6 VSS cparasitic c=10f
+XCS7 QS7 VSS cparasitic c=10f
+XCS8 QS8 VSS cparasitic c=10f
+XCS9 QS9 VSS cparasitic c=10f
+XCS10 QS10 VSS cparasitic c=10f
+XCS11 QS11 VSS cparasitic c=10f
+XCS12 QS12 VSS cparasitic c=10f
+XCS13 QS13 VSS cparasitic c=10f
+XCS14 QS14 VSS cparasitic c=10f
+XCR2 QR2 VSS cparasitic c=6f
+XCR3 QR3 VSS cparasitic c=6f
+XCR4 QR4 VSS cparasitic c=6f
+XCR5 QR5 VSS cparasitic c=6f
+XCR6 QR6 VSS cparasitic c=6f
+XCR7 QR7 VSS cparasitic c=6f
+XCR8 QR8 VSS cparasitic c=6f
+XCR9 QR9 VSS cparasitic c=6f
+* driven inputs; CLR about 500 um along both counters
+XCI1 CLR VSS cparasitic c=50f
 XCI2 CKS VSS cparasitic c=1f
 XCI3 CKR VSS cparasitic c=1f
 XCI5 ROUT VSS cparasitic c=1f
