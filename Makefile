@@ -138,7 +138,13 @@ coupling: build
 	mkdir -p $(BUILD)/records
 	$(SIGNOFF) sim benches/records.toml coupling --corner tt | tee $(BUILD)/records/coupling.txt
 
-.PHONY: crossings coupling
+# the sensing ring stopped at 16 phases of its period after a counted edge, tt and ss_cold
+stopphase: build
+	mkdir -p $(BUILD)/records
+	$(SIGNOFF) sim -j 2 benches/records.toml stopphase --corner tt,ss_cold_h > $(BUILD)/records/stopphase.txt; \
+	  status=$$?; cat $(BUILD)/records/stopphase.txt; exit $$status
+
+.PHONY: crossings coupling stopphase
 
 clean:
 	rm -rf $(BUILD)

@@ -338,8 +338,14 @@ form. Figures are in the README's results table with the run that made them.
      - A
      - a stop whose last counted edge does not depend on the phase, and a bench that sweeps the
        phase (16 or more) at tt and ss_cold
-     - not built yet
-     - open (signoff/pending, stop-race)
+     - ``make stopphase`` (2026-12-25, extracted ms_osc, 16 phases at tt and at ss, -40 C,
+       0.7 V): one rule at both, the edge in flight counted when RUN falls more than 0.16 to
+       0.22 periods after the last counted edge, counter equal to the edges, ring idle after;
+       run G's case (RUN 0.13 periods after the 336th edge, not counted) follows it. So the
+       band is one code wide, (c - 1, c] with c 0.25 to 0.31 from the whole bench's hand runs
+       (design description, section 3.3), not two
+     - open: the sweep over whole conversions and a stop delay that centres c are not built
+       (signoff/pending, stop-race)
    * - T2
      - the row function was called out of reach though hand runs meet it at every corner (0.11
        to 0.68 code); the deck lowered four corners to nice 19, which left them 15 to 17 s of

@@ -350,6 +350,34 @@ sensing-stage delays. The stages are chosen so that the count's rounding offset 
 0.55, and they track f1 because they are the ring's own. The agree bench reads delta f1 of 0.48 to
 0.51 at the five corners (section 7.5). RUN's rise is delayed alike for both rings.
 
+**The stopped ring's last edge.** When RUN falls, the sensing NAND forces its output high. If
+that output was already high (the ring's output low), the edge in flight reaches the output and
+is counted. If it had just gone low after a counted edge, the shortened pulse dies in the six
+stages and no edge follows. `make stopphase` (benches/stopphase.py, outside CI) stops the
+sensing ring alone in the extracted ms_osc, through 1 kOhm, at 16 phases of its period after its
+sixth counted edge, with the first two counter stages and their shifter loads. The runs of
+2026-12-25 (tt, 27 C, 0.8 V, and ss, -40 C, 0.7 V) are given below.
+
+| corner | phases with no further edge | phases with one further edge | counter against the edges | ring after the stop |
+|---|---|---|---|---|
+| tt | 0.032 to 0.157 | 0.220 to 0.970 | equal at every phase | idle, output high |
+| ss, -40 C, 0.7 V | 0.031 to 0.157 | 0.219 to 0.969 | equal at every phase | idle, output high |
+
+The count therefore follows one rule at both corners: the edge in flight is counted when RUN
+falls more than theta = 0.16 to 0.22 sensing periods after the last counted edge. With RUN
+rising at 0, the first sensing and reference edges t1 and t1r after it, and RUN falling delta
+after the 64th reference edge, the sequencer's reading is
+
+    D = floor(64 R + c),   c = (t1r f2 - 1) R + delta f1 - t1 f1 + 1 - theta,
+
+so the error D - 64 R lies in (c - 1, c], a band one code wide whose place is set by c. From the
+whole-circuit bench's hand runs (section 8.2, which print delta f1, t1 f1 and t1r f2) and theta =
+0.19, c is 0.30 at tt, 0.29 at ff_cold, 0.25 at ff_hot and 0.31 at sf_cold, so the worst error
+over all ratios is about -0.70 to -0.75 code; each hand run's error lies inside its corner's
+band. c was not worked out at ss_cold, whose hand run printed no delta f1 or t1. A stop delay
+longer by two sensing stages would move c toward 0.45 and the worst error toward 0.55 code; it
+is not built, nor is a sweep of the stop phase over whole conversions.
+
 The same ROUT edge toggles QR0, so ARM falls one ms_tff clock-to-output plus a NAND3 and a NOR3
 after the edge. The master input closes within I1 and I2 of the edge, and once sa is set, the EOC
 term holds D' low by itself, so the latch's hold need is a few gate delays shorter than ARM's
