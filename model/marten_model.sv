@@ -134,7 +134,7 @@ module marten_model (
 
   // --- RUN gate and stop delay -----------------------------------------------------------
   // RUN = GO & !EOC reaches both rings' enables delta after it changes (latch, gate and the
-  // four sensing-ring stages), alike for its rise and its fall.
+  // six sensing-ring stages), alike for its rise and its fall.
   logic run_gate, run;
   assign run_gate = go & ~eoc;
   initial run = 1'b0;

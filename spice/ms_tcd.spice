@@ -100,13 +100,17 @@ XMN41 runi sa VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.
 XMN42 runi gob VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
 *---- stop delay into both ring enables (~40 fF) ------------------------------------------
-* Four sensing-ring stages hold RUN's fall back so that, with the latch and gate before them,
-* the count's rounding offset (delta f1) sits near 0.55; the stages track f1 because they are
-* the ring's own. RUN's rise is delayed alike, for both rings.
+* Six sensing-ring stages hold RUN's fall back so that, with the latch and gate before them,
+* the count's error band sits near its centre: the stopped ring counts its edge in flight only
+* when RUN falls 0.16 to 0.22 periods after the last edge, and four stages left the band at
+* -0.75 to +0.25 code. The stages track f1 because they are the ring's own. RUN's rise is
+* delayed alike, for both rings.
 XD1 runi rd1 VDD VSS ms_stage_s
 XD2 rd1 rd2 VDD VSS ms_stage_s
 XD3 rd2 rd3 VDD VSS ms_stage_s
-XD4 rd3 RUN VDD VSS ms_stage_s
+XD4 rd3 rd4 VDD VSS ms_stage_s
+XD5 rd4 rd5 VDD VSS ms_stage_s
+XD6 rd5 RUN VDD VSS ms_stage_s
 
 *---- estimated wire loads, ~0.1 fF/um over the reference counter ---------------------------
 XCW1 n1 VSS cparasitic c=0.5f
@@ -127,6 +131,8 @@ XCW16 runi VSS cparasitic c=1f
 XCW17 rd1 VSS cparasitic c=3.4f
 XCW18 rd2 VSS cparasitic c=3.4f
 XCW19 rd3 VSS cparasitic c=3.4f
+XCW20 rd4 VSS cparasitic c=3.4f
+XCW21 rd5 VSS cparasitic c=3.4f
 * CLR 2-stack middles float below VSS while CLR is low; ngspice stalled less with these
 XCW14 n5 VSS cparasitic c=0.1f
 XCW15 n11 VSS cparasitic c=0.1f

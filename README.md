@@ -18,7 +18,7 @@ section 1.1, doc/design.md).
  +---------------------+  GO, CLR, MODE   +--------------------------------------------------+
  | marten_seq (RTL)    |--> ms_lsd x3 --->|  ms_tcd: AND tree arms the EOC latch; the next    |
  | CLEAR until eoc=0   |                  |  reference edge sets it; CLR resets it;          |
- | wait eoc 0->1       |                  |  RUN = GO & !EOC, after a 4-stage stop delay     |
+ | wait eoc 0->1       |                  |  RUN = GO & !EOC, after a 6-stage stop delay     |
  | settle, read twice  |<-- ms_lsh x16 ---|  +----------- ms_osc -------------------------+ |
  | (D-1)*TRIM/2^14     |  COUNT[14:0],EOC |  | ms_ring_s: NAND + 6 stages, L 0.13, k 4     | |
  +---------------------+                  |  |   -> ms_tff, ms_tff   (sense bits 0,1)      | |

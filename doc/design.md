@@ -343,12 +343,11 @@ are listed below.
 ARM feeds a master-slave flip-flop of ms_tff's topology clocked by ROUT, through D' into the
 master. On the rising edge of ROUT the slave takes sa = ARM or EOC, so the latch sets on the 64th
 (or 1024th) counted reference edge and, once set, holds until CLR. EOC = INV(INV(sa)). The gate
-NOR2(sa, GOB) = GO and not EOC is taken straight from the slave node and passes four ms_stage_s
+NOR2(sa, GOB) = GO and not EOC is taken straight from the slave node and passes six ms_stage_s
 stages, the sensing ring's own, before it becomes RUN. The stop delay from the ROUT edge to RUN
-falling is therefore I1, TG2 (its pmos passes the 1 as ckb falls), the NOR pull-down and four
-sensing-stage delays. The stages are chosen so that the count's rounding offset delta f1 sits near
-0.55, and they track f1 because they are the ring's own. The agree bench reads delta f1 of 0.48 to
-0.51 at the five corners (section 7.5). RUN's rise is delayed alike for both rings.
+falling is therefore I1, TG2 (its pmos passes the 1 as ckb falls), the NOR pull-down and six
+sensing-stage delays. The stages place the count's error band near its centre (below), and they
+track f1 because they are the ring's own. RUN's rise is delayed alike for both rings.
 
 **The stopped ring's last edge.** When RUN falls, the sensing NAND forces its output high. If
 that output was already high (the ring's output low), the edge in flight reaches the output and
@@ -374,9 +373,12 @@ so the error D - 64 R lies in (c - 1, c], a band one code wide whose place is se
 whole-circuit bench's hand runs (section 8.2, which print delta f1, t1 f1 and t1r f2) and theta =
 0.19, c is 0.30 at tt, 0.29 at ff_cold, 0.25 at ff_hot and 0.31 at sf_cold, so the worst error
 over all ratios is about -0.70 to -0.75 code; each hand run's error lies inside its corner's
-band. c was not worked out at ss_cold, whose hand run printed no delta f1 or t1. A stop delay
-longer by two sensing stages would move c toward 0.45 and the worst error toward 0.55 code; it
-is not built, nor is a sweep of the stop phase over whole conversions.
+band. c was not worked out at ss_cold, whose hand run printed no delta f1 or t1. These figures
+are for the stop delay of four stages that those runs had. Two more stages, the present six,
+add about two fourteenths of a sensing period to delta f1 (a stage is a seventh of the ring's
+half period) and so move c toward 0.45 and the worst error toward -0.55 code; the agree and
+whole-circuit runs that measure the six-stage delay are named in the README's results. A sweep
+of the stop phase over whole conversions is not built.
 
 The same ROUT edge toggles QR0, so ARM falls one ms_tff clock-to-output plus a NAND3 and a NOR3
 after the edge. The master input closes within I1 and I2 of the edge, and once sa is set, the EOC
@@ -702,8 +704,9 @@ each stop the simulation with `$fatal`.
 extracted ms_osc (tt, 0.8 V, 13 temperatures from -40 to 125 C), the run from which
 `model/correction.toml` is fitted. Its stop delay is held at delta f1 = 0.5 of a sensing period at
 every temperature, because the whole-circuit bench read 0.49 to 0.51 at four corners with the
-four-stage stop delay (section 8.2) and the stop stages are the sensing ring's own. To make it
-again:
+four-stage stop delay that the design had when the table was made; with the present six stages
+the table's value is low by about 0.14, which the sequencer bench, the table's only user in CI,
+does not see (it checks the sequencer's logic, not the count's last code). To make it again:
 
     python3 model/make_table.py TSWEEP.csv 0.8 0.5 model/table_tt.txt
 
@@ -908,10 +911,9 @@ measures, and their waveforms were not read.
 | ff_cold | 351, 351 | 350.86, 350.78 | 0.219 | 67 min |
 | ff_hot | 475, 475 | 475.46, 475.67 | 0.668 | 79 min |
 
-With the four-stage stop delay the whole-circuit bench read delta f1 of 0.49 to 0.51 at four
-corners. Whether the edge in flight of the stopped sensing ring is counted depends on the phase
-at which RUN falls. A stop whose last counted edge does not depend on the phase, and a bench that
-sweeps the phase, are not built yet (`signoff/pending`, stop-race).
+These runs had the four-stage stop delay, with which the bench read delta f1 of 0.49 to 0.51
+at four corners. The rule that decides the stopped ring's last edge, and the error band that it
+gives, are in section 3.3.
 
 ### 8.3 Recorded runs outside CI
 
