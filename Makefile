@@ -144,7 +144,15 @@ stopphase: build
 	$(SIGNOFF) sim -j 2 benches/records.toml stopphase --corner tt,ss_cold_h > $(BUILD)/records/stopphase.txt; \
 	  status=$$?; cat $(BUILD)/records/stopphase.txt; exit $$status
 
-.PHONY: crossings coupling stopphase
+# trimmed error per device shift of each ring, on the schematic; MARTEN_TSWEEP_RUN may name
+# a tsweep run folder to predict from
+sensitivity: build
+	mkdir -p $(BUILD)/records
+	$(SIGNOFF) sim benches/sensitivity.toml sensitivity --corner tt --schematic \
+	  --out $(BUILD)/signoff/sensitivity > $(BUILD)/records/sensitivity.txt; \
+	  status=$$?; cat $(BUILD)/records/sensitivity.txt; exit $$status
+
+.PHONY: crossings coupling stopphase sensitivity
 
 clean:
 	rm -rf $(BUILD)

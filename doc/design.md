@@ -116,6 +116,54 @@ The coefficients and their source are given in the datasheet, section 6. The dra
 about 6 % higher than the schematic at 27 C, so the correction must be fitted on the extracted
 core.
 
+### 1.5 Sensitivities of the rings
+
+`make sensitivity` (benches/sensitivity.py, outside CI) runs each ring alone as the ring benches
+do, on the schematic of ms_osc at tt and 0.8 V, with every device of one kind in one ring
+shifted: threshold (delvto) by 20 mV and mobility (factuo) by 5 %, each at both signs and taken
+as a central difference, and the supply of both rings by 10 mV. Each case is trimmed at 27 C and
+corrected with model/correction.toml as the row trim_error is. The run of 2026-12-25 gives the
+trimmed error's change per unit shift below.
+
+| shift | unit | at -40 C (C per unit) | at 125 C (C per unit) |
+|---|---|---|---|
+| sensing nmos delvto | mV | -0.051 | +0.020 |
+| reference nmos delvto | mV | -0.030 | +0.026 |
+| sensing pmos delvto | mV | -0.352 | +0.386 |
+| reference pmos delvto | mV | +0.439 | -0.451 |
+| sensing nmos factuo | % | 0.000 | +0.081 |
+| reference nmos factuo | % | +0.244 | -0.365 |
+| sensing pmos factuo | % | +0.081 | -0.146 |
+| reference pmos factuo | % | -0.257 | +0.357 |
+| supply, both rings | 10 mV | 0.000 | -0.203 |
+
+The 1024-cycle code leaves about 0.003 C/mV and 0.013 C/% of resolution in these figures, and
+the + and - steps differ by 3 to 10 % in their change of ln f. The pmos thresholds dominate, and
+the two rings' pmos terms nearly cancel: a shift common to both rings' pmos leaves about +0.09
+C/mV at -40 C and -0.06 C/mV at 125 C. The supply term is not linear: 100 mV below and above
+0.8 V give +1.45/-1.80 C and +2.13/-6.96 C at -40/125 C in direct runs, against +2.13/-3.32 C and
++3.48/-7.53 C from the 10 mV slope.
+
+The kit's process corners move many PSP parameters, not delvto and factuo. The same bench
+expresses each corner as an equivalent threshold and mobility shift per device flavour, at the
+rings' own W/L, from a DC threshold (100 nA W/L at |Vds| = 0.8 V) and the linear-region current
+(|Vgs| = 0.8 V, |Vds| = 50 mV), solved through their response to delvto and factuo. At 27 C the
+ss corner is +65 mV and +5.9 % on the sensing nmos, +71 mV and -9.2 % on both pmos, and +51 mV
+and -2.6 % on the reference nmos; ff is about the mirror image; sf and fs move the thresholds
+by about 25 to 36 mV. Predicted from these shifts and the table above, the trimmed error at
+-40/125 C is +12.2/-14.1 C at ss, -2.7/+0.1 C at sf, -3.1/+2.3 C at ff and +10.0/-11.6 C at fs,
+against +9.8/-12.7, -2.4/-1.2, -4.3/+1.6 and +8.4/-10.0 C in direct runs of the schematic rings
+at those corners. The decomposition has the sign and size of each corner's error but misses by
+up to 2.4 C, more than the 1.5 C aimed at. Two figures a device cannot carry what the corners
+also move (oxide thickness, junction capacitance and the mobility's temperature terms), and
+the predicted frequencies are 3 to 5 % off at ss and ff.
+
+These are schematic figures. The schematic rings read +2.94/-5.34 C at -40/125 C at tt, 0.8 V
+against +0.36/-0.36 C on the extracted rings to which the correction was fitted, so the
+sensitivities, which are differences, carry less of that offset than the predicted errors do.
+No tsweep run of all twelve points was at hand to compare with; the run was not repeated on the
+extracted core.
+
 ## 2. Drawn core (ms_osc)
 
 ms_osc holds both rings, the buffers that take their outputs to the counters, and the first two
