@@ -421,8 +421,10 @@ form. Figures are in the README's results table with the run that made them.
      - B
      - sensitivities of the product's rings over the kit's corner parameters and three attempts
        on product rings
-     - not run yet
-     - open (signoff/pending, trim_error)
+     - ``make sensitivity`` (2026-12-25, schematic, tt, 0.8 V): eight device shifts and the
+       supply, the corners as equivalent shifts; the prediction misses the direct corner runs
+       by up to 2.4 C (design description, section 1.5)
+     - open: the three attempts on product rings are to come (signoff/pending, trim_error)
    * - T10
      - no estimated wire load on qs2..qs14, qr2..qr9 or ms_osc's port nets in ms_core
      - C

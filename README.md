@@ -70,8 +70,9 @@ bench around the model and the reset test), `make flow` (the sequencer through t
 OpenROAD flow), `make budget` and `make datasheet-plots` (the error budget, and the datasheet's
 tables and curves, from a run folder: `RUN=... RUN_NAME="..."`), and the recorded runs outside
 CI: `make crossings`, `make coupling`, `make conv1024` (doc/history/crossings.md,
-doc/history/records.md), and `make stopphase` (the sensing ring's stop at 16 phases; design
-description, section 3.3).
+doc/history/records.md), `make stopphase` (the sensing ring's stop at 16 phases; design
+description, section 3.3) and `make sensitivity` (the rings' trimmed error per device shift, on
+the schematic; section 1.5).
 
 ## Results
 
