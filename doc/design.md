@@ -422,11 +422,11 @@ whole-circuit bench's hand runs (section 8.2, which print delta f1, t1 f1 and t1
 0.19, c is 0.30 at tt, 0.29 at ff_cold, 0.25 at ff_hot and 0.31 at sf_cold, so the worst error
 over all ratios is about -0.70 to -0.75 code; each hand run's error lies inside its corner's
 band. c was not worked out at ss_cold, whose hand run printed no delta f1 or t1. These figures
-are for the stop delay of four stages that those runs had. Two more stages, the present six,
-add about two fourteenths of a sensing period to delta f1 (a stage is a seventh of the ring's
-half period) and so move c toward 0.45 and the worst error toward -0.55 code; the agree and
-whole-circuit runs that measure the six-stage delay are named in the README's results. A sweep
-of the stop phase over whole conversions is not built.
+are for the stop delay of four stages that those runs had. The present six stages lengthen it:
+at tt the agree bench read delta f1 = 0.696 with six stages against 0.498 with four (hand run,
+2026-12-25, extracted ms_osc), so c moves from 0.30 to about 0.50 and the worst error over all
+ratios from about -0.70 to about -0.50 code. The agree bench's figures at the other corners are
+in the README's results. A sweep of the stop phase over whole conversions is not built.
 
 The same ROUT edge toggles QR0, so ARM falls one ms_tff clock-to-output plus a NAND3 and a NOR3
 after the edge. The master input closes within I1 and I2 of the edge, and once sa is set, the EOC
