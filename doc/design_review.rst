@@ -393,8 +393,11 @@ form. Figures are in the README's results table with the run that made them.
        but every wire load is the kit's cparasitic, scaled 0.9 and 1.1 by the capacitor corners
      - B
      - run slow transistors with light wires and fast with heavy; correct the text
-     - not run yet
-     - open (signoff/pending, honest-figures)
+     - ``make crossings`` gained ss_cold_bcs and ff_hot_wcs; their runs of 2026-12-25 ("Block
+       benches at the corner crossings", section 3): every check met but blk_tff at
+       ss_cold_bcs_h, which stopped with 'timestep too small' at the deck's reltol 1e-3 and ran
+       right by hand at 1e-4; the text no longer says the design holds no kit capacitor
+     - done; the blk_tff stop is recorded as the run gave it
    * - T7
      - agree.py prints count_err_pct = 100 without EOC; power.sp and idle.sp print figures that
        nothing depends on; seven tests skip without Icarus

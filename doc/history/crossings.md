@@ -16,8 +16,11 @@ a shifter (blk_tcd, blk_lsh, blk_lsd, blk_leak, ringstart) run at both ends of t
 | fs_hot_low | fs | 0.7 V | 125 C |
 | sf_hot_high | sf | 0.9 V | 125 C |
 
-The design holds no kit resistor, capacitor or HBT, so the crossing of passives against
-transistors does not apply and res, cap and hbt stay at their defaults.
+The design holds no kit resistor or HBT, but every schematic wire load is the kit's
+`cparasitic`, which the capacitor corners scale by 0.9 (bcs) and 1.1 (wcs). The five crossings
+above keep the capacitors typical; the locked corners pair slow transistors with wcs and fast
+with bcs. Two more crossings, run on 2026-12-25 and recorded in section 3, pair them the other
+way: ss, 0.7 V, -40 C with bcs, and ff, 0.9 V, 125 C with wcs.
 
 ## 2. Results
 
@@ -145,3 +148,38 @@ session.
 | fs_cold_high_l | 1 | 0.054189 |
 | fs_hot_low_l | 1 | 0.052128 |
 | sf_hot_high_l | 1 | 0.02573 |
+
+## 3. Capacitor crossings (2026-12-25)
+
+The two capacitor crossings ran outside CI with `signoff sim` (`benches/records.toml`, corners
+ss_cold_bcs_l/h and ff_hot_wcs_l/h), two or three runs at a time beside other runs, from 19:55
+to 21:10 UTC. ms_tcd gained two stop-delay stages during the session (design description,
+section 3.3): blk_tcd, ringstart and blk_cnt ran with the four-stage delay, blk_leak and blk_lsd
+with six, and blk_tff and blk_lsh hold no ms_tcd. blk_cnt ran with ms_core's wire loads on its
+count bits and CLR (10, 6 and 50 fF), the other benches with their own. The tables were made by
+`benches/crossings_table.py build/crossings_cap`, and blk_leak's totals read from its run logs.
+
+Every run met its checks but one. blk_tff at ss_cold_bcs_h stopped with 'timestep too small' at
+1.79 us on node clr (the deck's reltol 1e-3 with trtol 1); the same deck with reltol 1e-4, run
+by hand, ran through with fmax 142.857 MHz, clear and hold right, so the stop is the simulator's
+and not the flip-flop's. The bench's own setting was not changed, and its row below stays as the
+run gave it.
+
+| bench | corner | figures |
+|---|---|---|
+| blk_tff | ss_cold_bcs_h | no value (timestep too small; by hand at reltol 1e-4: fmax 142.857 MHz, clear 1, hold 1) |
+| blk_tff | ff_hot_wcs_h | fmax 833.33 MHz, tcq 805.9 / 599.2 ps, clear 1, hold 1 |
+| blk_cnt | ss_cold_bcs_h, ff_hot_wcs_h | 300 and 200 counts, right |
+| blk_tcd | ss_cold_bcs_l/h | EOC on the 64th edge, held, no false EOC; stop delay 25.8 ns; hold margin 6.32 ns |
+| blk_tcd | ff_hot_wcs_l/h | the same; stop delay 3.28 ns; hold margin 1.62 ns |
+| blk_lsh | ss_cold_bcs_l / h | rise 2.94 / 4.03 ns, fall 10.5 / 25.7 ns, levels right |
+| blk_lsh | ff_hot_wcs_l / h | rise 0.38 / 0.45 ns, fall 0.86 / 0.69 ns, levels right |
+| blk_lsd | ss_cold_bcs_l/h | rise 4.9 / 4.8 ns, fall 9.0 / 9.1 ns, clears |
+| blk_lsd | ff_hot_wcs_l/h | rise 2.4 ns, fall 1.9 ns, clears |
+| blk_leak | ss_cold_bcs_l/h | 0.49 nA worst total, states right |
+| blk_leak | ff_hot_wcs_l/h | 197.9 nA worst total, states right |
+| ringstart | all four | one settle cycle; ripple 0.02 to 0.16 % |
+
+Against the typical-capacitor crossings at the same process and temperature, the capacitors move
+the figures by a few per cent: ms_tcd's stop delay at ss_cold is 25.8 against 26.0 ns and its
+hold margin 6.32 against 6.38 ns, ms_lsh's slowest fall 25.7 against 25.0 ns.
