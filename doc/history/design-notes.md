@@ -319,4 +319,7 @@ which it was written. The design as it stands is given in the design description
    right. 0.2 ns gave no X at any corner. The likely cause is d_cosim's step truncation, which
    only steps longer than its 0.2 ns output delay reach and which drops the input events queued
    in the truncated step; it is not shown. The bound stays 0.2 ns ("Whole-circuit bench: record of
-   runs", section 8).
+   runs", section 8). A later run (same day) refuted that cause: sf_cold at 0.4 ns with d_cosim's
+   output delay raised to 0.5 ns, so that no step is longer than it, still read every bit of the
+   first reading as X (0.5 V on the bridges 1 ns after valid) and the second as 264. The cause
+   is not found.

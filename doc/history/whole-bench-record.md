@@ -257,6 +257,16 @@ at tt). The frequencies move with the bound by more than a code because reltol 1
 control them (section 1); code_err itself stays small at every bound that ran, since the count
 and 64 f1/f2 come from the same waveforms.
 
+**The unknown first reading is not d_cosim's step truncation (2026-12-25, second session).**
+sf_cold with the 0.4 ns bound ran again with d_cosim's output delay at 0.5 ns instead of 0.2 ns,
+so that no analog step is longer than the delay and d_cosim never truncates one (a copy of the
+deck that `signoff sim` wrote for the corner, with the four-stage stop delay and ms_core's new
+wire loads; 3,405 s of processor time beside other runs). Every bit
+of the first reading was still X (0.5 V on its bridge 1 ns after the first valid), and the
+second reading was 264 against 64 r2 = 263.76, as with the 0.2 ns delay. The cause of the X is
+therefore not the one that design note 40 suspected, and it is still not found; the bound stays
+0.2 ns.
+
 **Newton tolerances and the count bits' events (2026-12-25, second session).** Each time
 point costs about 4.5 Newton iterations, and the load of the 1,584 PSP devices takes 92 % of a
 run (tt: 4,462 s of 4,858). Whether the tolerances or the count bits' bridge events set the

@@ -106,6 +106,11 @@ stay out of reach: ss_cold alone needs about two hours of a core.
    about 4.5 Newton iterations of the 1,584 PSP devices whatever the tolerances, so the run time
    follows the points alone, and the points follow the bound.
 
+7. **d_cosim's output delay at the step bound (2026-12-25, second session).** sf_cold at 0.4 ns
+   with the delay raised to 0.5 ns still read the first conversion as X, so the unknown reading
+   does not come from d_cosim's step truncation ("Whole-circuit bench: record of runs",
+   section 8). A bound above 0.2 ns stays closed until its cause is found.
+
 ## 4. What would close the row function
 
 At ss_cold two conversions last 27 us, about 160 minutes of a core at 0.2 ns with every core
