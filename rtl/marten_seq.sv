@@ -8,7 +8,7 @@ module marten_seq #(
   parameter int CLEAR_MIN      = 4,     // CLR cycles before a normal restart
   parameter int CLEAR_MIN_LONG = 20,    // after reset or ERR: a ring stopped mid-run comes to
                                         // rest. 400 ns at 50 MHz against the reference period
-                                        // at ss_cold (up to 210 ns) plus the stop delay (26 ns)
+                                        // at ss_cold (up to 210 ns) plus the stop delay (35 ns)
   parameter int CLEAR_TIMEOUT  = 256,   // eoc still high after this many CLR cycles -> ERR
   parameter int RUN_TIMEOUT    = 65536, // 1024 x 400 ns at 50 MHz is ~20,500 cycles
   parameter int SETTLE_CYCLES  = 32,    // 640 ns at 50 MHz: half a sensing period plus the

@@ -295,7 +295,7 @@ module seq_tb;
     expect_reading({clock, " after rst_n mid-run"}, 1, 16384, CLEAR_LONG);
   endtask
 
-  // Short rst_n mid-run at a 300 ns reference period and a 26 ns stop delay, with the request
+  // Short rst_n mid-run at a 300 ns reference period and a 35 ns stop delay, with the request
   // at once, at several phases of the reference ring. The ring stopped by the reset completes
   // its cycle in flight. If CLR falls before that last edge, the edge is counted in the next run.
   task automatic reset_slow_reference(input string clock, input int phases);
@@ -305,7 +305,7 @@ module seq_tb;
     for (int k = 0; k < phases; k++) begin
       core.model.f2_hz   = 1e9 / period_ns;
       core.model.f1_hz   = core.model.ratio * core.model.f2_hz;
-      core.model.delta_s = 26e-9;
+      core.model.delta_s = 35e-9;   // six stop stages at ss_cold: 0.687 periods at 19.8 MHz
       request(k % 2, 16384);
       @(posedge go);
       #(10.0 * period_ns + k * period_ns / phases);

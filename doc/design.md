@@ -527,7 +527,7 @@ while busy is ignored. The agreed read is the one multiplied.
 A reset or a time-out can stop the rings mid-run, and each ring then completes the cycle in
 flight. The first CLEAR after either therefore lasts at least 20 cycles, so that the last edge of
 the reference ring reaches its counter while CLR is still high. At 50 MHz this is 400 ns, against
-a reference period of up to 210 ns at ss_cold plus a stop delay of up to 26 ns. At 1 MHz a single
+a reference period of up to 210 ns at ss_cold plus a stop delay of up to 35 ns. At 1 MHz a single
 cycle would be long enough.
 
 The reading is formed in MULTIPLY from the agreed count C (15 bits, bit 14 the sticky overflow):
@@ -594,7 +594,7 @@ miss.
 | REQ in CLEAR, RUN, SETTLE and READ | both | one go, one busy, one valid, right reading |
 | MODE moved in CLEAR and RUN | both (64 cycles only at 1 MHz) | the mode latched at REQ is kept |
 | rst_n for two cycles mid-run | both | IDLE outputs at once, next conversion right after 20 cycles of CLEAR |
-| rst_n for 2 ns mid-run, request at once, reference period 300 ns, stop delay 26 ns, 16 phases of the reference ring | 50 MHz | every reading right, so the stopped ring's last edge falls within CLEAR |
+| rst_n for 2 ns mid-run, request at once, reference period 300 ns, stop delay 35 ns, 16 phases of the reference ring | 50 MHz | every reading right, so the stopped ring's last edge falls within CLEAR |
 | count moving through READ | both | ERR 41 cycles after eoc (after four compares), valid low, reading and ovf kept, next conversion right |
 | late carry, changed between the first two reads | both (64 cycles only at 50 MHz) | one retry in READ, the settled count read |
 | stuck EOC (high) | 50 MHz | ERR after 256 cycles of CLEAR, next conversion right |
