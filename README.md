@@ -76,64 +76,58 @@ the schematic; section 1.5).
 
 ## Results
 
-Two clean-clone CI runs stand behind this table. **Run I** is `.ci/run` from a fresh clone of
-commit 82cdf9f, 8 cores, empty HOME, started 16:37 on 2026-12-25, with the whole bench's
-`minutes` at 95: its first 45 minutes held the five whole-bench corners and three agree runs on
-the eight threads, and the ring benches started only as those ended, so the run would have
-passed CI's cut-off. It was stopped after 95 minutes with part of its rows done, and the
-whole bench is now cut at 20 minutes at every corner (commit fdb7f7f); no clean-clone run of
-that configuration has ended yet. Rows that run I did not reach keep **run G**'s figures
-(clean-clone CI of commit 90c4437, 100 minutes). ms_osc is its **extracted layout** (Magic,
-capacitance only) in every bench that holds it; the other blocks are schematics with junction
-areas and estimated wire loads. In run I `signoff/marten_osc.toml` ended **SIGNOFF PASS** (64
-minutes on one thread); `signoff/marten.toml` did not end.
+**Run J** is `.ci/run` from a fresh clone of commit 9254696 with the specification's folder
+beside it, 8 cores, empty HOME, started 21:12 on 2026-12-25. Other runs of the same session
+shared the machine for its first 50 minutes (a whole-circuit hand run, a block bench and the last
+of the capacitor crossings). It ended `SIGNOFF OPEN` for `signoff/marten.toml`, with every row
+met except the three in `signoff/pending` (trim_error, and function_tt and function, whose runs
+are cut at 20 minutes), and `SIGNOFF PASS` for `signoff/marten_osc.toml`; its wall time was
+5,384 s. ms_osc is its **extracted layout** (Magic, capacitance only) in every bench that holds
+it, and the other blocks are schematics with junction areas and estimated wire loads. Commits
+after 9254696 change documents, the sequencer bench's short-reset case (35 ns stop delay,
+`make seq` by hand: 0 failures in 501 checks) and a comment in the RTL.
 
 | row | limit | worst figure | where | source | state | run |
 |---|---|---|---|---|---|---|
-| ratio_slope | >= 0.05 %/C | 0.126 %/C | ss_cold, 0.8 V (run I at tt 0.7 / 0.8 / 0.9 V: 0.150, 0.147, 0.149) | extracted ms_osc | met at all twelve points | G |
-| trim_error | within +-5 C | 11.07 C | ss_cold, 0.9 V (run I at tt 0.7 / 0.8 / 0.9 V: 4.13, 0.36, 3.08 C) | extracted ms_osc | **not met**, pending (three attempts on the product's rings to come) | G |
-| mismatch_cold | mean +- 3 sigma within +-2.5 C | +2.26 C (mean +0.48, sigma 0.59) | tt, 30 samples | extracted ms_osc | met | G |
-| mismatch_hot | mean +- 3 sigma within +-2.5 C | -2.06 C (mean -0.42, sigma 0.54) | tt, 30 samples | extracted ms_osc | met | G |
-| conv_time | <= 400 us | 258.9 us (60 host cycles of latency) | ss_cold | extracted ms_osc + RTL in Icarus | met | G |
-| power_conv | <= 40 uW | 28.57 uW | tt | schematic with extracted ms_osc | met | hand run, 2026-12-25 |
-| idle_current | <= 1 uA | 0.711 uA | ff_hot | schematic with extracted ms_osc | met | hand run, 2026-12-25 |
-| function_tt | within +-1 code | 0.246 code (d1 = d2 = 335 against 64 f1/f2 = 335.24), 81 minutes | tt | schematic with extracted ms_osc | **not measured in CI's time**, pending | hand run, 2026-12-25 |
-| function | within +-1 code | 0.668 code (ff_hot); sf_cold 0.036, ff_cold 0.219 | every corner but ss_cold (0.459 with the deck before the host clock moved) | schematic with extracted ms_osc | **not measured in CI's time**, pending | I (ff_cold, ff_hot); hand runs |
-| ring_start (marten.toml) | <= 3 cycles | 1 cycle | every corner | schematic with extracted ms_osc | met | G |
-| ring_start, DRC, LVS, extraction, faults (marten_osc.toml) | | 1 cycle at every corner; no violation; devices match; tie_pitch and ref_ring_even caught | | extracted ms_osc (layout) | met (SIGNOFF PASS) | I |
-| model_agreement | <= 1 % | 0.41 % | ss_cold (0 % at the other four) | model against schematic with extracted ms_osc | met | I |
-| seq_bench, seq_checks, seq_reset | 0 / >= 100 / 0 | 0 failures, 501 checks, 0 unknown bits | | RTL and model in Icarus | met | hand run, 2026-12-25 |
-| flow_routed, flow_slack_slow, flow_slack_fast, flow_derate | 0 / >= 0 / >= 0 / >= 5 % | 0 violations, 0.297 ns, 0.095 ns (hold), 5 % | kit slow and fast Liberty | RTL through OpenROAD | met | I |
-| faults (marten.toml) | caught | ref_stage_length: conv_time 2978 us at ss_cold; seq_no_scale by seq_bench | | as their rows | caught by hand; not reached in run I | hand run (ref_stage_length), G (seq_no_scale) |
-| supply_sensitivity (stretch) | <= 0.2 C/mV | 0.63 C/mV | tt, 27 C | extracted ms_osc | not met (gates nothing) | G |
-| quant_step (stretch) | <= 0.25 C | 0.200 C | ss_cold | model (table from extracted ms_osc) | met | I |
+| ratio_slope | >= 0.05 %/C | 0.1256 %/C | ss_cold, 0.8 V (tt 0.7 / 0.8 / 0.9 V: 0.150, 0.147, 0.149) | extracted ms_osc | met at all twelve points | J |
+| trim_error | within +-5 C | 11.07 C | ss_cold, 0.9 V (tt 0.7 / 0.8 / 0.9 V: 4.13, 0.36, 3.08 C) | extracted ms_osc | **not met**, pending (three attempts on the product's rings to come) | J |
+| mismatch_cold | mean +- 3 sigma within +-2.5 C | +2.32 C (mean +0.46, sigma 0.62) | tt, 30 samples | extracted ms_osc | met | J |
+| mismatch_hot | mean +- 3 sigma within +-2.5 C | -2.04 C (mean -0.40, sigma 0.55) | tt, 30 samples | extracted ms_osc | met | J |
+| conv_time | <= 400 us | 258.9 us (60 host cycles of latency) | ss_cold | extracted ms_osc + RTL in Icarus | met | J |
+| power_conv | <= 40 uW | 29.10 uW | tt | schematic with extracted ms_osc | met | J |
+| idle_current | <= 1 uA | 0.718 uA | ff_hot | schematic with extracted ms_osc | met | J |
+| function_tt | within +-1 code | 0.419 code (d1 = d2 = 335 against 64 f1/f2 = 335.42), 83 minutes | tt | schematic with extracted ms_osc | **not measured in CI's time**, pending | hand run, 2026-12-25 |
+| function | within +-1 code | tt 0.419 with the six-stage stop delay; with the four-stage delay before it ff_hot 0.668, tt 0.246, ff_cold 0.219, sf_cold 0.036, ss_cold 0.459 | every corner | schematic with extracted ms_osc | **not measured in CI's time**, pending | hand runs, 2026-12-25 |
+| ring_start (marten.toml) | <= 3 cycles | 1 cycle | every corner | schematic with extracted ms_osc | met | J |
+| ring_start, DRC, LVS, extraction, faults (marten_osc.toml) | | 1 cycle at every corner; no violation; devices match; tie_pitch and ref_ring_even caught | | extracted ms_osc (layout) | met (SIGNOFF PASS) | J |
+| model_agreement | <= 1 % | 0.295 % | tt (0.206 % at ff_hot, 0 at the other three) | model against schematic with extracted ms_osc | met | J |
+| seq_bench, seq_checks, seq_reset | 0 / >= 100 / 0 | 0 failures, 501 checks, 0 unknown bits | | RTL and model in Icarus | met | J |
+| flow_routed, flow_slack_slow, flow_slack_fast, flow_derate | 0 / >= 0 / >= 0 / >= 5 % | 0 violations, 0.297 ns, 0.095 ns (hold), 5.000 % read back from OpenSTA | kit slow and fast Liberty | RTL through OpenROAD | met | J |
+| faults (marten.toml) | caught | ref_stage_length on conv_time, seq_no_scale on seq_bench | | as their rows | caught | J |
+| supply_sensitivity (stretch) | <= 0.2 C/mV | 0.63 C/mV | tt, 27 C | extracted ms_osc | not met (gates nothing) | J |
+| quant_step (stretch) | <= 0.25 C | 0.200 C | ss_cold | model (table from extracted ms_osc) | met | J |
 
-The whole circuit's figures are hand runs of the present deck (2026-12-25, one thread each,
-every core busy): tt 0.246 code in 81 minutes, sf_cold 0.036 in 92, ff_cold 0.219 in 67,
-ff_hot 0.668 in 79; ss_cold needs about 160 (design description, section 8.2, doc/design.md).
-They are judged from the deck's own measures; their waveforms were not read. Run I's
-ff_cold run read the same figure as the hand run, to every digit.
+The whole circuit's figures are hand runs (one thread each, every core busy; design description,
+section 8.2). They are judged from the deck's own measures, and their waveforms were not read.
 
-Core-minutes (processor time summed over a bench's runs) in run I, as far as it went, and the
-hand runs where it did not reach a bench:
+Core-minutes (processor time summed over a bench's runs) in run J, as `make cost` printed them:
 
-| bench | runs | core-minutes | longest run | source |
-|---|---|---|---|---|
-| whole | 5 | about 400 to finish (ff_cold 65.6 and ff_hot 79.8 in run I; tt 72, sf_cold 83, ss_cold about 140 by hand); 100 at most with the cut at 20 minutes | 79.8 (run I) | I, hand runs |
-| agree | 5 | 159.1 | 40.2 (ff_hot) | I |
-| tsweep | 12 | about 180 (three points: 15.3, 14.7, 16.1) | 16.1 | I |
-| mismatch | 30 | about 96 (3.2 a sample) | 3.2 | hand run at tt |
-| flow | 1 | 33.9 | 33.9 | I |
-| ringstart | 5 | about 31 (6.2 at tt) | 6.2 | hand run |
-| power, idle | 1 + 1 | 12.2 + 13.1 | 13.1 | hand runs |
-| convtime, supply, seq | 5 + 1 + 1 | about 10 | 5.5 (ref_stage_length fault, ss_cold) | hand runs |
-| marten_osc.toml (DRC, LVS, extraction, ring_start, two faults) | | 63.9 (ring_start 40.4, its fault 22.4) | 9.9 | I |
+| bench | runs | core-minutes | longest run |
+|---|---|---|---|
+| tsweep | 12 | 150.6 | 13.3 |
+| agree | 5 | 133.8 | 33.1 |
+| mismatch | 30 | 83.5 | 2.9 |
+| ringstart (marten.toml, marten_osc.toml) | 5 + 5 | 34.0 + 34.2 | 8.5 |
+| flow | 1 | 27.6 | 27.6 |
+| faults (ref_stage_length, seq_no_scale, ref_ring_even) | 5 + 1 + 5 | 12.4 + 0.1 + 19.0 | 6.3 |
+| idle, power, convtime, supply, seq | 1 + 1 + 5 + 1 + 1 | 9.5 + 8.9 + 7.1 + 2.7 + 0.1 | 9.5 |
+| whole | 5 | not counted: cut at 20 minutes each, about 100 | 20 |
+| total counted | | 523.6 | |
 
-With the whole bench cut at 20 minutes the main configuration comes to about 640 core-minutes,
-about 90 minutes of CI on 8 cores with the drawn core's stream beside it and the planted faults
-after the rows, against the architecture's 60 minutes and 450 core-minutes; with the whole bench
-run out it would be about 940, past CI's cut-off of 120 minutes. These are estimates from run I
-and the hand runs, not a finished CI run.
+With the five whole-bench runs the main configuration spent about 624 core-minutes, and run J
+took 90 minutes on 8 cores, against the architecture's 60 minutes and 450 core-minutes. The whole
+bench run out at its five corners would add about 300 core-minutes, and its ss_cold run alone
+would outlast CI's cut-off of 120 minutes.
 
 Recorded runs outside CI are in doc/history/records.md (1024-cycle conversion, counter overflow,
 ring coupling) and doc/history/crossings.md (block benches at the corner crossings).

@@ -802,30 +802,32 @@ interval read finer than the step at -40 C itself.
 
 ### 7.5 Agreement at each corner
 
-The counts at each corner are given below, from run G (clean-clone CI of commit 90c4437, extracted
-ms_osc with the other blocks as schematics, table at -40, -25, 27 and 125 C). The rows
-model_agreement and quant_step take their worst figures from the same runs (datasheet, section 5).
+The counts at each corner are given below, from run J (clean-clone CI of commit 9254696,
+extracted ms_osc with the other blocks as schematics, six-stage stop delay, table at -40, -25, 27
+and 125 C). The rows model_agreement and quant_step take their worst figures from the same runs
+(datasheet, section 5).
 
 | corner | model | transistors | delta f1 |
 |---|---|---|---|
-| tt | 339 | 339 | 0.498 |
-| ss_cold | 247 | 246 | 0.493 |
-| sf_cold | 268 | 268 | 0.507 |
-| ff_cold | 361 | 361 | 0.493 |
-| ff_hot | 486 | 486 | 0.479 |
+| tt | 340 | 339 | 0.696 |
+| ss_cold | 247 | 247 | 0.687 |
+| sf_cold | 268 | 268 | 0.702 |
+| ff_cold | 361 | 361 | 0.690 |
+| ff_hot | 487 | 486 | 0.670 |
 
-Every transistor conversion counted 64 reference edges to EOC. In the conversions the rings run
-within 0.06 % of their frequencies alone. At ss_cold the first sensing edge comes 1.44 sensing
-periods after RUN and the first reference edge 1.05 reference periods after it, which takes about
-0.25 code from the count (0.44 - 0.05 R), so the transistors count 246 where the model counts 247.
+The model counts the edge in flight whenever RUN falls after it has started, while the stopped
+ring on transistors counts it only when RUN falls more than about 0.19 sensing periods after
+the last edge (section 3.3), and the first edges after RUN come later on transistors (1.1 sensing
+and 1.02 reference periods, against one in the model). The model's count is therefore up to one
+code above the transistors' at some ratios, as at tt and ff_hot here.
 
 ### 7.6 Planted fault
 
-`tests/faults/tcd_tap_moved.patch` moves one input of the AND tree's NAND3 n2 in ms_tcd from QR5
-to QR4. The tree then decodes QR0..QR4 alone, so EOC sets on the 32nd reference edge in 64-cycle
-mode and the transistors count about half of the model's count (170 against 339 at tt, a hand
-run of 2026-12-25). The fault entry reruns the row model_agreement at all five corners, which
-costs five runs of this bench.
+`tests/faults/ref_stage_length.patch` draws one stage of the reference ring with a 5 um nmos
+in place of 0.5 um. The reference ring then runs slower, and the row conv_time fails (2978 us
+at ss_cold in a hand run of 2026-12-25); the fault entry reruns that row's five short runs. The
+model's table, which the agree bench builds from the same rings, moves with it, so no fault is
+aimed at model_agreement itself.
 
 ## 8. Benches
 
@@ -958,9 +960,12 @@ measures, and their waveforms were not read.
 | sf_cold | 266, 266 | 266.04, 266.04 | 0.036 | 92 min |
 | ff_cold | 351, 351 | 350.86, 350.78 | 0.219 | 67 min |
 | ff_hot | 475, 475 | 475.46, 475.67 | 0.668 | 79 min |
+| tt, six-stage stop delay | 335, 335 | 335.42, 335.38 | 0.419 | 83 min |
 
-These runs had the four-stage stop delay, with which the bench read delta f1 of 0.49 to 0.51
-at four corners. The rule that decides the stopped ring's last edge, and the error band that it
+The first five runs had the four-stage stop delay, with which the bench read delta f1 of 0.49
+to 0.51 at four corners. The last is the present design at tt (hand run of 2026-12-25, the deck
+that `signoff sim` wrote, 3,804 s of processor time beside CI): delta f1 0.695, t1 f1 1.096, t1r
+f2 1.016, so c = 0.49 and its error of -0.42 code lies inside the band (-0.51, +0.49]. The rule that decides the stopped ring's last edge, and the error band that it
 gives, are in section 3.3.
 
 ### 8.3 Recorded runs outside CI
