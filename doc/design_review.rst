@@ -509,8 +509,8 @@ form. Figures are in the README's results table with the run that made them.
        documents
      - C
      - the generated blocks are written again from the clean-clone CI run of this landing
-     - ``make datasheet-plots`` on that run
-     - open until that run ends (README's results table)
+     - ``make datasheet-plots`` on run J (clean-clone CI of 9254696)
+     - done
    * - Y4
      - the review table and the pending list cited removed documents and gave CLEAR after a
        reset as 12 cycles; pending still listed T4, T5, T7 and T10 as not built

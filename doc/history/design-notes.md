@@ -323,3 +323,25 @@ which it was written. The design as it stands is given in the design description
    output delay raised to 0.5 ns, so that no step is longer than it, still read every bit of the
    first reading as X (0.5 V on the bridges 1 ns after valid) and the second as 264. The cause
    is not found.
+
+41. **The whole bench printed code_err = 0 for a conversion whose RUN never rose (review Y1,
+   2026-12-25).** A failed `meas` leaves no vector, and an `if` on a vector that does not exist
+   reads false, so the dead-ring count was never raised; the readings came out 0 against r = 0.
+   Fix: every time starts at -1 before its measure, a conversion counts only with its times in
+   order and both rings above 8 edges, and code_err is printed only with two such conversions.
+   Checked on the saved tt waveform with RUN held low, with valid removed and with the first
+   conversion's sensing edges taken out.
+
+42. **blk_tff stopped at the capacitor crossing ss_cold_bcs_h (2026-12-25).** 'Timestep too
+   small' at 1.79 us on node clr, with the bench's reltol 1e-3 and trtol 1, CLR driven through
+   2 kOhm with 50 ps edges and the kit's light capacitors. The same deck at reltol 1e-4 ran
+   through with the flip-flop right (fmax 142.857 MHz, clear and hold), so the stop is the
+   simulator's. The bench's setting was left as it is, and the crossing's row stays as the run
+   gave it ("Block benches at the corner crossings", section 3).
+
+43. **The stopped ring's last edge sat off the band's centre (2026-12-25).** The count's error
+   band is one code wide, (c - 1, c], but with four stop-delay stages c was 0.25 to 0.31, so
+   some ratios would read up to 0.75 code low. Cause: the stop delay was sized on the premise
+   that the edge in flight always completes, while the ring counts it only when RUN falls more
+   than about 0.19 periods after the last edge (make stopphase). Fix: six stages; delta f1 rose
+   from 0.498 to 0.696 at tt and c to about 0.49 (design description, section 3.3).
