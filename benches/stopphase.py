@@ -127,14 +127,21 @@ def main():
     counted = [r[0] for r in rows if r[1] == 1]
     dropped = [r[0] for r in rows if r[1] == 0]
     one_rule = int(steps == 1 and set(extra) == {0, 1} and extra[0] == 0)
+    counter_ok = int(all(r[2] for r in rows))
+    stopped = int(all(r[3] == 0 and r[4] == 1 for r in rows))
+    print("# further edges by phase: " + " ".join(f"{r[0]:.3f}:{r[1]}" for r in rows))
     print(f"one_rule = {one_rule}")
-    print(f"counter_ok = {int(all(r[2] for r in rows))}")
-    print(f"stopped = {int(all(r[3] == 0 and r[4] == 1 for r in rows))}")
+    print(f"counter_ok = {counter_ok}")
+    print(f"stopped = {stopped}")
     if one_rule:
         print(f"theta_low = {max(dropped):.4f}")
         print(f"theta_high = {min(counted):.4f}")
     print(f"stopphase_runtime_s = {time.time() - started:.1f}")
     print(f"cpu_s = {process_seconds():.1f}")
+
+    # a stop that breaks the rule fails the bench
+    if not (one_rule and counter_ok and stopped):
+        raise BenchError(f"one_rule {one_rule}, counter_ok {counter_ok}, stopped {stopped}")
 
 
 if __name__ == "__main__":

@@ -87,8 +87,8 @@ module marten_seq #(
   // --- scale and trim --------------------------------------------------------------------
   // MULTIPLY works on rd_new, the agreed count.
   // The shift by 4 follows the 14 x 16 multiply: the same product, four rows fewer.
-  // One is taken off the count because the stopped sensing ring completes the cycle in flight,
-  // so the raw count carries one extra edge.
+  // One is taken off the count: with the stop delay after EOC, the raw count runs about half a
+  // code above 64 R, and the subtraction places the error band about its centre.
   wire [13:0] d1   = (rd_new[13:0] == 14'd0) ? 14'd0 : rd_new[13:0] - 14'd1;
   wire [29:0] p    = d1 * trim;
   wire [33:0] ps   = mode_o ? {4'd0, p} : {p, 4'd0};

@@ -101,9 +101,9 @@ XMN42 runi gob VSS VSS sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u 
 
 *---- stop delay into both ring enables (~40 fF) ------------------------------------------
 * Six sensing-ring stages hold RUN's fall back so that, with the latch and gate before them,
-* the count's error band sits near its centre: the stopped ring counts its edge in flight only
-* when RUN falls 0.16 to 0.22 periods after the last edge, and four stages left the band at
-* -0.75 to +0.25 code. The stages track f1 because they are the ring's own. RUN's rise is
+* the count's error band sits near its centre at four corners: the stopped ring counts its edge
+* in flight only when RUN falls 0.16 to 0.22 periods after the last edge, and four stages left
+* the band about 0.2 code lower at every corner. The stages track f1 because they are the ring's own. RUN's rise is
 * delayed alike, for both rings.
 XD1 runi rd1 VDD VSS ms_stage_s
 XD2 rd1 rd2 VDD VSS ms_stage_s

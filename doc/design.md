@@ -417,16 +417,31 @@ after the 64th reference edge, the sequencer's reading is
 
     D = floor(64 R + c),   c = (t1r f2 - 1) R + delta f1 - t1 f1 + 1 - theta,
 
-so the error D - 64 R lies in (c - 1, c], a band one code wide whose place is set by c. From the
-whole-circuit bench's hand runs (section 8.2, which print delta f1, t1 f1 and t1r f2) and theta =
-0.19, c is 0.30 at tt, 0.29 at ff_cold, 0.25 at ff_hot and 0.31 at sf_cold, so the worst error
-over all ratios is about -0.70 to -0.75 code; each hand run's error lies inside its corner's
-band. c was not worked out at ss_cold, whose hand run printed no delta f1 or t1. These figures
-are for the stop delay of four stages that those runs had. The present six stages lengthen it:
-at tt the agree bench read delta f1 = 0.696 with six stages against 0.498 with four (hand run,
-2026-12-25, extracted ms_osc), so c moves from 0.30 to about 0.50 and the worst error over all
-ratios from about -0.70 to about -0.50 code. The agree bench's figures at the other corners are
-in the README's results. A sweep of the stop phase over whole conversions is not built.
+so the error D - 64 R lies in (c - 1, c], a band one code wide whose place is set by c. The
+sequencer's subtraction of one edge is part of c: without it the band would sit a code higher.
+c at each corner is given below with theta = 0.19. t1 f1, t1r f2 and R come from the
+whole-circuit bench's hand runs with the four-stage delay (section 8.2), at ss_cold from the
+agree bench's record of its conversion (history document "Drawn core, model and logic: record of
+runs", section 2), at tt with six stages from the six-stage hand run; delta f1 with six stages
+is run J's agree bench (section 7.5), which read the four-stage delta f1 within 0.003 of the
+whole bench at tt.
+
+| corner | t1 f1 | t1r f2 | R | delta f1, four stages | c, four stages | delta f1, six stages | c, six stages | band, six stages |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.096 | 1.016 | 5.24 | 0.497 | 0.30 | 0.695 | 0.49 | -0.51 to +0.49 |
+| ss_cold | 1.44 | 1.05 | 3.86 | 0.492 | 0.05 | 0.687 | 0.25 | -0.75 to +0.25 |
+| sf_cold | 1.128 | 1.030 | 4.16 | 0.507 | 0.31 | 0.702 | 0.51 | -0.49 to +0.51 |
+| ff_cold | 1.068 | 1.012 | 5.48 | 0.481 | 0.29 | 0.690 | 0.49 | -0.51 to +0.49 |
+| ff_hot | 1.032 | 1.001 | 7.43 | 0.469 | 0.25 | 0.670 | 0.45 | -0.55 to +0.45 |
+
+Each hand run's error lies inside its own band: -0.46 code at ss_cold with four stages, where
+the band was -0.95 to +0.05, and -0.42 at tt with six. The six stages (present design) moved
+every corner's c up by about 0.2, which centres four corners and leaves ss_cold, whose first
+sensing edge comes 0.44 of a period late, at -0.75 code. The six-stage c outside tt pairs run
+J's delta f1 with first edges measured with four stages, which the stop delay does not move; no
+whole-circuit run of six stages was made there. The spread of c over the corners (0.25 to 0.51)
+comes from the first sensing edge, not from the stop delay, and a sweep of the stop phase over
+whole conversions is not built.
 
 The same ROUT edge toggles QR0, so ARM falls one ms_tff clock-to-output plus a NAND3 and a NOR3
 after the edge. The master input closes within I1 and I2 of the edge, and once sa is set, the EOC
@@ -536,8 +551,8 @@ The reading is formed in MULTIPLY from the agreed count C (15 bits, bit 14 the s
     READING = round(D * TRIM / 2^14)  in 1024-cycle mode
     READING = round(16 * D * TRIM / 2^14)  in 64-cycle mode
 
-TRIM = 16384 is a gain of 1.0, and rounding is half up. One is taken off because the stopped
-sensing ring completes the cycle in flight. The factor 16 puts both modes on one scale. READING
+TRIM = 16384 is a gain of 1.0, and rounding is half up. One is taken off so that, with the stop
+delay after EOC, the count's error band sits about its centre (section 3.3). The factor 16 puts both modes on one scale. READING
 saturates at 65535 when bit 14 is set (ovf is then high) or when the product exceeds 16 bits (ovf
 stays low).
 
@@ -699,8 +714,9 @@ N = 64 or 1024:
     t_eoc = t0 + N / f2
 
 RUN = GO and not EOC reaches both ring enables after the stop delay delta. A stopped ring idles
-high, so the sensing ring completes the cycle in flight and adds one edge after the stop. The
-count on COUNT[14:0] is therefore
+high, and the model lets the sensing ring complete the cycle in flight, adding one edge after the
+stop (the transistors add it only when RUN falls more than about 0.19 periods after the last
+edge, section 3.3). The model's count on COUNT[14:0] is therefore
 
     COUNT = floor(N R + delta f1) + 1,    R = f1 / f2
 
