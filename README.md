@@ -84,8 +84,9 @@ met except the three in `signoff/pending` (trim_error, and function_tt and funct
 are cut at 20 minutes), and `SIGNOFF PASS` for `signoff/marten_osc.toml`; its wall time was
 5,384 s. ms_osc is its **extracted layout** (Magic, capacitance only) in every bench that holds
 it, and the other blocks are schematics with junction areas and estimated wire loads. Commits
-after 9254696 change documents, the sequencer bench's short-reset case (35 ns stop delay,
-`make seq` by hand: 0 failures in 501 checks) and a comment in the RTL.
+after 9254696 change documents, comments in the RTL and in ms_tcd, the stop-phase bench outside
+CI (it now fails on a broken rule; not run again) and the sequencer bench's short-reset case
+(35 ns stop delay; `make seq` by hand: 0 failures in 501 checks); no whole CI ran on them.
 
 | row | limit | worst figure | where | source | state | run |
 |---|---|---|---|---|---|---|
