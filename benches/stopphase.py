@@ -69,6 +69,21 @@ def falling_edges(t, v, level):
     return rising_edges(t, -v, -level)
 
 
+def judge(rows):
+    """(one_rule, counter_ok, stopped, (theta_low, theta_high) or None) from rows of (phase,
+    further edges, counter equal to the edges, edges long after the stop, ring idles high),
+    sorted by phase. One rule: no further edge below a threshold phase and one above it."""
+    extra = [r[1] for r in rows]
+    steps = sum(1 for a, b in zip(extra, extra[1:]) if a != b)
+    one_rule = int(steps == 1 and set(extra) == {0, 1} and extra[0] == 0)
+    counter_ok = int(all(r[2] for r in rows))
+    stopped = int(all(r[3] == 0 and r[4] == 1 for r in rows))
+    theta = None
+    if one_rule:
+        theta = (max(r[0] for r in rows if r[1] == 0), min(r[0] for r in rows if r[1] == 1))
+    return one_rule, counter_ok, stopped, theta
+
+
 def main():
     started = time.time()
     folder = Path(env("SIGNOFF_DIR"))
@@ -122,20 +137,14 @@ def main():
 
     # --- the rule --------------------------------------------------------------------------------
     rows.sort()
-    extra = [r[1] for r in rows]
-    steps = sum(1 for a, b in zip(extra, extra[1:]) if a != b)
-    counted = [r[0] for r in rows if r[1] == 1]
-    dropped = [r[0] for r in rows if r[1] == 0]
-    one_rule = int(steps == 1 and set(extra) == {0, 1} and extra[0] == 0)
-    counter_ok = int(all(r[2] for r in rows))
-    stopped = int(all(r[3] == 0 and r[4] == 1 for r in rows))
+    one_rule, counter_ok, stopped, theta = judge(rows)
     print("# further edges by phase: " + " ".join(f"{r[0]:.3f}:{r[1]}" for r in rows))
     print(f"one_rule = {one_rule}")
     print(f"counter_ok = {counter_ok}")
     print(f"stopped = {stopped}")
     if one_rule:
-        print(f"theta_low = {max(dropped):.4f}")
-        print(f"theta_high = {min(counted):.4f}")
+        print(f"theta_low = {theta[0]:.4f}")
+        print(f"theta_high = {theta[1]:.4f}")
     print(f"stopphase_runtime_s = {time.time() - started:.1f}")
     print(f"cpu_s = {process_seconds():.1f}")
 
