@@ -533,7 +533,8 @@ form. Figures are in the README's results table with the run that made them.
      - the stop-phase bench ended with status 0 when its rule, counter or stop checks read 0
      - B
      - the bench fails unless all three read 1, and prints the pattern of further edges by phase
-     - benches/stopphase.py (not run again after the change)
+     - tests/test_stopphase.py (a broken rule, counter and stop each read 0); the bench again
+       at tt with the change: one rule, the same thresholds, status 0
      - done
    * - Z3
      - the sequencer's comment and the datasheet gave the refuted reason for taking one edge

@@ -85,8 +85,9 @@ are cut at 20 minutes), and `SIGNOFF PASS` for `signoff/marten_osc.toml`; its wa
 5,384 s. ms_osc is its **extracted layout** (Magic, capacitance only) in every bench that holds
 it, and the other blocks are schematics with junction areas and estimated wire loads. Commits
 after 9254696 change documents, comments in the RTL and in ms_tcd, the stop-phase bench outside
-CI (it now fails on a broken rule; not run again) and the sequencer bench's short-reset case
-(35 ns stop delay; `make seq` by hand: 0 failures in 501 checks); no whole CI ran on them.
+CI (it now fails on a broken rule; run again at tt with the same figures) and the sequencer
+bench's short-reset case (35 ns stop delay; `make seq` by hand: 0 failures in 501 checks); a
+clean-clone CI of the last of them is named in the stop's note, not here.
 
 | row | limit | worst figure | where | source | state | run |
 |---|---|---|---|---|---|---|
