@@ -86,8 +86,10 @@ are cut at 20 minutes), and `SIGNOFF PASS` for `signoff/marten_osc.toml`; its wa
 it, and the other blocks are schematics with junction areas and estimated wire loads. Commits
 after 9254696 change documents, comments in the RTL and in ms_tcd, the stop-phase bench outside
 CI (it now fails on a broken rule; run again at tt with the same figures) and the sequencer
-bench's short-reset case (35 ns stop delay; `make seq` by hand: 0 failures in 501 checks); a
-clean-clone CI of the last of them is named in the stop's note, not here.
+bench's short-reset case (35 ns stop delay; `make seq` by hand: 0 failures in 501 checks).
+**Run K**, `.ci/run` from a fresh clone of 79b0bd4 (the last commit that touches code), 8 cores,
+empty HOME, nothing else running, ended the same way: `SIGNOFF OPEN` with the same three rows
+open, `SIGNOFF PASS` for the drawn core, 5,080 s of wall time and 522 core-minutes counted.
 
 | row | limit | worst figure | where | source | state | run |
 |---|---|---|---|---|---|---|
