@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ringsim  # noqa: E402
 from marten.cost import process_seconds  # noqa: E402
 from marten.errors import MeasurementError  # noqa: E402
-from marten.waveform import read_wrdata, rising_edges  # noqa: E402
+from marten.waveform import falling_edges, read_wrdata, rising_edges  # noqa: E402
 
 sys.path.insert(0, str(ringsim.ROOT / "model"))
 import make_table  # noqa: E402
@@ -55,10 +55,6 @@ class Unfinished(MeasurementError):
 
 
 # --- measurement ---------------------------------------------------------------------------
-def falling_edges(t, v, level):
-    return rising_edges(t, -np.asarray(v, dtype=float), -level)
-
-
 def conversion(t, run, rout, qs0, eoc, level):
     """The 64-cycle conversion in one transistor waveform. Raises Unfinished when EOC never
     rises after RUN, MeasurementError when RUN does not rise exactly once."""

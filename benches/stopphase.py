@@ -14,7 +14,7 @@ from ringsim import BenchError, env  # noqa: E402
 
 sys.path.insert(0, str(ringsim.ROOT))
 from marten.cost import process_seconds  # noqa: E402
-from marten.waveform import read_wrdata, rising_edges  # noqa: E402
+from marten.waveform import falling_edges, read_wrdata, rising_edges  # noqa: E402
 
 # --- the sweep -------------------------------------------------------------------------------
 PHASES = 16            # RUN falls at (j + 0.5) / PHASES of a sensing period after edge K
@@ -63,10 +63,6 @@ def deck(temp, supply, start, fall, tstop, tmax, data):
 def simulate(folder, name, text):
     ringsim._simulate(folder, name, text, ringsim.HUNG)
     return read_wrdata(folder / f"{name}.dat")
-
-
-def falling_edges(t, v, level):
-    return rising_edges(t, -v, -level)
 
 
 def judge(rows):

@@ -72,6 +72,11 @@ def rising_edges(t, v, level):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
+def falling_edges(t, v, level):
+    """Times where v crosses `level` downwards, as rising_edges of -v through -level."""
+    return rising_edges(t, -np.asarray(v, dtype=float), -level)
+
+
 def frequency(t, v, level, skip=2, periods=None):
     """Mean frequency from rising edges e[k] after skipping the first `skip` of them:
     f = P / (e[skip + P] - e[skip]) over P = `periods` whole periods (all that follow if None)."""

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from marten import MeasurementError
-from marten.waveform import frequency, read_wrdata, ring_frequency, rising_edges
+from marten.waveform import falling_edges, frequency, read_wrdata, ring_frequency, rising_edges
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.8
@@ -256,3 +256,11 @@ def test_ring_frequency_dead_ring_raises():
     v = np.where(T > RUN_AT, 0.0, v)
     with pytest.raises(MeasurementError):
         ring_frequency(T, v, LEVEL, RUN_AT)
+
+
+def test_falling_edges_mirror_rising_ones():
+    t = np.linspace(0.0, 4.0, 401)
+    v = np.where((t % 2.0) < 1.0, 1.0, 0.0)
+    falls = falling_edges(t, v, 0.5)
+    # v steps from 1 at t = 0.99 to 0 at t = 1.00, so the crossing interpolates to 0.995
+    assert falls == pytest.approx([0.995, 2.995], abs=1e-9)

@@ -345,3 +345,14 @@ which it was written. The design as it stands is given in the design description
    that the edge in flight always completes, while the ring counts it only when RUN falls more
    than about 0.19 periods after the last edge (make stopphase). Fix: six stages; delta f1 rose
    from 0.498 to 0.696 at tt and c to about 0.49 (design description, section 3.3).
+
+44. **The stop-phase bench could not fail (review Z2, 2026-12-25).** It printed its checks but
+   ended with status 0 when the rule, the counter or the stop check read 0, so `make stopphase`
+   passed on a broken stop. Fix: the judgement is one function with tests, and the bench ends
+   non-zero unless all three read 1; rerun at tt with the same thresholds.
+
+45. **blk_tcd at ss_cold timed out beside CI (2026-12-25).** The block bench, run to measure the
+   six-stage stop delay at ss_cold, was cut at its 30 minutes with every core busy and gave no
+   value. The stop delay used for the sequencer bench (35 ns) was taken instead from run J's
+   agree bench at ss_cold (delta f1 = 0.687 at 19.8 MHz); the block bench's own six-stage figure
+   at ss_cold is not measured.
