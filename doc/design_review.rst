@@ -4,7 +4,7 @@ Design review: findings and their tests
 Every finding of the plan's design review (R1 to R13), of the review of the first landing (S1 to
 S16), of the second reading of the plan (cases C1 to C9) and of the review of the model, the logic
 and the datasheet (V1 to V5) of CI's schedule in run E (W1, W2), of the landing of the drawn core, the model and the logic
-(T1 to T11) of the landing that brings the sign-off toward CI's time (X1 to X4) and of the landing of honest figures and present documents (Y1 to Y4, and Z1 to Z4 on its stop circuit and documents) is listed
+(T1 to T11) of the landing that brings the sign-off toward CI's time (X1 to X4) and of the landing of honest figures and present documents (Y1 to Y4, and Z1 to Z4 on its stop circuit and documents) and of the correction of its documents (U1) is listed
 below with its severity,
 the fix or the reason for none, the test or run that covers it, and its state. Severity is the
 review's own: A stops the design from meeting a row, B makes a figure wrong or unproven, C is
@@ -344,7 +344,7 @@ form. Figures are in the README's results table with the run that made them.
        run G's case (RUN 0.13 periods after the 336th edge, not counted) follows it. So the
        band is one code wide, (c - 1, c] with c 0.25 to 0.31 from the whole bench's hand runs
        (design description, section 3.3), not two
-     - open: the stop delay has six stages since (c 0.45 to 0.51, and 0.25 at ss_cold); the sweep over whole
+     - open: the stop delay has six stages since (c 0.45 to 0.51 at four corners, not measured at ss_cold); the sweep over whole
        conversions is not built (signoff/pending, stop-race)
    * - T2
      - the row function was called out of reach though hand runs meet it at every corner (0.11
@@ -528,7 +528,7 @@ form. Figures are in the README's results table with the run that made them.
        stop-delay comment give 0.45 to 0.51 at four corners and 0.25 at ss_cold
      - design description, section 3.3 (arithmetic from recorded runs; no six-stage
        whole-circuit run outside tt)
-     - done in the documents; the late first edge at ss_cold is not addressed
+     - withdrawn by U1
    * - Z2
      - the stop-phase bench ended with status 0 when its rule, counter or stop checks read 0
      - B
@@ -550,4 +550,11 @@ form. Figures are in the README's results table with the run that made them.
      - C
      - one set of values, from the table of Z1; the reference points at section 7.5
      - this table, signoff/pending, design description section 3.3
+     - done
+   * - U1
+     - ss_cold's c of 0.25 used QS0's first toggle as the ring's edge; power and idle figures
+       named no rail
+     - B
+     - c at ss_cold withdrawn, not measured; VDD named
+     - datasheet 4, 5, 10; design description 3.3; pending
      - done

@@ -283,6 +283,18 @@ def test_datasheet_main_on_the_basic_run(tmp_path, capsys):
     assert datasheet.main(args[:-2] + ["--write", str(tmp_path / "none.md")]) == 1
 
 
+def test_power_rows_name_the_sensor_rail(tmp_path):
+    run = copy_basic(tmp_path)
+    with open(run / "spec" / "values.csv", "a") as handle:
+        handle.write("power_conv,tt,29.1,uW,configured\nidle_current,ff_hot,0.7184,uA,configured\n")
+    rows = datasheet.load_rows(LIMITS)
+    lines = datasheet.characteristics(run, rows, read_values(run), (None, {}, {}), "run Z")
+    rail = "sensor rail (VDD) only; the host rail is not included"
+    assert any(line.startswith(f"| power_conv | at most 40 uW | 29.1 uW, {rail} | tt |") for line in lines)
+    assert any(line.startswith(f"| idle_current | at most 1 uA | 0.7184 uA, {rail} | ff_hot |") for line in lines)
+    assert not any(rail in line for line in lines if line.startswith("| trim_error "))
+
+
 def test_plots_are_small_pngs(tmp_path):
     assert plots.main([str(BASIC), "--correction", str(CORRECTION), "--out", str(tmp_path)]) == 0
     for name in plots.FILES:

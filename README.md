@@ -87,9 +87,12 @@ it, and the other blocks are schematics with junction areas and estimated wire l
 after 9254696 change documents, comments in the RTL and in ms_tcd, the stop-phase bench outside
 CI (it now fails on a broken rule; run again at tt with the same figures) and the sequencer
 bench's short-reset case (35 ns stop delay; `make seq` by hand: 0 failures in 501 checks).
-**Run K**, `.ci/run` from a fresh clone of 79b0bd4 (the last commit that touches code), 8 cores,
-empty HOME, nothing else running, ended the same way: `SIGNOFF OPEN` with the same three rows
-open, `SIGNOFF PASS` for the drawn core, 5,080 s of wall time and 522 core-minutes counted.
+**Run K**, `.ci/run` from a fresh clone of 79b0bd4, 8 cores, empty HOME, nothing else running,
+ended the same way: `SIGNOFF OPEN` with the same three rows open, `SIGNOFF PASS` for the drawn
+core, 5,080 s of wall time and 522 core-minutes counted. The commits after 79b0bd4 change no
+circuit, no deck that a bench writes and no RTL: they move one waveform helper of the agree and
+stop-phase benches into marten.waveform, add the sensor-rail note to the datasheet generator's
+power_conv and idle_current rows, and change documents; pytest was run on them, not `.ci/run`.
 
 | row | limit | worst figure | where | source | state | run |
 |---|---|---|---|---|---|---|
@@ -98,8 +101,8 @@ open, `SIGNOFF PASS` for the drawn core, 5,080 s of wall time and 522 core-minut
 | mismatch_cold | mean +- 3 sigma within +-2.5 C | +2.32 C (mean +0.46, sigma 0.62) | tt, 30 samples | extracted ms_osc | met | J |
 | mismatch_hot | mean +- 3 sigma within +-2.5 C | -2.04 C (mean -0.40, sigma 0.55) | tt, 30 samples | extracted ms_osc | met | J |
 | conv_time | <= 400 us | 258.9 us (60 host cycles of latency) | ss_cold | extracted ms_osc + RTL in Icarus | met | J |
-| power_conv | <= 40 uW | 29.10 uW | tt | schematic with extracted ms_osc | met | J |
-| idle_current | <= 1 uA | 0.718 uA | ff_hot | schematic with extracted ms_osc | met | J |
+| power_conv | <= 40 uW | 29.10 uW, sensor rail (VDD) only; the host rail is not included | tt | schematic with extracted ms_osc | met | J |
+| idle_current | <= 1 uA | 0.718 uA, sensor rail (VDD) only; the host rail is not included | ff_hot | schematic with extracted ms_osc | met | J |
 | function_tt | within +-1 code | 0.419 code (d1 = d2 = 335 against 64 f1/f2 = 335.42), 83 minutes | tt | schematic with extracted ms_osc | **not measured in CI's time**, pending | hand run, 2026-12-25 |
 | function | within +-1 code | tt 0.419 with the six-stage stop delay; with the four-stage delay before it ff_hot 0.668, tt 0.246, ff_cold 0.219, sf_cold 0.036, ss_cold 0.459 | every corner | schematic with extracted ms_osc | **not measured in CI's time**, pending | hand runs, 2026-12-25 |
 | ring_start (marten.toml) | <= 3 cycles | 1 cycle | every corner | schematic with extracted ms_osc | met | J |

@@ -109,7 +109,7 @@ sequencer takes one edge off the raw count, which gives D = floor(N R + c). The 
 the stop delay from the N-th reference edge (delta f1, about 0.7 sensing periods with the
 six-stage delay), that threshold, the subtracted edge and the rings' first edges after RUN. It is
 0.45 to 0.51 at tt, sf_cold, ff_cold and ff_hot, where the error D - N R lies within about half a
-code either way, and 0.25 at ss_cold, where it lies between -0.75 and +0.25 code (design
+code either way. At ss_cold, c has not been measured with the six-stage delay (design
 description, section 3.3).
 
 The sequencer runs the states below on the host clock.
@@ -178,8 +178,8 @@ Every locked row is listed below with its worst figure in run J, where it was fo
 | mismatch_hot | mean -+ 3 sigma -2.5 to 2.5 C, 30 samples | -2.037 C | tt, 3sigma of 30 samples | extracted layout (ms_osc) | met | run J |
 | ring_start | at most 3 cycles | 1 cycles | tt | schematic, with the extracted ms_osc | met | run J |
 | conv_time | at most 400 us | 258.9 us | ss_cold | extracted layout (ms_osc) | met | run J |
-| power_conv | at most 40 uW | 29.1 uW | tt | schematic, with the extracted ms_osc | met | run J |
-| idle_current | at most 1 uA | 0.7184 uA | ff_hot | schematic, with the extracted ms_osc | met | run J |
+| power_conv | at most 40 uW | 29.1 uW, sensor rail (VDD) only; the host rail is not included | tt | schematic, with the extracted ms_osc | met | run J |
+| idle_current | at most 1 uA | 0.7184 uA, sensor rail (VDD) only; the host rail is not included | ff_hot | schematic, with the extracted ms_osc | met | run J |
 | seq_bench | at most 0 checks | 0 checks | tt | RTL in Icarus | met | run J |
 | seq_checks | at least 100 checks | 501 checks | tt | RTL in Icarus | met | run J |
 | seq_reset | at most 0 bits | 0 bits | tt | RTL in Icarus | met | run J |
@@ -333,13 +333,13 @@ The rows below stand in `signoff/pending`, each with its reason as recorded ther
 |---|---|
 | trim_error | not met: 11.07 C at ss_cold, 0.9 V (tsweep on the extracted ms_osc, run J; tt 0.7, 0.8, 0.9 V: 4.13, 0.36, 3.08 C); the ratio's slope moves with process and supply by more than a one-point trim at 27 C and one typical correction can remove (error budget in the datasheet, section 7: process 8.5 C, supply 4.5 C); the three recorded attempts (the record "trim_error: three recorded attempts") ran on five-stage sizing rings, not on the product's rings, so the row is not yet shown out of reach; the product's sensitivities are measured on the schematic (design description, section 1.5: the two rings' pmos thresholds dominate and nearly cancel, and the corners' error is predicted within 2.4 C), and three attempts on the product's rings are to come |
 | function_tt | not measured in CI's time: the whole bench is cut at 20 minutes at every corner (two conversions at tt take 63 to 72 minutes of a core with every core busy, and the five corners together about 400 core-minutes, which CI's 120 minutes on 8 cores can't hold beside the other rows; run J, a clean-clone CI of commit 9254696, read no value at any corner); the design meets it by hand: 0.419 code at tt with the present six-stage stop delay (d = 335 against 64 f1/f2 = 335.42, hand run of 2026-12-25, 83 minutes beside CI), and 0.246 code with the four-stage delay before it |
-| function | not measured in CI's time, as function_tt: the whole bench is cut at 20 minutes at every corner; the design met the row at every corner outside CI with the four-stage stop delay (hand runs of 2026-12-25: tt 0.246, sf_cold 0.036, ff_cold 0.219, ff_hot 0.668 code, and ss_cold 0.459 with the deck before the host clock moved), and at tt with the present six-stage delay (0.419); the six-stage delay is not run by hand at the other four corners, where its error band, one code wide, is predicted at -0.49 to -0.55 code at worst, and -0.75 at ss_cold (design description, section 3.3); ss_cold alone needs about 160 minutes with every core busy, and a bound above 0.2 ns leaves the first reading unknown (X) at 0.7 V for a cause not found ("Whole-circuit bench: record of runs", section 8; "function_tt and function: recorded attempts") |
+| function | not measured in CI's time, as function_tt: the whole bench is cut at 20 minutes at every corner; the design met the row at every corner outside CI with the four-stage stop delay (hand runs of 2026-12-25: tt 0.246, sf_cold 0.036, ff_cold 0.219, ff_hot 0.668 code, and ss_cold 0.459 with the deck before the host clock moved), and at tt with the present six-stage delay (0.419); the six-stage delay is not run by hand at the other four corners, where its error band, one code wide, is predicted at -0.49 to -0.55 code at worst at sf_cold, ff_cold and ff_hot, and c at ss_cold has not been measured with it (design description, section 3.3); ss_cold alone needs about 160 minutes with every core busy, and a bound above 0.2 ns leaves the first reading unknown (X) at 0.7 V for a cause not found ("Whole-circuit bench: record of runs", section 8; "function_tt and function: recorded attempts") |
 
 The parts and records below are open, as recorded in `signoff/pending`.
 
 | Item | Reason |
 |---|---|
-| stop-race | the stop follows one rule (the edge in flight is counted when RUN falls more than 0.16 to 0.22 sensing periods after the last counted edge, make stopphase at tt and ss_cold, 2026-12-25), so the error lies in a band one code wide, (c - 1, c]; the six-stage stop delay moved c by about 0.2 at every corner, to 0.45 to 0.51 at tt, sf_cold, ff_cold and ff_hot and 0.25 at ss_cold, whose late first sensing edge leaves a worst error of about -0.75 code (design description, section 3.3; c outside tt from run J's delta f1 and first edges measured with four stages); the bench that sweeps the stop phase over whole conversions at tt and ss_cold is not built yet |
+| stop-race | the stop follows one rule (the edge in flight is counted when RUN falls more than 0.16 to 0.22 sensing periods after the last counted edge, make stopphase at tt and ss_cold, 2026-12-25), so the error lies in a band one code wide, (c - 1, c]; the six-stage stop delay moved c by about 0.2 at every corner, to 0.45 to 0.51 at tt, sf_cold, ff_cold and ff_hot (design description, section 3.3; c outside tt from run J's delta f1 and first edges measured with four stages); c at ss_cold has not been measured with the six-stage delay; the bench that sweeps the stop phase over whole conversions at tt and ss_cold is not built yet |
 | documents | ms_ovf is a copy of ms_tffl and the EOC latch of ms_tff with a few devices changed; the one shared D-input cell per flavour is not built (the documents are split into present and past, and sources cite them by title and section) |
 | mismatch-margin | mismatch_cold and mismatch_hot are met at signoff's own seed, but a held-out draw of 30 samples with another seed misses both (+2.84 and -2.64 C, review T11); the prediction's miss is not found and the rings are not sized for a predicted margin yet |
 | conv1024-record | the 1024-cycle conversion on transistors has run only on the rings stacked two high ("Recorded runs outside CI", section 1); on the present rings it needs about 5.5 hours at tt, and its deck has not run since the host clock moved inside the cosimulated host |

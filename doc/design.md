@@ -420,28 +420,28 @@ after the 64th reference edge, the sequencer's reading is
 so the error D - 64 R lies in (c - 1, c], a band one code wide whose place is set by c. The
 sequencer's subtraction of one edge is part of c: without it the band would sit a code higher.
 c at each corner is given below with theta = 0.19. t1 f1, t1r f2 and R come from the
-whole-circuit bench's hand runs with the four-stage delay (section 8.2), at ss_cold from the
-agree bench's record of its conversion (history document "Drawn core, model and logic: record of
-runs", section 2), at tt with six stages from the six-stage hand run; delta f1 with six stages
-is run J's agree bench (section 7.5), which read the four-stage delta f1 within 0.003 of the
-whole bench at tt.
+whole-circuit bench's hand runs with the four-stage delay (section 8.2), at tt with six stages
+from the six-stage hand run; delta f1 with six stages is run J's agree bench (section 7.5), which
+read the four-stage delta f1 within 0.003 of the whole bench at tt. At ss_cold the inputs come
+from the agree bench's record of its conversion (history document "Drawn core, model and logic:
+record of runs", section 2). That deck saves QS0 and not the sensing ring, so its t1 f1 of 1.44
+is QS0's first toggle, which lags the ring's first edge by the first counter stage's
+clock-to-output. It is not the t1 of the formula, so the table gives no c at ss_cold.
 
 | corner | t1 f1 | t1r f2 | R | delta f1, four stages | c, four stages | delta f1, six stages | c, six stages | band, six stages |
 |---|---|---|---|---|---|---|---|---|
 | tt | 1.096 | 1.016 | 5.24 | 0.497 | 0.30 | 0.695 | 0.49 | -0.51 to +0.49 |
-| ss_cold | 1.44 | 1.05 | 3.86 | 0.492 | 0.05 | 0.687 | 0.25 | -0.75 to +0.25 |
+| ss_cold | 1.44, QS0's first toggle | 1.05 | 3.86 | 0.492 | not measured | 0.687 | not measured | not measured |
 | sf_cold | 1.128 | 1.030 | 4.16 | 0.507 | 0.31 | 0.702 | 0.51 | -0.49 to +0.51 |
 | ff_cold | 1.068 | 1.012 | 5.48 | 0.481 | 0.29 | 0.690 | 0.49 | -0.51 to +0.49 |
 | ff_hot | 1.032 | 1.001 | 7.43 | 0.469 | 0.25 | 0.670 | 0.45 | -0.55 to +0.45 |
 
-Each hand run's error lies inside its own band: -0.46 code at ss_cold with four stages, where
-the band was -0.95 to +0.05, and -0.42 at tt with six. The six stages (present design) moved
-every corner's c up by about 0.2, which centres four corners and leaves ss_cold, whose first
-sensing edge comes 0.44 of a period late, at -0.75 code. The six-stage c outside tt pairs run
-J's delta f1 with first edges measured with four stages, which the stop delay does not move; no
-whole-circuit run of six stages was made there. The spread of c over the corners (0.25 to 0.51)
-comes from the first sensing edge, not from the stop delay, and a sweep of the stop phase over
-whole conversions is not built.
+The hand run at tt with six stages reads -0.42 code, inside its band. The six stages (present
+design) moved c up by about 0.2 at each corner where it is given, which centres the band at tt,
+sf_cold, ff_cold and ff_hot. The six-stage c outside tt pairs run J's delta f1 with first edges
+measured with four stages, which the stop delay does not move; no whole-circuit run of six
+stages was made there. At ss_cold, c has not been measured with the six-stage delay, and a sweep
+of the stop phase over whole conversions is not built.
 
 The same ROUT edge toggles QR0, so ARM falls one ms_tff clock-to-output plus a NAND3 and a NOR3
 after the edge. The master input closes within I1 and I2 of the edge, and once sa is set, the EOC
@@ -725,11 +725,10 @@ and the sequencer subtracts the one edge of the cycle in flight before it scales
 that a conversion must begin with CLR, as on silicon.
 
 The model leaves out three effects of the circuit, each below one code in a 64-cycle count: the
-late first counted edges after RUN (at ss_cold the sensing ring's first edge is up to 0.44 of a
-period late, which takes about 0.25 code from the count), the buffer delays between each ring and
-its first counter stage, and the race at the sensing ring's NAND that can drop the cycle in
-flight when RUN falls just as the NAND output starts to fall. COUNT changes at the sensing edge
-itself, with no ripple delay through the counter.
+first counted edges after RUN, which come about one own period after it (section 3.3), the
+buffer delays between each ring and its first counter stage, and the race at the sensing ring's
+NAND that can drop the cycle in flight when RUN falls just as the NAND output starts to fall.
+COUNT changes at the sensing edge itself, with no ripple delay through the counter.
 
 ### 7.2 Ports and variables
 

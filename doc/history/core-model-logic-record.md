@@ -71,11 +71,10 @@ and figures, and the run times on one thread:
 
 Every transistor conversion counted 64 reference edges to EOC. In the conversions the rings run
 within 0.06 % of their frequencies alone (f1 and f2 +0.06 % at ss_cold, -0.02 % and -0.01 % at
-ff_hot). The first counted edges are what the model leaves out: at ss_cold the first sensing
-edge comes 1.44 sensing periods after RUN and the first reference edge 1.05 reference periods
-after it, which takes about 0.25 code from the count (0.44 - 0.05 R), so the transistors count
-246 where the model counts 247. At ff_hot the same terms take 0.27 code and leave the count
-unchanged.
+ff_hot). At ss_cold QS0 first toggles 1.44 sensing periods after RUN and the first reference
+edge comes 1.05 reference periods after it; the deck saves QS0 and not the sensing ring, so the
+1.44 holds the first counter stage's clock-to-output besides the ring's first edge. The
+transistors count 246 where the model counts 247 at ss_cold, and the same count at ff_hot.
 
 The bench is dearer than the 15 minutes aimed at. The runs in the table above took 23.0 minutes
 at ss_cold and 25.7 at ff_hot, 9 minutes of the former in the ring runs, most of it in the
