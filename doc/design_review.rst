@@ -344,8 +344,8 @@ form. Figures are in the README's results table with the run that made them.
        run G's case (RUN 0.13 periods after the 336th edge, not counted) follows it. So the
        band is one code wide, (c - 1, c] with c 0.25 to 0.31 from the whole bench's hand runs
        (design description, section 3.3), not two
-     - open: the stop delay has six stages since (c 0.45 to 0.51 at four corners, not measured at ss_cold); the sweep over whole
-       conversions is not built (signoff/pending, stop-race)
+     - open: the stop delay has six stages since (c 0.45 to 0.51 at four corners, not measured
+       at ss_cold); the sweep over whole conversions is not built (signoff/pending, stop-race)
    * - T2
      - the row function was called out of reach though hand runs meet it at every corner (0.11
        to 0.68 code); the deck lowered four corners to nice 19, which left them 15 to 17 s of
